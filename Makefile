@@ -1,0 +1,47 @@
+# Ellna build and verification
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/ellna.toml
+CORNER ?= tt_1v80_27
+TYPICAL := tt_1v80_27
+
+.PHONY: all sim corners trim test check layout model iip3 clean
+
+all: sim
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $(PYTHON)
+
+# Run the whole amplifier at typical: trim, S-parameters, noise and supply current
+sim: $(PYTHON)
+	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0
+	signoff sim $(CONFIG) current --corner $(TYPICAL)
+	@cat build/signoff/ellna.sim.trim/spec/table.md build/signoff/ellna.sim.current/spec/table.md
+
+# Repeat at every corner, with the mismatch samples of the rows
+corners: $(PYTHON)
+	signoff sim $(CONFIG) trim
+	signoff sim $(CONFIG) current
+
+# Production trim at one corner
+trim: $(PYTHON)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+layout model iip3:
+	@echo "make $@: not built yet, listed in signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build

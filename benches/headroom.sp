@@ -1,0 +1,114 @@
+Ellna headroom
+* Written by benches/headroom_deck.py, edit that script instead.
+.include fixture.spice
+
+Vsup vsup 0 pwl(0 0 1u {vdd})
+Vpd pdsrc 0 0
+Rin rfin 0 50
+Rout rfout 0 50
+
+* stack devices and mirror outputs
+.save @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(xdut.d1) v(xdut.d2) i(Vsup)
+
+.control
+let margin_min_v = 10
+let v_d1 = 10
+let v_d2 = 10
+let started = 1
+
+* settle at codes 8 and 15
+foreach code 8 15
+  alterparam code=$code
+  reset
+  tran 2n 6u
+  let last = length(time) - 1
+  let supply = -i(Vsup)
+  if supply[last] < 2e-3
+    echo "bias never started at code $code"
+    let started = 0
+  end
+  let node = v(xdut.d1)
+  let v_d1 = min(v_d1, node[last])
+  let node = v(xdut.d2)
+  let v_d2 = min(v_d2, node[last])
+
+  * least VDS - VDSAT
+  let vds = @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xlna1.xm1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xlna1.xm2 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xlna2.xm3 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbuf.xm5 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbuf.xm6 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpa1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xp1_1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xp2b1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xp2t3_1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xp3_1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpc1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpx1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+end
+
+if started
+  print margin_min_v v_d1 v_d2
+end
+.endc
+.end

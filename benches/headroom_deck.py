@@ -1,0 +1,74 @@
+"""Headroom deck writer"""
+
+from pathlib import Path
+
+# Stack devices of the signal path and every mirror output of the bias block
+NFETS = ["xdut.xlna1.xm1", "xdut.xlna1.xm2", "xdut.xlna2.xm3", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
+PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xp1_1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1",
+         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1"]
+MODEL = {"n": "msky130_fd_pr__nfet_01v8", "p": "msky130_fd_pr__pfet_01v8"}
+
+
+def device(path, kind):
+    return f"@m.{path}.{MODEL[kind]}"
+
+
+def deck():
+    fets = [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
+    saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in fets)
+    checks = "".join(f"""  let vds = {device(path, kind)}[vds]
+  let vdsat = {device(path, kind)}[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code {path} margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+""" for path, kind in fets)
+    return f"""Ellna headroom
+* Written by benches/headroom_deck.py, edit that script instead.
+.include fixture.spice
+
+Vsup vsup 0 pwl(0 0 1u {{vdd}})
+Vpd pdsrc 0 0
+Rin rfin 0 50
+Rout rfout 0 50
+
+* stack devices and mirror outputs
+{saves}
+.save v(xdut.d1) v(xdut.d2) i(Vsup)
+
+.control
+let margin_min_v = 10
+let v_d1 = 10
+let v_d2 = 10
+let started = 1
+
+* settle at codes 8 and 15
+foreach code 8 15
+  alterparam code=$code
+  reset
+  tran 2n 6u
+  let last = length(time) - 1
+  let supply = -i(Vsup)
+  if supply[last] < 2e-3
+    echo "bias never started at code $code"
+    let started = 0
+  end
+  let node = v(xdut.d1)
+  let v_d1 = min(v_d1, node[last])
+  let node = v(xdut.d2)
+  let v_d2 = min(v_d2, node[last])
+
+  * least VDS - VDSAT
+{checks}end
+
+if started
+  print margin_min_v v_d1 v_d2
+end
+.endc
+.end
+"""
+
+
+if __name__ == "__main__":
+    target = Path(__file__).with_name("headroom.sp")
+    target.write_text(deck())
+    print(f"wrote {target}")

@@ -1,0 +1,5 @@
+"""Ellna measurement code"""
+
+from ellna.reader import MeasurementError, read_wrdata
+
+__all__ = ["MeasurementError", "read_wrdata"]

@@ -1,0 +1,109 @@
+"""Noise figure from .noise"""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from ellna.reader import (MeasurementError, band_values, check_sweep,
+                          interpolate_at, read_wrdata)
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+F_LO = 0.4e9
+F_HI = 2.5e9
+F_MID = 1.5e9
+
+
+def nf_db(freq, inoise, rs=50.0):
+    """Noise figure in dB per frequency from the input-referred noise density.
+
+    inoise is in V/sqrt(Hz), referred to the source EMF, and includes the
+    noise of the source resistor rs held at 290 K.
+    """
+    freq, inoise = check_sweep(freq, inoise, "inoise_spectrum")
+    if np.iscomplexobj(inoise):
+        raise MeasurementError("inoise_spectrum must be real")
+    if not rs > 0:
+        raise MeasurementError(f"source resistance {rs!r} must be positive")
+    if np.any(inoise <= 0):
+        raise MeasurementError("inoise_spectrum must be positive")
+    factor = inoise ** 2 / (4 * BOLTZMANN * T0 * rs)
+    return 10 * np.log10(factor)
+
+
+def band_figures(freq, inoise, rs=50.0, f_lo=F_LO, f_hi=F_HI, f_mid=F_MID):
+    """nf_max_db over f_lo..f_hi and nf_1g5_db at f_mid."""
+    nf = nf_db(freq, inoise, rs)
+    freq = np.asarray(freq, dtype=float)
+    return {
+        "nf_max_db": float(band_values(freq, nf, f_lo, f_hi).max()),
+        "nf_1g5_db": interpolate_at(freq, nf, f_mid),
+    }
+
+
+# Device paths of each group in the top cell, and what is left to the source
+GROUPS = {
+    "m1": ("xdut.xlna1.xm1.",),
+    "rf": ("xdut.xlna1.xrf.",),
+    "rl1": ("xdut.xlna1.xrl1.",),
+    "stage1_other": ("xdut.xlna1.",),
+    "stage2": ("xdut.xlna2.", "xdut.xcoil."),
+    "buffer": ("xdut.xbuf.",),
+    "bias": ("xdut.xbias.", "xdut.xdecap."),
+}
+DEVICE_TOTAL = re.compile(r"^onoise[._]([a-z])\.(.*)$", re.I)
+DEVICE_PART = re.compile(r"(\.msky130_fd_pr__[np]fet_\w+\.\w+|_(1overf|thermal))$", re.I)
+
+
+def device_densities(data):
+    """Output noise density of each device from a noise1 plot with pts_per_summary set.
+
+    Only the per-device totals are kept, not their parts (thermal, 1/f, id).
+    """
+    densities = {}
+    for name in data.names:
+        match = DEVICE_TOTAL.match(name)
+        if match and not DEVICE_PART.search(name):
+            densities[match[2].lower()] = np.asarray(data.vector(name), dtype=float)
+    if not densities:
+        raise MeasurementError("no per-device noise vectors; run .noise with pts_per_summary")
+    return densities
+
+
+def shares(freq, total, densities, f, groups=GROUPS):
+    """Percent of the output noise power of each group at f, the first group that matches a device wins."""
+    total_power = interpolate_at(freq, np.asarray(total, dtype=float) ** 2, f)
+    if not total_power > 0:
+        raise MeasurementError("total output noise must be positive")
+    result = {name: 0.0 for name in groups}
+    result["other"] = 0.0
+    for path, density in densities.items():
+        group = next((name for name, prefixes in groups.items() if path.startswith(prefixes)), "other")
+        result[group] += 100 * interpolate_at(freq, density ** 2, f) / total_power
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m ellna.noise",
+        description="Print the noise figure of a .noise run written by wrdata.")
+    parser.add_argument("file", help="wrdata file with inoise_spectrum")
+    parser.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    args = parser.parse_args(argv)
+
+    try:
+        data = read_wrdata(args.file)
+        figures = band_figures(data.scale, data.vector("inoise_spectrum"), args.rs)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

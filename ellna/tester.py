@@ -1,0 +1,222 @@
+"""Ellna production tester"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ellna import noise, sparams, trim
+from ellna.reader import MeasurementError, read_wrdata
+from ellna.sinefit import tone_gain
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = range(16)
+MID_CODE = 8
+
+# A bias that started draws several mA, a dead one only leakage.
+ALIVE_AMPS = 2e-3
+
+TONE_HZ = 1.5e9
+TONE_DBM = -35.0
+TONE_START = 10e-6
+TONE_PERIODS = 90
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small", re.M)
+
+
+class TesterError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise TesterError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name[8:].lower(): os.environ[name] for name in names}
+
+
+def write_deck(run, name, title, body):
+    path = Path(run["dir"]) / f"{name}.sp"
+    path.write_text("\n".join([
+        title,
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{ROOT / "benches" / "fixture.spice"}"',
+        body.replace(".control\n", ".control\nset wr_singlescale\nset wr_vecnames\n", 1),
+        ".end",
+        "",
+    ]))
+    return path
+
+
+def simulate(run, name, title, body):
+    deck = write_deck(run, name, title, body)
+    log(f"tester: {run['corner']}: ngspice {deck.name}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["dir"], capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (Path(run["dir"]) / f"{name}.log").write_text(output)
+    if done.returncode != 0 or ERROR_LINE.search(output):
+        raise TesterError(f"ngspice failed on {deck.name}, see {name}.log")
+    return output
+
+
+def supply_currents(output, expected):
+    currents = [float(value) for value in re.findall(r"^supply (\S+)$", output, re.M)]
+    if len(currents) != expected:
+        raise TesterError(f"expected {expected} supply readings, found {len(currents)}")
+    return currents
+
+
+def check_alive(currents, what):
+    dead = [amps for amps in currents if abs(amps) < ALIVE_AMPS]
+    if dead:
+        raise TesterError(f"{what}: the bias never started (supply {dead[0] * 1e3:.3f} mA)")
+
+
+PORTS = """Vsup vsup 0 {vdd}
+Vpd pdsrc 0 0
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
+
+
+def sweep_codes(run):
+    """Read S21 at 1.5 GHz at every code in one session, as the tester does."""
+    body = PORTS + f"""
+.control
+foreach code {' '.join(str(code) for code in CODES)}
+  alterparam code=$code
+  reset
+  op
+  let supply = -i(Vsup)
+  echo "supply $&supply"
+  sp lin 1 {TONE_HZ:g} {TONE_HZ:g}
+  let reading = db(s_2_1)
+  echo "reading $code $&reading"
+end
+.endc"""
+    output = simulate(run, "sweep", "Ellna tester code sweep", body)
+    check_alive(supply_currents(output, len(CODES)), "code sweep")
+    readings = re.findall(r"^reading (\d+) (\S+)$", output, re.M)
+    tester_log = Path(run["dir"]) / "tester.log"
+    tester_log.write_text("# code s21_1g5_db\n" + "".join(f"{code} {value}\n" for code, value in readings))
+    return trim.parse_log(tester_log)
+
+
+def pick_code(run):
+    readings = sweep_codes(run)
+    code = trim.pick(readings)
+    log(f"tester: {run['corner']}: picked code {code} at {readings[code]:.3f} dB")
+    return code, readings
+
+
+def band(run, code):
+    body = PORTS + f"""
+.param code={code}
+.control
+op
+let supply = -i(Vsup)
+echo "supply $&supply"
+sp lin 99 0.1e9 5e9
+wrdata band.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc"""
+    output = simulate(run, "band", "Ellna band at the picked code", body)
+    check_alive(supply_currents(output, 1), "band")
+    return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / "band.dat"))
+
+
+def noise_figure(run, code):
+    # The source is held at 290 K through dtemp, since temp= is offset by tnom in .noise.
+    source_offset = 16.85 - float(run["temp"])
+    body = f"""Vsup vsup 0 {{vdd}}
+Vpd pdsrc 0 0
+Vsource source 0 dc 0 ac 1
+Rsource source rfin 50 dtemp={source_offset:g}
+Rload rfout 0 50 noisy=0
+.param code={code}
+.control
+op
+let supply = -i(Vsup)
+echo "supply $&supply"
+noise v(rfout) Vsource lin 43 0.4e9 2.5e9 1
+setplot noise1
+wrdata noise.dat all
+.endc"""
+    output = simulate(run, "noise", "Ellna noise at the picked code", body)
+    check_alive(supply_currents(output, 1), "noise")
+    data = read_wrdata(Path(run["dir"]) / "noise.dat")
+    figures = noise.band_figures(data.scale, data.vector("inoise_spectrum"))
+    parts = noise.shares(data.scale, data.vector("onoise_spectrum"), noise.device_densities(data), noise.F_MID)
+    figures |= {f"noise_share_{name}_pct": value for name, value in parts.items()}
+    figures["noise_share_source_pct"] = 100 - sum(parts.values())
+    return figures
+
+
+def power_up_tone(run, code):
+    # -35 dBm available from 50 ohm is an EMF of this amplitude
+    emf = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
+    stop = TONE_START + TONE_PERIODS / TONE_HZ
+    body = f"""Vsup vsup 0 pwl(0 0 1u {{vdd}})
+Vpd pdsrc 0 0
+Vsource source 0 dc 0 sin(0 {emf:.6g} {TONE_HZ:g} {TONE_START:g})
+Rsource source rfin 50
+Rload rfout 0 50
+.param code={code}
+* Let the step follow the truncation error, so the settling before the tone runs fast.
+.option trtol=1 reltol=1e-4
+.control
+save v(source) v(rfout) i(Vsup)
+tran 1n {stop:.6g}
+let last = length(time) - 1
+let current = -i(Vsup)
+let supply = current[last]
+echo "supply $&supply"
+wrdata tone.dat v(source) v(rfout)
+.endc"""
+    output = simulate(run, "tone", "Ellna power-up with a 1.5 GHz tone", body)
+    check_alive(supply_currents(output, 1), "power-up")
+    data = read_wrdata(Path(run["dir"]) / "tone.dat")
+    gain, source_fit, output_fit = tone_gain(data.scale, data.vector("v(source)"), data.vector("v(rfout)"), TONE_HZ)
+    if gain is None:
+        log(f"tester: fit residual {100 * output_fit.residual:.2f}% at the output, so no gain is given")
+    return gain
+
+
+def run_trim(run):
+    code, readings = pick_code(run)
+    figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
+    figures |= band(run, code)
+    figures |= noise_figure(run, code)
+    return figures
+
+
+def run_function(run):
+    code, _ = pick_code(run)
+    gain = power_up_tone(run, code)
+    return {"code": code} if gain is None else {"code": code, "gain_db": gain}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim and power-up test of Ellna under signoff.")
+    parser.add_argument("procedure", choices=("trim", "function"))
+    args = parser.parse_args(argv)
+
+    try:
+        run = environment()
+        figures = (run_trim if args.procedure == "trim" else run_function)(run)
+    except (TesterError, MeasurementError) as error:
+        log(f"tester: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

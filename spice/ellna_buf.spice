@@ -1,0 +1,36 @@
+* Ellna output buffer
+.subckt ellna_buf IN OUT IB3 VDD VSS
+
+* input coupling and gate bias
+* 1 pF (22 x 22 um) against about 30 fF at G3, bottom plate on G3
+XCc23 IN G3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 21 kOhm to VDD, coupling corner near 8 MHz
+XRg3 VDD G3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+
+* follower
+* 10 unit fingers, 1/(gm + gmb) near 48 Ohm at 5.6 mA
+XM5 VDD G3 S3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=10
+
+* sink mirror
+* one finger at IB3, L=0.5 for output resistance and a lower gm in the sink
+XM6R IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Filter the mirror gate (21 kOhm and 1.8 pF, 4 MHz), so the noise of M6R is not
+* multiplied by the 58:1 ratio in the band.
+XRf6 IB3 G6 VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XCf6 G6 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 45 fingers, 5.5 mA at typical from an I_unit of 84 uA
+XM6 S3 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=45
+
+* output coupling
+* 22 units of 30 x 30 um, 40 pF for a 40 MHz corner against 100 Ohm, bottom plate on OUT
+XCout S3 OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+
+* wire loads
+* Cc23 bottom plate and gate wiring
+CwG3 G3 VSS 9f
+CwS3 S3 VSS 20f
+* Cout bottom plate, 19800 um2
+CwOUT OUT VSS 250f
+CwG6 G6 VSS 11f
+CwIB3 IB3 VSS 3f
+.ends ellna_buf

@@ -1,0 +1,14 @@
+Ringing tank current kick
+* Parallel RLC near 1.6 GHz, envelope time constant 2RC = 100 ns.
+Ikick 0 tank pulse(0 1m 5n 10p 10p 100p 1)
+Rtank tank 0 50k
+Ltank tank 0 10n
+Ctank tank 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 100n
+wrdata kick_ringing.txt v(tank)
+.endc
+.end
