@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
 finding below names its failing case, the fix taken into the plan and the bench or run
 that shows it. The second group came from a later reading of the plan and the
 specification. Where a finding needs a part that is not built yet, it is listed in
-``signoff/pending`` under the same name.
+the pending list under the same name.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +30,17 @@ specification. Where a finding needs a part that is not built yet, it is listed 
      - Stage 2 at L=0.18 so the gain keeps rising with current, typical placed near
        code 4 to 5, core pair from the 0.15 um unit finger.
      - The trim bench prints the picked code, held from 1 to 14 by the project row
-       ``trim_reach`` with the 8 mismatch samples. Runs in CI. The row is missed at
-       ff_1v98_85 (see ``signoff/pending``).
+       ``trim_reach`` with the 8 mismatch samples. Runs in CI. One sample at
+       ss_1v62_m40 needs code 15 (see the pending list).
    * - DR3 buffer gain and gate bias
      - Body effect gives a 50 ohm follower -7.6 to -8.1 dB, and a PMOS-fed replica for
        G3 leaves the mirror no headroom at 1.62 V.
      - Risks S21 and S22
      - Buffer budgeted at -7.5 to -8.5 dB, sink from an NMOS mirror, G3 biased from VDD
        through Rg3.
-     - Buffer-alone gain into 50 ohm recorded in ``doc/results.rst``. Mirror margins in
-       the headroom bench. Runs in CI.
+     - Buffer gain into 50 ohm at every corner recorded in Results, section Stage
+       gains (run once, outside CI). Mirror margins in the headroom bench, which runs
+       in CI. The buffer leaves its budget at ss_1v62_85 and ff_1v98_m40.
    * - DR4 noise figure definition
      - The instance parameter temp on the source resistor does not give 290 K, and the
        50 ohm load adds noise of its own.
@@ -51,9 +52,9 @@ specification. Where a finding needs a part that is not built yet, it is listed 
      - With stage 1 at 10 to 12 dB the noise of Rf alone puts NF near 5 dB at
        ss_1v62_85.
      - Risks NF
-     - Stage 1 at about 15.5 dB to D1, stage 2 widened for gm.
+     - Stage 1 at 15.4 to 16.2 dB to D1, stage 2 widened for gm.
      - The trim bench prints the noise shares of M1, Rf, RL1, stage 2 and the buffer at
-       every corner. Recorded in ``doc/results.rst``. NF is still missed at
+       every corner. Recorded in Results. NF is still missed at
        ss_1v62_85 and ff_1v98_85.
    * - DR6 linearity corner
      - Currents at ss_1v62_m40 are 0.6 times typical, costing about 2 dB of IIP3.
@@ -78,8 +79,8 @@ specification. Where a finding needs a part that is not built yet, it is listed 
      - Risks stability and function
      - Stability bench adds a 1 mA, 1 ns kick into D1, D2 and G3 at codes 0, 8 and 15,
        and the function bench gives no gain on a poor fit.
-     - Runs in CI. A trial patch that makes the buffer ring is recorded in
-       ``doc/results.rst``.
+     - Runs in CI. A trial that makes the amplifier ring, and what both benches
+       printed, is recorded in Results, section Trial of the ringing checks.
    * - R1 power-down unchecked
      - If the starter fought the PD switch, the mirrors would stay partly on while idd
        (measured with PD low) and startup both passed.

@@ -12,11 +12,11 @@ XM3R IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 
 XRg2 IB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
 
 * amplifier
-* 26 fingers at about 3 mA at code 8 for gm3, because stage 2 sets a fifth of the excess noise.
+* 26 fingers at about 2.4 mA at code 8 for gm3, because stage 2 sets a fifth of the excess noise.
 * L=0.18 keeps gain rising with the trim current at ff_1v98_m40, where L=0.15 saturates.
 XM3 D2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=26
-* about 80 Ohm, two wide strips in parallel for up to 8 mA at ff and code 15
-XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=1.6 m=2
+* about 90 Ohm, two wide strips in parallel for up to 8 mA at ff and code 15
+XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=1.95 m=2
 
 * wire loads
 CwIB2 IB2 VSS 3f

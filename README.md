@@ -1,3 +1,91 @@
 # Ellna
 
 Ellna is a wideband low-noise amplifier hard macro for SKY130. It covers 0.4 to 2.5 GHz with 13 dB of gain at 1.5 GHz after a 4-bit production trim, from a 1.62 to 1.98 V supply over -40 to 85 C. It is the first stage of a multi-band IoT receiver.
+
+```
+               VDD            VDD                   VDD    VDD
+                |              |                     |      |
+               RL1          coil (Q 8)              Rg3    M5 follower
+                |             RL2                    |      |
+RFIN --Cin--+--M2/M1--D1--Cc12--M3--D2--Cc23---------G3     S3--Cout-- RFOUT
+            |  cascode  |        CS                         |
+            +--Cf--Rf---+                                   M6 sink <- M6R <- IB3
+            |
+           Rg1 <- M1R <- IB1     Rg2 <- M3R <- IB2 (trimmed)
+
+ellna_bias: beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, VCAS
+```
+
+The input stage is a cascode matched to 50 ohm by Rf and Cf in shunt feedback, stage 2 is a common-source stage with a shunt-peaked load, and a source follower drives 50 ohm. Every stage current is a multiple of one constant-gm current whose resistor is res_high_po like the loads and Rf, so each stage gain is a ratio of like resistors and holds over process and temperature. The trim scales the stage-2 current alone.
+
+## Results
+
+These figures are from the schematic netlist with estimated wire loads, made by `signoff run signoff/ellna.toml` on the committed sources. None comes from an extracted layout or from the model, which are not built yet. The Results document in `doc/` gives every corner.
+
+| Figure | Limit | tt_1v80_27 | Worst corner |
+|---|---|---|---|
+| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.99 dB (code 4) | 12.93 dB, ss_1v62_m40 |
+| S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.74 dB | 12.56 dB, ss_1v62_85 |
+| Flatness, half of peak to peak | 1.5 dB or less | 0.20 dB | 0.40 dB, ff_1v98_m40 |
+| S11 maximum | -8 dB or less | -12.2 dB | -8.3 dB, ss_1v62_85 |
+| Noise figure maximum | 4.5 dB or less | 4.12 dB | 4.78 dB, ss_1v62_85 (missed) |
+| Supply current, code 8 | 23 mA or less | 18.7 mA | |
+| S22 maximum (stretch) | -10 dB or less | -13.1 dB | -11.8 dB, ff_1v98_m40 |
+| Tone gain from power-up | 11 dB or more | 12.96 dB | 12.88 dB, ss_1v62_m40 |
+| mu factor minimum | 1 or more | 1.028 | 1.017, ff_1v98_m40 |
+| Bias settling | 10 us or less | 2.5 us | 3.6 us, ss_1v62_m40 |
+
+The noise figure misses its limit at the two hot corners, and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input, 50 ohm, AC-coupled on chip |
+| RFOUT | output | RF output into 50 ohm, AC-coupled on chip |
+| PD | input | Power-down, active high, static CMOS level |
+| TRIM3 TRIM2 TRIM1 TRIM0 | input | Gain trim code, binary, static, TRIM3 is the MSB |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | Substrate and signal ground |
+
+## Getting started
+
+You need ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off tool of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run the whole amplifier at typical, with the production trim, S-parameters, noise figure and supply current:
+
+```
+make sim
+```
+
+Run the measurement tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
+
+| Target | What it does |
+|---|---|
+| `make sim` | Trim, S-parameters, noise and supply current at tt_1v80_27 |
+| `make corners` | The same at every corner, with the mismatch samples of the rows |
+| `make trim CORNER=ss_1v62_m40` | The production trim at one corner |
+| `make test` | The measurement tests (pytest) |
+| `make check` | The tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout`, `make model`, `make iip3` | Not built yet, so they stop with an error |
+
+## Production trim
+
+The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` picks the code nearest 13 dB, the lower code on a tie. The full band and the noise figure are then measured at that code. At typical the picked code is 4 or 5, and the 8 mismatch samples at each corner pick codes 3 to 12, with one exception listed in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a file, with the reason for each size beside the device and an estimated wire-load group |
+| `benches/` | ngspice decks and the shared fixture, with the script that writes the headroom deck |
+| `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, settling, trim picker and the tester procedure |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | Design review, results and design failures |
