@@ -5,7 +5,7 @@ CONFIG := signoff/ellna.toml
 CORNER ?= tt_1v80_27
 TYPICAL := tt_1v80_27
 
-.PHONY: all sim corners trim test check layout model iip3 clean
+.PHONY: all sim corners trim plots test check layout model iip3 clean
 
 all: sim
 
@@ -24,6 +24,10 @@ sim: $(PYTHON)
 corners: $(PYTHON)
 	signoff sim $(CONFIG) trim
 	signoff sim $(CONFIG) current
+
+# Plot the typical run of make sim into doc/
+plots: sim
+	$(PYTHON) -m ellna.plots build/signoff/ellna.sim.trim/spec/trim/$(TYPICAL) doc/ellna_$(TYPICAL).png --title "Ellna at $(TYPICAL) after trim, schematic"
 
 # Production trim at one corner
 trim: $(PYTHON)

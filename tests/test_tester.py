@@ -1,0 +1,56 @@
+"""Production tester tests"""
+
+import pytest
+
+from conftest import write_wrdata
+from ellna import plots, tester
+from ellna.reader import MeasurementError, read_wrdata
+
+SWEEP_OUTPUT = "".join(f"supply 0.0183\nreading {code} {11 + 0.25 * code}\n" for code in range(16))
+
+
+def test_supply_readings_are_counted():
+    print("16 supply readings in a code sweep")
+    currents = tester.supply_currents(SWEEP_OUTPUT, 16)
+    assert currents == [pytest.approx(0.0183)] * 16
+    with pytest.raises(tester.TesterError):
+        tester.supply_currents(SWEEP_OUTPUT, 17)
+    with pytest.raises(tester.TesterError):
+        tester.supply_currents("no readings here\n", 1)
+
+
+def test_dead_bias_is_refused():
+    tester.check_alive([0.0183, 0.004], "sweep")
+    for currents in ([0.0183, 1e-6], [1e-6, 0.0183], [-1e-7]):
+        with pytest.raises(tester.TesterError, match="never started"):
+            tester.check_alive(currents, "sweep")
+
+
+def test_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(tester.TesterError, match="not run by signoff"):
+        tester.environment()
+    assert tester.main(["trim"]) == 1
+
+
+def test_scale_written_twice_is_dropped(tmp_path):
+    # 'wrdata FILE all' repeats the scale as a vector; a copy that differs is refused
+    freq = [1e9, 2e9, 3e9]
+    path = write_wrdata(tmp_path / "all.txt", "frequency", freq, {"frequency": freq, "inoise_spectrum": [1e-9, 2e-9, 3e-9]})
+    data = read_wrdata(path)
+    assert list(data.names) == ["inoise_spectrum"]
+    bad = write_wrdata(tmp_path / "bad.txt", "frequency", freq, {"frequency": [1e9, 2e9, 4e9], "inoise_spectrum": [1e-9, 2e-9, 3e-9]})
+    with pytest.raises(MeasurementError):
+        read_wrdata(bad)
+
+
+def test_plot_of_a_pad(tmp_path):
+    freq = [0.1e9 * step for step in range(1, 51)]
+    pad = {"s_1_1": [0j] * 50, "s_2_1": [0.5 + 0j] * 50, "s_1_2": [0.5 + 0j] * 50, "s_2_2": [0j] * 50}
+    write_wrdata(tmp_path / "band.dat", "frequency", freq, pad)
+    write_wrdata(tmp_path / "noise.dat", "frequency", freq, {"inoise_spectrum": [1.27e-9] * 50})
+    assert plots.main([str(tmp_path), str(tmp_path / "pad.png")]) == 0
+    assert (tmp_path / "pad.png").stat().st_size > 1000
+    (tmp_path / "noise.dat").unlink()
+    assert plots.main([str(tmp_path), str(tmp_path / "none.png")]) == 1

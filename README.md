@@ -35,6 +35,10 @@ These figures are from the schematic netlist with estimated wire loads, made by 
 | mu factor minimum | 1 or more | 1.028 | 1.017, ff_1v98_m40 |
 | Bias settling | 10 us or less | 2.5 us | 3.6 us, ss_1v62_m40 |
 
+![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
+
+The plot is made by `make plots` from the typical run of `make sim`, on the schematic.
+
 The noise figure misses its limit at the two hot corners, and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Ports
@@ -71,6 +75,7 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 | `make sim` | Trim, S-parameters, noise and supply current at tt_1v80_27 |
 | `make corners` | The same at every corner, with the mismatch samples of the rows |
 | `make trim CORNER=ss_1v62_m40` | The production trim at one corner |
+| `make plots` | The typical run of `make sim`, plotted into `doc/` |
 | `make test` | The measurement tests (pytest) |
 | `make check` | The tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout`, `make model`, `make iip3` | Not built yet, so they stop with an error |
