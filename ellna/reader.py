@@ -118,6 +118,22 @@ def read_wrdata(path):
     return WrData(path, scale_name, scale, vectors)
 
 
+def check_waveform(t, v, name="waveform", least=3):
+    """Return t and v as real arrays after checking a transient record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v)
+    if np.iscomplexobj(v):
+        raise MeasurementError(f"{name} must be real")
+    v = v.astype(float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < least:
+        raise MeasurementError(f"{name} needs matching time and value arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError(f"{name} contains values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError(f"{name} time does not increase")
+    return t, v
+
+
 def check_sweep(freq, values, name="values"):
     """Return freq and values as arrays after checking that they match."""
     freq = np.asarray(freq, dtype=float)

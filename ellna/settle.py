@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import MeasurementError, check_waveform, read_wrdata
 
 BAND = 0.02
 ALIVE_AMPS = 2e-3
@@ -49,10 +49,7 @@ class DeadBias(Exception):
 
 def measure(t, i, schedule, pd_limit):
     """Settling times after the ramp and after PD falls, and the current while PD is high."""
-    t = np.asarray(t, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if t.ndim != 1 or t.shape != i.shape or np.any(np.diff(t) <= 0):
-        raise MeasurementError("supply current needs increasing time and matching values")
+    t, i = check_waveform(t, i, "supply current")
     if t[0] > 0 or t[-1] < schedule.stop * (1 - 1e-9):
         raise MeasurementError(f"record {t[0]:g}..{t[-1]:g} s does not cover 0..{schedule.stop:g} s")
 

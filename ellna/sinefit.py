@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import MeasurementError, check_waveform, read_wrdata
 
 POINTS_PER_PERIOD = 128
 RESIDUAL_LIMIT = 0.03
@@ -33,17 +33,7 @@ def fit_sine(t, v, freq, periods=20, harmonics=HARMONICS):
     amplifier's own distortion is not taken for ringing. The residual is the
     RMS of what is left, as a fraction of the fundamental amplitude.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v)
-    if np.iscomplexobj(v):
-        raise MeasurementError("waveform must be real")
-    v = v.astype(float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 4:
-        raise MeasurementError("waveform needs matching time and value arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("waveform contains values that are not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("waveform time does not increase")
+    t, v = check_waveform(t, v, least=4)
     if not freq > 0 or int(periods) != periods or periods < 1 or harmonics < 1:
         raise MeasurementError("fit needs a positive frequency and a whole number of periods")
 

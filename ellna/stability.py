@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import MeasurementError, check_waveform, read_wrdata
 from ellna.sparams import read_sparams
 
 
@@ -57,14 +57,7 @@ def settled(t, v, t_kick, window=20e-9, fraction=0.01):
     and what it leaves is the ringing, which must stay below fraction times
     the peak.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise MeasurementError("kick waveform needs matching time and value arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("kick waveform contains values that are not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("kick waveform time does not increase")
+    t, v = check_waveform(t, v, "kick waveform")
     if not t[0] < t_kick < t[-1]:
         raise MeasurementError(
             f"kick at {t_kick:g} s is outside the record {t[0]:g}..{t[-1]:g} s")
