@@ -8,7 +8,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 from ellna.noise import nf_db
 from ellna.reader import MeasurementError, read_wrdata
