@@ -19,6 +19,7 @@ MID_CODE = 8
 ALIVE_AMPS = 2e-3
 
 TONE_HZ = 1.5e9
+SUPPLIES = (1.62, 1.80, 1.98)
 TONE_DBM = -35.0
 TONE_START = 10e-6
 TONE_PERIODS = 90
@@ -131,6 +132,32 @@ wrdata band.dat s_1_1 s_2_1 s_1_2 s_2_2
     return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / "band.dat"))
 
 
+def supply_drift(run, code, reference):
+    """Largest move of S21 at 1.5 GHz over the supply range at a fixed code."""
+    body = PORTS + f"""
+.param code={code}
+.control
+foreach supply {' '.join(f'{volts:.2f}' for volts in SUPPLIES)}
+  alterparam vdd=$supply
+  reset
+  op
+  let current = -i(Vsup)
+  echo "supply $&current"
+  sp lin 1 {TONE_HZ:g} {TONE_HZ:g}
+  let reading = db(s_2_1)
+  echo "drift $supply $&reading"
+end
+.endc"""
+    output = simulate(run, "drift", "Ellna S21 against supply at the picked code", body)
+    check_alive(supply_currents(output, len(SUPPLIES)), "supply drift")
+    readings = {float(volts): float(value) for volts, value in re.findall(r"^drift (\S+) (\S+)$", output, re.M)}
+    if sorted(readings) != list(SUPPLIES):
+        raise TesterError(f"expected S21 at {SUPPLIES} V, found {sorted(readings)}")
+    figures = {f"s21_1g5_{volts:.2f}_db".replace(".", "v"): value for volts, value in readings.items()}
+    figures["supply_drift_db"] = max(abs(value - reference) for value in readings.values())
+    return figures
+
+
 def noise_figure(run, code):
     # The source is held at 290 K through dtemp, since temp= is offset by tnom in .noise.
     source_offset = 16.85 - float(run["temp"])
@@ -192,6 +219,7 @@ def run_trim(run):
     code, readings = pick_code(run)
     figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
     figures |= band(run, code)
+    figures |= supply_drift(run, code, readings[code])
     figures |= noise_figure(run, code)
     return figures
 

@@ -1,27 +1,37 @@
 * Ellna stage 2 amplifier
-.subckt ellna_lna2 IN D2 PK IB2 VSS
+.subckt ellna_lna2 IN D2 PK IB2 VCAS VSS
 
 * input coupling
 * 1 pF (22 x 22 um) against about 80 fF at G2, bottom plate on G2 to keep IN light
 XCc12 IN G2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * gate bias
-* two fingers of M3, so I(M3) is 13 times IB2 plus channel-length modulation
-XM3R IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=2
+* five fingers of M3, so I(M3) is 10.4 times IB2
+XM3R IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=5
 * About 8 kOhm. At 3 kOhm its noise was 4% of the output noise at 0.4 GHz.
 XRg2 IB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
 
 * amplifier
-* 26 fingers at about 2.4 mA at code 8 for gm3, because stage 2 sets a fifth of the excess noise.
-* L=0.18 keeps gain rising with the trim current at ff_1v98_m40, where L=0.15 saturates.
-XM3 D2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=26
-* about 90 Ohm, two wide strips in parallel for up to 8 mA at ff and code 15
-XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=1.95 m=2
+* 52 fingers at about 2.2 mA at code 8 keep M3 near moderate inversion, so gm follows IB2 more
+* closely and the trim spans more gain. L=0.18, because L=0.15 saturates at ff_1v98_m40.
+* Its gate loads D1, so more fingers cost S11 at 2.5 GHz.
+XM3 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=52
+
+* cascode
+* holds the M3 drain off VDD, so I(M3) keeps to its mirror ratio over the supply range
+XM4 D2 VCASL S4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=26
+* about 5 kohm and 3.6 pF keep RF off the shared VCAS line
+XRcas VCAS VCASL VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCcas VCASL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* about 68 ohm, two wide strips in parallel for up to 5 mA at ff and code 15
+XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=1.15 m=2
 
 * wire loads
 CwIB2 IB2 VSS 3f
 * Cc12 bottom plate and gate wiring
 CwG2 G2 VSS 9f
 CwD2 D2 VSS 10f
+CwS4 S4 VSS 10f
+CwVCASL VCASL VSS 5f
 CwPK PK VSS 5f
 .ends ellna_lna2
