@@ -11,6 +11,7 @@ Rout rfout 0 50
 .save @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -20,19 +21,33 @@ Rout rfout 0 50
 .save @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
-.save v(xdut.d1) v(xdut.d2) i(Vsup)
+.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) i(Vsup)
 
 .control
 let margin_min_v = 10
 let v_d1 = 10
 let v_d2 = 10
 let started = 1
+let settled = 1
 
 * settle at codes 8 and 15
 foreach code 8 15
   alterparam code=$code
   reset
-  tran 2n 6u
+  tran 2n 15u
+
+  * G1 and D1 must have stopped moving
+  meas tran g1_high max v(xdut.xlna1.g1) from=14u to=15u
+  meas tran g1_low min v(xdut.xlna1.g1) from=14u to=15u
+  meas tran d1_high max v(xdut.d1) from=14u to=15u
+  meas tran d1_low min v(xdut.d1) from=14u to=15u
+  let moved = max(g1_high - g1_low, d1_high - d1_low)
+  echo "code $code G1 and D1 moved $&moved V in the last microsecond"
+  if moved > 0.001
+    echo "operating point not settled at code $code"
+    let settled = 0
+  end
+
   let last = length(time) - 1
   let supply = -i(Vsup)
   if supply[last] < 2e-3
@@ -59,6 +74,11 @@ foreach code 8 15
   let vdsat = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xlna2.xm3 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xlna2.xm4 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -107,7 +127,7 @@ foreach code 8 15
   let margin_min_v = min(margin_min_v, margin)
 end
 
-if started
+if started * settled
   print margin_min_v v_d1 v_d2
 end
 .endc

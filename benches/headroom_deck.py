@@ -3,10 +3,14 @@
 from pathlib import Path
 
 # Stack devices of the signal path and every mirror output of the bias block
-NFETS = ["xdut.xlna1.xm1", "xdut.xlna1.xm2", "xdut.xlna2.xm3", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
+NFETS = ["xdut.xlna1.xm1", "xdut.xlna1.xm2", "xdut.xlna2.xm3", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
 PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xp1_1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1",
          "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1"]
 MODEL = {"n": "msky130_fd_pr__nfet_01v8", "p": "msky130_fd_pr__pfet_01v8"}
+
+# G1 settles through Rg1 against Cin and the gain-multiplied Cf, so read late and prove it.
+STOP_US = 15
+SETTLED_V = 1e-3
 
 
 def device(path, kind):
@@ -33,19 +37,33 @@ Rout rfout 0 50
 
 * stack devices and mirror outputs
 {saves}
-.save v(xdut.d1) v(xdut.d2) i(Vsup)
+.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) i(Vsup)
 
 .control
 let margin_min_v = 10
 let v_d1 = 10
 let v_d2 = 10
 let started = 1
+let settled = 1
 
 * settle at codes 8 and 15
 foreach code 8 15
   alterparam code=$code
   reset
-  tran 2n 6u
+  tran 2n {STOP_US}u
+
+  * G1 and D1 must have stopped moving
+  meas tran g1_high max v(xdut.xlna1.g1) from={STOP_US - 1}u to={STOP_US}u
+  meas tran g1_low min v(xdut.xlna1.g1) from={STOP_US - 1}u to={STOP_US}u
+  meas tran d1_high max v(xdut.d1) from={STOP_US - 1}u to={STOP_US}u
+  meas tran d1_low min v(xdut.d1) from={STOP_US - 1}u to={STOP_US}u
+  let moved = max(g1_high - g1_low, d1_high - d1_low)
+  echo "code $code G1 and D1 moved $&moved V in the last microsecond"
+  if moved > {SETTLED_V}
+    echo "operating point not settled at code $code"
+    let settled = 0
+  end
+
   let last = length(time) - 1
   let supply = -i(Vsup)
   if supply[last] < 2e-3
@@ -60,7 +78,7 @@ foreach code 8 15
   * least VDS - VDSAT
 {checks}end
 
-if started
+if started * settled
   print margin_min_v v_d1 v_d2
 end
 .endc

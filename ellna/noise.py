@@ -49,6 +49,7 @@ GROUPS = {
     "m1": ("xdut.xlna1.xm1.",),
     "rf": ("xdut.xlna1.xrf.",),
     "rl1": ("xdut.xlna1.xrl1.",),
+    "bleed": ("xdut.xlna1.xrb.",),
     "stage1_other": ("xdut.xlna1.",),
     "stage2": ("xdut.xlna2.", "xdut.xcoil."),
     "buffer": ("xdut.xbuf.",),

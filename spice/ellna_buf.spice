@@ -13,14 +13,15 @@ XRg3 VDD G3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XM5 VDD G3 S3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=16
 
 * sink mirror
-* one finger at IB3, L=1 for output resistance and a lower gm in the sink
-XM6R IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* one finger at IB3, L=0.7 for output resistance and a lower gm in the sink
+XM6R IB3 IB3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * Filter the mirror gate (21 kOhm and 1.8 pF, 4 MHz), so the noise of M6R is not
 * multiplied by the 45:1 ratio in the band.
 XRf6 IB3 G6 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XCf6 G6 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 45 fingers at L=1, 5.5 mA at typical from an I_unit of 84 uA, half the drain noise of L=0.5
-XM6 S3 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=45
+* 45 fingers at L=0.7, 5.5 mA at typical from an I_unit of 84 uA. L=1 would halve its noise
+* against L=0.5 but leaves it under VDSAT + 0.1 V at ss_1v62_85.
+XM6 S3 G6 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=45
 
 * output coupling
 * 22 units of 30 x 30 um, 40 pF for a 40 MHz corner against 100 Ohm, bottom plate on OUT
