@@ -103,10 +103,20 @@ end
 .endc"""
     output = simulate(run, "sweep", "Ellna tester code sweep", body)
     check_alive(supply_currents(output, len(CODES)), "code sweep")
-    readings = re.findall(r"^reading (\d+) (\S+)$", output, re.M)
-    tester_log = Path(run["dir"]) / "tester.log"
-    tester_log.write_text("# code s21_1g5_db\n" + "".join(f"{code} {value}\n" for code, value in readings))
-    return trim.parse_log(tester_log)
+    return log_readings(output, Path(run["dir"]) / "tester.log")
+
+
+def log_readings(output, path):
+    """Write the sweep's readings as a tester log and read them back."""
+    found = re.findall(r"^reading (\d+) (\S+)$", output, re.M)
+    try:
+        readings = {int(code): float(value) for code, value in found}
+    except ValueError as error:
+        raise TesterError(f"unreadable reading in the sweep output ({error})") from None
+    if len(found) != len(CODES) or len(readings) != len(CODES):
+        raise TesterError(f"expected {len(CODES)} readings, found {len(found)}")
+    trim.write_log(path, readings)
+    return trim.parse_log(path)
 
 
 def pick_code(run):

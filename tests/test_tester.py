@@ -19,6 +19,22 @@ def test_supply_readings_are_counted():
         tester.supply_currents("no readings here\n", 1)
 
 
+@pytest.mark.parametrize("slope", [0.25, -0.25])
+def test_sweep_output_becomes_a_log(tmp_path, slope):
+    # ngspice echoes each reading in exponent form
+    output = "".join(f"supply 0.0183\nreading {code} {11 + slope * code:.6e}\n" for code in range(16))
+    readings = tester.log_readings(output, tmp_path / "tester.log")
+    print((tmp_path / "tester.log").read_text().splitlines()[1])
+    assert readings == {code: pytest.approx(11 + slope * code) for code in range(16)}
+    with pytest.raises(tester.TesterError, match="expected 16 readings"):
+        tester.log_readings(output.replace("reading 9 ", "reading 8 "), tmp_path / "repeated.log")
+    with pytest.raises(MeasurementError, match="not finite"):
+        tester.log_readings(output.replace("reading 9 ", "reading 9 nan\nx "), tmp_path / "nan.log")
+    flat = "".join(f"reading {code} 1.3e+01\n" for code in range(16))
+    with pytest.raises(MeasurementError, match="not monotonic"):
+        tester.log_readings(flat, tmp_path / "flat.log")
+
+
 def test_dead_bias_is_refused():
     tester.check_alive([0.0183, 0.004], "sweep")
     for currents in ([0.0183, 1e-6], [1e-6, 0.0183], [-1e-7]):

@@ -1,13 +1,43 @@
 """Trim picker tests"""
 
+import re
+
 import pytest
 
 from conftest import CASES, parse_figures, run_cli
 from ellna.reader import MeasurementError
-from ellna.trim import parse_log, pick
+from ellna.trim import check_monotonic, parse_log, pick, write_log
 
 RISING = [10.12, 10.61, 10.95, 11.48, 11.83, 12.21, 12.64, 12.90,
           13.31, 13.58, 13.97, 14.42, 14.71, 15.05, 15.52, 15.80]
+
+GARBLED = [
+    ("missing_code.log", "missing code"),
+    ("repeated_code.log", "repeated"),
+    ("non_numeric.log", "not a number"),
+    ("truncated.log", "field"),
+    ("empty.log", "no readings"),
+    ("out_of_range.log", "outside"),
+    ("does_not_exist.log", "cannot read"),
+    ("trim_tie.log", "not monotonic"),
+    ("code_underscore.log", "not plain decimal"),
+    ("code_plus.log", "not plain decimal"),
+    ("code_hex.log", "field"),
+    ("code_fullwidth.log", "not ASCII"),
+    ("code_devanagari.log", "not ASCII"),
+    ("reading_nan.log", "not a number"),
+    ("reading_exponent.log", "not a number"),
+    ("reading_plus.log", "not a number"),
+    ("reading_integer.log", "not a number"),
+    ("reading_fullwidth.log", "not ASCII"),
+    ("tab_separated.log", "field"),
+    ("latin1_byte.log", "byte 0xb0 is not ASCII"),
+    ("flat_sweep.log", "both read 13.0200"),
+    ("zigzag_sweep.log", "turns at code 11"),
+    ("cut_last_number.log", "cut short"),
+    ("wrong_count.log", "counts 15 readings"),
+    ("after_closing.log", "after the closing line"),
+]
 
 
 def test_rising_log():
@@ -34,26 +64,47 @@ def test_pick_follows_values():
 
 
 def test_tie_picks_lower_code():
-    # codes 3 (13.15) and 10 (12.85) are both 0.15 dB off, code 10 is logged first
-    readings = parse_log(CASES / "trim_tie.log")
-    assert pick(readings) == 3
+    # rising: codes 7 (12.85) and 8 (13.15) are both 0.15 dB off, code 8 is logged first
+    readings = parse_log(CASES / "trim_tie_rising.log")
+    assert pick(readings) == 7
+    # falling: codes 9 (13.20) and 10 (12.80) are both 0.20 dB off
+    readings = parse_log(CASES / "trim_tie_falling.log")
+    assert pick(readings) == 9
     assert pick({4: 12.5, 2: 13.5}) == 2
     assert pick({2: 12.5, 4: 13.5}) == 2
 
 
-@pytest.mark.parametrize("name, message", [
-    ("missing_code.log", "missing code"),
-    ("repeated_code.log", "repeated"),
-    ("non_numeric.log", "not a number"),
-    ("truncated.log", "field"),
-    ("empty.log", "no readings"),
-    ("out_of_range.log", "outside"),
-    ("does_not_exist.log", "cannot read"),
-])
+@pytest.mark.parametrize("name, message", GARBLED)
 def test_bad_logs_raise(name, message):
     print(f"parsing {name}")
     with pytest.raises(MeasurementError, match=message):
         parse_log(CASES / name)
+
+
+def test_sweep_must_be_monotonic():
+    print("monotonic sweeps in both directions, then a flat step and a dip")
+    check_monotonic(dict(enumerate(RISING)))
+    check_monotonic({code: -value for code, value in enumerate(RISING)})
+    with pytest.raises(MeasurementError, match="codes 3 and 4"):
+        check_monotonic({2: 11.0, 3: 11.5, 4: 11.5, 5: 12.0})
+    with pytest.raises(MeasurementError, match="turns at code 3"):
+        check_monotonic({2: 13.0, 3: 12.5, 4: 12.9, 5: 12.0})
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_writer_round_trip(tmp_path, order):
+    # ngspice echoes readings in exponent form, which the log must not carry
+    values = RISING if order == "rising" else RISING[::-1]
+    readings = {code: value + 1.234e-5 for code, value in enumerate(values)}
+    path = write_log(tmp_path / "tester.log", readings)
+    text = path.read_text()
+    print(text.splitlines()[-1])
+    assert text.endswith("# end 16 readings\n")
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    assert all(re.fullmatch(r"[0-9]+ -?[0-9]+\.[0-9]{4}", line) for line in lines)
+    assert parse_log(path) == pytest.approx({code: round(value, 4) for code, value in readings.items()})
+    with pytest.raises(MeasurementError, match="not finite"):
+        write_log(tmp_path / "bad.log", readings | {3: float("nan")})
 
 
 def test_pick_needs_readings():
@@ -65,14 +116,14 @@ def test_cli():
     result = run_cli("ellna.trim", CASES / "trim_falling.log")
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["code = 8", "s21_1g5_db = 12.9000"]
-    assert parse_figures(run_cli("ellna.trim", CASES / "trim_tie.log").stdout) == {
-        "code": 3, "s21_1g5_db": 13.15}
+    assert parse_figures(run_cli("ellna.trim", CASES / "trim_tie_rising.log").stdout) == {
+        "code": 7, "s21_1g5_db": 12.85}
 
 
-@pytest.mark.parametrize("name", ["does_not_exist.log", "missing_code.log", "repeated_code.log",
-                                  "non_numeric.log", "truncated.log", "empty.log",
-                                  "out_of_range.log"])
+@pytest.mark.parametrize("name", [name for name, _ in GARBLED])
 def test_cli_bad_log(name):
     result = run_cli("ellna.trim", CASES / name)
     assert result.returncode != 0
     assert "code =" not in result.stdout
+    assert result.stderr.startswith("error: ")
+    assert "Traceback" not in result.stderr

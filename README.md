@@ -82,7 +82,17 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 
 ## Production trim
 
-The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` picks the code nearest 13 dB, the lower code on a tie. The full band and the noise figure are then measured at that code. At typical the picked code is 4 or 5, and the 8 mismatch samples at each corner pick codes 3 to 12, with one exception listed in `signoff/pending`.
+The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` picks the code nearest 13 dB, the lower code on a tie. The readings go through a tester log (`tester.log` in the run folder) in a strict format:
+
+```
+# code s21_1g5_db
+0 10.3931
+...
+15 15.4727
+# end 16 readings
+```
+
+The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4 or 5, and the 8 mismatch samples at each corner pick codes 3 to 12, with one exception listed in `signoff/pending`.
 
 ## Layout of the repository
 
