@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ellna import noise, sparams, trim
+from ellna import iip3, noise, sparams, trim
 from ellna.reader import MeasurementError, read_wrdata
 from ellna.sinefit import tone_gain
 
@@ -22,6 +22,11 @@ TONE_HZ = 1.5e9
 TONE_DBM = -35.0
 TONE_START = 10e-6
 TONE_PERIODS = 90
+
+TWO_TONE_HZ = (1.500e9, 1.520e9)
+TWO_TONE_DBM = (-35.0, -30.0)
+TWO_TONE_STEP = 5e-12
+TWO_TONE_WINDOWS = 3
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small", re.M)
 
@@ -198,6 +203,67 @@ wrdata tone.dat v(source) v(rfout)
     return gain
 
 
+def two_tone(run, code, pin_dbm):
+    # Each tone is a source of its own in series, so both see the one 50 ohm.
+    emf = (8 * 50 * 10 ** ((pin_dbm - 30) / 10)) ** 0.5
+    f1, f2 = TWO_TONE_HZ
+    window = 1 / abs(f2 - f1)
+    stop = TWO_TONE_WINDOWS * window
+    name = f"twotone_m{abs(pin_dbm):.0f}"
+    body = f"""Vsup vsup 0 {{vdd}}
+Vpd pdsrc 0 0
+Vtone1 source tone2 dc 0 sin(0 {emf:.6g} {f1:g} 0)
+Vtone2 tone2 0 dc 0 sin(0 {emf:.6g} {f2:g} 0)
+Rsource source rfin 50
+Rload rfout 0 50
+.param code={code}
+* Hold the solution to a tighter tolerance than the default, because the IM3
+* products sit 40 to 60 dB under the tones.
+.option reltol=1e-5
+.control
+save v(source) v(rfout) i(Vsup)
+op
+let supply = -i(Vsup)
+echo "supply $&supply"
+tran {TWO_TONE_STEP:g} {stop:.6g} 0 {TWO_TONE_STEP:g}
+let last = length(time) - 1
+let current = -i(Vsup)
+let supply = current[last]
+echo "supply $&supply"
+wrdata {name}.dat v(source) v(rfout)
+.endc"""
+    output = simulate(run, name, f"Ellna two-tone at {pin_dbm:g} dBm a tone", body)
+    check_alive(supply_currents(output, 2), "two-tone")
+    data = read_wrdata(Path(run["dir"]) / f"{name}.dat")
+    result = iip3.two_tone(data.scale, data.vector("v(source)"), data.vector("v(rfout)"), f1, f2)
+    log(f"tester: {run['corner']}: {pin_dbm:g} dBm a tone, IIP3 {result.iip3_dbm:.2f} dBm ({result.worse} product)")
+    return result
+
+
+def level_figures(result, pin_dbm):
+    """Two-tone figures named after the power a tone, iip3_m35_dbm at -35 dBm."""
+    label = f"m{abs(pin_dbm):.0f}" if pin_dbm < 0 else f"p{pin_dbm:.0f}"
+    figures = {}
+    for name, value in iip3.figures(result).items():
+        base, unit = name.rsplit("_", 1)
+        figures[f"{base}_{label}_{unit}"] = value
+    return figures
+
+
+def run_two_tone(run):
+    code, _ = pick_code(run)
+    figures = {"code": code}
+    worst = None
+    for pin_dbm in TWO_TONE_DBM:
+        result = two_tone(run, code, pin_dbm)
+        figures |= level_figures(result, pin_dbm)
+        if worst is None or result.iip3_dbm < worst.iip3_dbm:
+            worst = result
+    figures["iip3_dbm"] = worst.iip3_dbm
+    figures["oip3_dbm"] = worst.oip3_dbm
+    return figures
+
+
 def run_trim(run):
     code, readings = pick_code(run)
     figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
@@ -212,14 +278,17 @@ def run_function(run):
     return {"code": code} if gain is None else {"code": code, "gain_db": gain}
 
 
+PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim and power-up test of Ellna under signoff.")
-    parser.add_argument("procedure", choices=("trim", "function"))
+    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim, power-up and two-tone tests of Ellna under signoff.")
+    parser.add_argument("procedure", choices=PROCEDURES)
     args = parser.parse_args(argv)
 
     try:
         run = environment()
-        figures = (run_trim if args.procedure == "trim" else run_function)(run)
+        figures = PROCEDURES[args.procedure](run)
     except (TesterError, MeasurementError) as error:
         log(f"tester: {error}")
         return 1

@@ -6,7 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+# Keep numpy to one thread, since the machine's cores are shared with simulations.
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]

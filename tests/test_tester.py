@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import write_wrdata
-from ellna import plots, tester
+from ellna import iip3, plots, tester
 from ellna.reader import MeasurementError, read_wrdata
 
 SWEEP_OUTPUT = "".join(f"supply 0.0183\nreading {code} {11 + 0.25 * code}\n" for code in range(16))
@@ -48,6 +48,19 @@ def test_needs_signoff_environment(monkeypatch):
     with pytest.raises(tester.TesterError, match="not run by signoff"):
         tester.environment()
     assert tester.main(["trim"]) == 1
+    assert tester.main(["twotone"]) == 1
+
+
+def test_two_tone_figures_carry_the_level():
+    result = iip3.TwoTone(pin_dbm=-35.0, gain_db=12.9, iip3_lower_dbm=-11.2, iip3_upper_dbm=-11.3,
+                          im3_lower_dbc=-47.6, im3_upper_dbc=-47.4, residual=0.01)
+    figures = tester.level_figures(result, -35.0)
+    print(sorted(figures))
+    assert figures["iip3_m35_dbm"] == pytest.approx(-11.3)
+    assert figures["oip3_m35_dbm"] == pytest.approx(1.6)
+    assert figures["gain_m35_db"] == pytest.approx(12.9)
+    assert figures["im3_upper_m35_dbc"] == pytest.approx(-47.4)
+    assert "iip3_p5_dbm" in tester.level_figures(result, 5.0)
 
 
 def test_scale_written_twice_is_dropped(tmp_path):
