@@ -5,7 +5,12 @@ CONFIG := signoff/ellna.toml
 CORNER ?= tt_1v80_27
 TYPICAL := tt_1v80_27
 
-.PHONY: all sim corners trim plots test check layout model iip3 clean
+CROSSINGS := ss_lowrc_1v62_85 ss_lowrc_1v62_m40 ss_highrc_1v98_m40 ss_lowrc_1v98_m40 \
+  ff_highrc_1v98_m40 ff_highrc_1v62_85 ff_lowrc_1v62_85 fs_1v62_m40 sf_1v62_85
+CROSSING_BENCHES := trim current function stability startup headroom
+JOBS ?= 1
+
+.PHONY: all sim corners trim plots test check crossings layout model iip3 clean
 
 all: sim
 
@@ -32,6 +37,17 @@ plots: sim
 # Production trim at one corner
 trim: $(PYTHON)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+# Run every bench at every crossing, then tabulate what each run judged.
+# Each bench keeps one run folder, so benches run side by side and crossings one after another.
+crossings: $(PYTHON)
+	@test $(JOBS) -ge 1 -a $(JOBS) -le 4 || { echo "make crossings: JOBS must be 1 to 4"; exit 1; }
+	rm -rf build/crossings
+	@status=0; \
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I BENCH sh runs/crossings.sh BENCH $(CROSSINGS) || status=1; \
+	$(PYTHON) -m ellna.crossings build/crossings --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) > build/crossings/tables.md || status=1; \
+	cat build/crossings/tables.md; \
+	exit $$status
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -78,6 +78,7 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 | `make plots` | The typical run of `make sim`, plotted into `doc/` |
 | `make test` | The measurement tests (pytest) |
 | `make check` | The tests, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | Every bench at each of the nine crossings, outside CI, tabulated into `build/crossings/tables.md` |
 | `make layout`, `make model`, `make iip3` | Not built yet, so they stop with an error |
 
 ## Production trim
@@ -94,13 +95,20 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 
 The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4 or 5, and the 8 mismatch samples at each corner pick codes 3 to 12, with one exception listed in `signoff/pending`.
 
+## Runs outside CI
+
+The crossings of the specification's ranges that no locked corner holds (slow transistors with low resistors, fast with high resistors, the skewed processes) are corners of `runs/crossings.toml`, which includes the sign-off configuration. `make crossings` runs every bench of the amplifier once at each of them, one bench after another with `JOBS=1`, or up to four benches at once with `JOBS=4`, and collects each run's `spec/values.csv` into one table per bench. `CROSSINGS=NAME` limits it to one crossing. It fails when a run misses a row or gives no values, so read the tables for the figures.
+
+The two-tone intercept on transistors runs from `runs/twotone.toml`, for example `signoff sim runs/twotone.toml twotone --corner ss_1v62_m40`. Its record is in `doc/iip3_transistors.rst`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device and an estimated wire-load group |
 | `benches/` | ngspice decks and the shared fixture, with the script that writes the headroom deck |
-| `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, settling, trim picker and the tester procedure |
+| `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, two-tone intercept, settling, trim picker and the tester procedures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `runs/` | Configurations for runs outside CI: the crossings and the two-tone on transistors |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, results and design failures |
