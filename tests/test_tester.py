@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import write_wrdata
-from ellna import plots, tester
+from ellna import iip3, plots, tester
 from ellna.reader import MeasurementError, read_wrdata
 
 SWEEP_OUTPUT = "".join(f"supply 0.0183\nreading {code} {11 + 0.25 * code}\n" for code in range(16))
@@ -19,6 +19,22 @@ def test_supply_readings_are_counted():
         tester.supply_currents("no readings here\n", 1)
 
 
+@pytest.mark.parametrize("slope", [0.25, -0.25])
+def test_sweep_output_becomes_a_log(tmp_path, slope):
+    # ngspice echoes each reading in exponent form
+    output = "".join(f"supply 0.0183\nreading {code} {11 + slope * code:.6e}\n" for code in range(16))
+    readings = tester.log_readings(output, tmp_path / "tester.log")
+    print((tmp_path / "tester.log").read_text().splitlines()[1])
+    assert readings == {code: pytest.approx(11 + slope * code) for code in range(16)}
+    with pytest.raises(tester.TesterError, match="expected 16 readings"):
+        tester.log_readings(output.replace("reading 9 ", "reading 8 "), tmp_path / "repeated.log")
+    with pytest.raises(MeasurementError, match="not finite"):
+        tester.log_readings(output.replace("reading 9 ", "reading 9 nan\nx "), tmp_path / "nan.log")
+    flat = "".join(f"reading {code} 1.3e+01\n" for code in range(16))
+    with pytest.raises(MeasurementError, match="not monotonic"):
+        tester.log_readings(flat, tmp_path / "flat.log")
+
+
 def test_dead_bias_is_refused():
     tester.check_alive([0.0183, 0.004], "sweep")
     for currents in ([0.0183, 1e-6], [1e-6, 0.0183], [-1e-7]):
@@ -32,6 +48,19 @@ def test_needs_signoff_environment(monkeypatch):
     with pytest.raises(tester.TesterError, match="not run by signoff"):
         tester.environment()
     assert tester.main(["trim"]) == 1
+    assert tester.main(["twotone"]) == 1
+
+
+def test_two_tone_figures_carry_the_level():
+    result = iip3.TwoTone(pin_dbm=-35.0, gain_db=12.9, iip3_lower_dbm=-11.2, iip3_upper_dbm=-11.3,
+                          im3_lower_dbc=-47.6, im3_upper_dbc=-47.4, residual=0.01)
+    figures = tester.level_figures(result, -35.0)
+    print(sorted(figures))
+    assert figures["iip3_m35_dbm"] == pytest.approx(-11.3)
+    assert figures["oip3_m35_dbm"] == pytest.approx(1.6)
+    assert figures["gain_m35_db"] == pytest.approx(12.9)
+    assert figures["im3_upper_m35_dbc"] == pytest.approx(-47.4)
+    assert "iip3_p5_dbm" in tester.level_figures(result, 5.0)
 
 
 def test_scale_written_twice_is_dropped(tmp_path):
