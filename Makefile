@@ -4,8 +4,11 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/ellna.toml
 CORNER ?= tt_1v80_27
 TYPICAL := tt_1v80_27
+# Python with the klayout module, for the drawing
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+GDS := build/gds/ellna_lna1.gds
 
-.PHONY: all sim corners trim plots test check layout model iip3 clean
+.PHONY: all sim corners trim plots test check gds layout layout-plot model iip3 clean
 
 all: sim
 
@@ -36,14 +39,28 @@ trim: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# Draw the input stage from its size table
+gds:
+	$(LAYOUT_PYTHON) layout/ellna_lna1.py $(GDS)
+
+# Sign off the drawn stage, then rerun the amplifier with its extraction
+layout: gds
+	signoff run signoff/ellna_lna1.toml
+	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0
+	@cat build/signoff/ellna.sim.trim/spec/table.md
+
+# Picture of the drawn stage for the documents
+layout-plot: gds
+	GDS=$(GDS) PNG=doc/ellna_lna1_layout.png klayout -zz -r layout/snapshot.py
+
+check: test gds
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-layout model iip3:
+model iip3:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
 

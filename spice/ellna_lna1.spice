@@ -36,12 +36,4 @@ XRg1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.5
 XRcas VCAS VCASL VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XCcas VCASL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 
-* wire loads
-Cw_g1 G1 VSS 20f
-Cw_d1 D1 VSS 30f
-Cw_s2 S2 VSS 15f
-Cw_fb FB VSS 5f
-* bottom plates of Cin (19,800 um2) and Cf (6,300 um2)
-Cb_cin G1 VSS 250f
-Cb_cf D1 VSS 80f
 .ends ellna_lna1

@@ -1,0 +1,20 @@
+Ellna input stage gain
+.include fixture.spice
+
+Vsup vsup 0 {vdd}
+Vpd pdsrc 0 0
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50
+Rout rfout 0 50
+
+.control
+op
+if -i(Vsup) < 2e-3
+  echo "bias never started: no gain printed"
+else
+  ac lin 1 1.5e9 1.5e9
+  let gain_db = db(v(xdut.d1)/v(rfin))
+  print gain_db
+end
+.endc
+.end

@@ -1,0 +1,595 @@
+# Ellna input stage layout
+
+import os
+import sys
+
+import klayout.db as db
+
+# Sizes, one table for the whole cell
+SIZES = {
+    "finger_w": 4.0,
+    "finger_l": 0.15,
+    "m1_fingers": 120,
+    "m2_fingers": 80,
+    "rows": 4,
+    "rl1": {"w": 5.73, "l": 5.8, "legs": 4},
+    "rf": {"w": 5.73, "l": 5.0, "legs": 1},
+    "rg1": {"w": 0.35, "l": 4.5, "legs": 1},
+    "rcas": {"w": 0.35, "l": 5.0, "legs": 1},
+    "rbleed": None,
+    "mim_side": 30.0,
+    "cin_units": 22,
+    "cf_units": 7,
+    "ccas_units": 3,
+}
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# Finger grid of the transistor array
+PITCH = 0.48
+ROW_GAP = 1.01
+BAR_NEAR = 0.34
+BAR_H = 0.33
+HEAD = 0.165
+OUTER = 0.215
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ellna_lna1")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 200.0)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def label(layer, text, x1, y1, x2, y2):
+    pin = layout.layer(*PINS[layer])
+    top.shapes(pin).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    note = layout.layer(*LABELS[layer])
+    top.shapes(note).insert(db.Text(text, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+
+def cut_positions(low, high, size, space, margin):
+    span = high - low - 2 * margin
+    count = max(1, int((span + space) // (size + space) + 1e-9))
+    used = count * size + (count - 1) * space
+    start = round((low + (high - low - used) / 2) / 0.005) * 0.005
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cuts(layer, x1, y1, x2, y2, size, space, margin_x, margin_y=None):
+    margin_y = margin_x if margin_y is None else margin_y
+    for x in cut_positions(x1, x2, size, space, margin_x):
+        for y in cut_positions(y1, y2, size, space, margin_y):
+            rect(layer, x, y, x + size, y + size)
+
+
+def via1(x1, y1, x2, y2):
+    cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.085)
+
+
+def via2(x1, y1, x2, y2):
+    cuts("via2", x1, y1, x2, y2, 0.2, 0.2, 0.085)
+
+
+def via3(x1, y1, x2, y2):
+    cuts("via3", x1, y1, x2, y2, 0.2, 0.2, 0.09)
+
+
+def stack(low, high, x1, y1, x2, y2):
+    # Stack vias and pads from one metal to another over one area
+    order = ["met1", "met2", "met3", "met4"]
+    for lower, upper in zip(order[order.index(low):order.index(high)], order[order.index(low) + 1:order.index(high) + 1]):
+        rect(lower, x1, y1, x2, y2)
+        rect(upper, x1, y1, x2, y2)
+        {"met1": via1, "met2": via2, "met3": via3}[lower](x1, y1, x2, y2)
+
+
+# Transistor array
+def row_sequence(g1, g2):
+    """Strip nets of one row, VSS at both ends, S2 between every other strip."""
+    outer = g1 // 2 + 1
+    drains = g2 // 2
+    inner = outer - 2
+    kinds = []
+    placed = 0
+    for step in range(inner + drains):
+        want = round((step + 1) * drains / (inner + drains))
+        if want > placed:
+            kinds.append("D1")
+            placed += 1
+        else:
+            kinds.append("VSS")
+    strips = ["VSS"]
+    for kind in kinds + ["VSS"]:
+        strips += ["S2", kind]
+    return strips
+
+
+def split(total, parts):
+    base = [total // parts // 2 * 2] * parts
+    left = total - sum(base)
+    for i in range(parts):
+        if left <= 0:
+            break
+        base[i] += 2
+        left -= 2
+    return base
+
+
+rows = SIZES["rows"]
+W = SIZES["finger_w"]
+g1_rows = split(SIZES["m1_fingers"], rows)
+g2_rows = split(SIZES["m2_fingers"], rows)
+sequences = [row_sequence(g1_rows[r], g2_rows[r]) for r in range(rows)]
+last = max(len(s) for s in sequences) - 1
+
+
+def xs(i):
+    return i * PITCH
+
+
+def xg(j):
+    return (j + 0.5) * PITCH
+
+
+def row_y(r):
+    return r * (W + ROW_GAP)
+
+
+def bar_y(k):
+    """Lower edge of the gate bar at boundary k (below row k)."""
+    if k == 0:
+        return -BAR_NEAR - BAR_H
+    return row_y(k - 1) + W + BAR_NEAR
+
+
+def bar_net(k):
+    return "G1" if k % 2 == 0 else "VCASL"
+
+
+# Row contents: strip nets and gate kinds, with the dummies and the replica
+rows_strips = []
+rows_gates = []
+for r in range(rows):
+    strips = ["VSS"] + sequences[r] + ["VSS"]
+    gates = ["dummy"]
+    for j in range(len(sequences[r]) - 1):
+        pair = {strips[j + 1], strips[j + 2]}
+        gates.append("G1" if "VSS" in pair else "VCASL")
+    gates.append("dummy")
+    if r == 1:
+        strips = strips[:-1] + ["VSS", "R1", "IB1", "IB1"]
+        gates = gates[:-1] + ["dummy", "IB1", "VCASL", "dummy"]
+    rows_strips.append(strips)
+    rows_gates.append(gates)
+
+
+def strip_x(i):
+    return xs(i - 1)
+
+
+def gate_x(j):
+    return xg(j - 1)
+
+
+def gate_side(r, net):
+    """Boundary index where gates of this net in row r are contacted."""
+    below, above = r, r + 1
+    return below if bar_net(below) == net else above
+
+
+contacted = {k: [] for k in range(rows + 1)}
+for r in range(rows):
+    y0 = row_y(r)
+    strips = rows_strips[r]
+    gates = rows_gates[r]
+    left = strip_x(0) - OUTER
+    right = strip_x(len(strips) - 1) + OUTER
+    rect("diff", left, y0, right, y0 + W)
+    rect("nsdm", left - 0.125, y0 - 0.125, right + 0.125, y0 + W + 0.125)
+
+    # Contact every strip but the replica's inner node
+    for i, net in enumerate(strips):
+        if net == "R1":
+            continue
+        x = strip_x(i)
+        cuts("licon", x - 0.085, y0, x + 0.085, y0 + W, 0.17, 0.17, 0.0, 0.2)
+        rect("li", x - 0.085, y0 + 0.135, x + 0.085, y0 + W - 0.135)
+        cuts("mcon", x - 0.085, y0 + 0.135, x + 0.085, y0 + W - 0.135, 0.17, 0.19, 0.0, 0.15)
+        rect("met1", x - 0.13, y0, x + 0.13, y0 + W)
+
+    # Draw each gate to its bar, or short for dummies
+    for j, kind in enumerate(gates):
+        x = gate_x(j)
+        low, high = y0 - 0.13, y0 + W + 0.13
+        if kind in ("G1", "VCASL") and not (r == 1 and j >= len(gates) - 3):
+            k = gate_side(r, kind)
+            contacted[k].append(x)
+            if k == r:
+                low = bar_y(k)
+            else:
+                high = bar_y(k) + BAR_H
+        rect("poly", x - 0.075, low, x + 0.075, high)
+
+# Gate bars: poly, contacts, li and first metal along each boundary
+bar_ends = {}
+for k, xlist in contacted.items():
+    if not xlist:
+        continue
+    x1, x2 = min(xlist) - HEAD, max(xlist) + HEAD
+    yb = bar_y(k)
+    rect("poly", x1, yb, x2, yb + BAR_H)
+    rect("li", x1, yb, x2, yb + BAR_H)
+    rect("met1", x1, yb, x2, yb + BAR_H)
+    for x in sorted(set(xlist)):
+        rect("licon", x - 0.085, yb + 0.08, x + 0.085, yb + 0.25)
+        rect("mcon", x - 0.085, yb + 0.08, x + 0.085, yb + 0.25)
+    rect("npc", x1 - 0.02, yb - 0.02, x2 + 0.02, yb + BAR_H + 0.02)
+    bar_ends[k] = (x1, x2)
+
+
+def poly_head(x, yc, metal=False):
+    rect("poly", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
+    rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+    rect("li", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
+    rect("npc", x - 0.185, yc - 0.185, x + 0.185, yc + 0.185)
+    if metal:
+        rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
+        rect("met1", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
+
+
+def tie(gate, strip, r_low, r_high, yc):
+    """Join a dummy head to the li of an outer strip in rows r_low..r_high."""
+    xs_ = strip_x(strip)
+    ys = [yc - HEAD, yc + HEAD]
+    for r in (r_low, r_high):
+        ys += [row_y(r) + 0.135, row_y(r) + W - 0.135]
+    rect("li", xs_ - 0.085, min(ys), xs_ + 0.085, max(ys))
+    rect("li", min(xs_, gate_x(gate)) - 0.085, yc - HEAD, max(xs_, gate_x(gate)) + 0.085, yc + HEAD)
+
+
+def extend_poly(gate, y1, y2):
+    x = gate_x(gate)
+    rect("poly", x - 0.075, y1, x + 0.075, y2)
+
+
+def bar_center(k):
+    return bar_y(k) + BAR_H / 2
+
+
+# Left dummies, tied in pairs on the VCASL boundaries
+for r in range(0, rows, 2):
+    k = r + 1
+    yc = bar_center(k)
+    extend_poly(0, row_y(r) + W, yc)
+    extend_poly(0, yc, row_y(r + 1))
+    poly_head(gate_x(0), yc)
+    tie(0, 0, r, r + 1, yc)
+
+# Right dummy of row 0, tied below the array
+end0 = len(rows_gates[0]) - 1
+y_low = bar_y(0) - 0.21 - 0.3 - HEAD
+extend_poly(end0, y_low, row_y(0))
+poly_head(gate_x(end0), y_low)
+tie(end0, end0 + 1, 0, 0, y_low)
+
+# Right dummies of rows 1 to 3 share one poly line, tied on boundary 3
+if rows >= 4:
+    yc = bar_center(3)
+    extend_poly(end0, row_y(1) + W, row_y(2))
+    extend_poly(end0, row_y(2) + W, row_y(3))
+    poly_head(gate_x(end0), yc)
+    tie(end0, end0 + 1, 2, 3, yc)
+for r in range(4, rows, 2):
+    k = r + 1
+    yc = bar_center(k)
+    extend_poly(end0, row_y(r) + W, row_y(r + 1))
+    poly_head(gate_x(end0), yc)
+    tie(end0, end0 + 1, r, r + 1, yc)
+
+# Replica: M1R gate to its drain, M2R gate on the VCASL bar
+rep_gate, cas_gate, rep_dummy = end0 + 1, end0 + 2, end0 + 3
+yc2 = bar_center(2)
+extend_poly(rep_gate, row_y(1) + W, yc2)
+poly_head(gate_x(rep_gate), yc2, metal=True)
+yc1 = bar_center(1)
+extend_poly(cas_gate, yc1, row_y(1))
+x_bar1 = bar_ends[1][1]
+rect("poly", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
+rect("li", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
+rect("met1", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
+xc = gate_x(cas_gate)
+rect("licon", xc - 0.085, bar_y(1) + 0.08, xc + 0.085, bar_y(1) + 0.25)
+rect("mcon", xc - 0.085, bar_y(1) + 0.08, xc + 0.085, bar_y(1) + 0.25)
+rect("npc", x_bar1 - 0.1, bar_y(1) - 0.02, xc + 0.185, bar_y(1) + BAR_H + 0.02)
+extend_poly(rep_dummy, row_y(1) + W, yc2)
+poly_head(gate_x(rep_dummy), yc2)
+tie(rep_dummy, rep_dummy + 1, 1, 1, yc2)
+ib1_strips = [i for i, net in enumerate(rows_strips[1]) if net == "IB1"]
+for i in ib1_strips:
+    rect("met1", strip_x(i) - 0.13, row_y(1) + W - 0.1, strip_x(i) + 0.13, bar_y(2) + BAR_H)
+array_right = strip_x(len(rows_strips[1]) - 1) + OUTER
+array_left = strip_x(0) - OUTER
+
+# Side exits of the bars on second metal
+exit_right = array_right + 0.5
+exit_left = array_left - 0.6
+ring_in_left = exit_left - 1.0
+ring_in_right = exit_right + 1.0
+side_runs = {}
+for k in range(rows + 1):
+    yb = bar_y(k)
+    yc = bar_center(k)
+    if bar_net(k) == "G1":
+        x_far = bar_ends[k][0]
+        rect("met1", exit_left - 0.4, yb, x_far, yb + BAR_H)
+        rect("met1", exit_left - 0.4, yc - 0.3, array_left - 0.2, yc + 0.3)
+        via1(exit_left - 0.4, yc - 0.3, exit_left + 0.2, yc + 0.3)
+        side_runs[k] = ("G1", yc)
+    else:
+        rect("met1", bar_ends[k][1] - 0.1, yb, exit_right + 0.4, yb + BAR_H)
+        rect("met1", array_right + 0.2, yc - 0.3, exit_right + 0.4, yc + 0.3)
+        via1(exit_right - 0.2, yc - 0.3, exit_right + 0.4, yc + 0.3)
+        side_runs[k] = ("VCASL", yc)
+# IB1 from the replica head to the right side
+rect("met1", gate_x(rep_gate) - HEAD, bar_y(2), exit_right + 0.4, bar_y(2) + BAR_H)
+rect("met1", array_right + 0.2, yc2 - 0.3, exit_right + 0.4, yc2 + 0.3)
+via1(exit_right - 0.2, yc2 - 0.3, exit_right + 0.4, yc2 + 0.3)
+
+# Guard ring of substrate taps
+ring_bottom = y_low - HEAD - 0.8
+ring_top = bar_y(rows) + BAR_H + 0.8
+ring_w = 0.41
+ring = [
+    (ring_in_left - ring_w, ring_bottom - ring_w, ring_in_right + ring_w, ring_bottom),
+    (ring_in_left - ring_w, ring_top, ring_in_right + ring_w, ring_top + ring_w),
+    (ring_in_left - ring_w, ring_bottom, ring_in_left, ring_top),
+    (ring_in_right, ring_bottom, ring_in_right + ring_w, ring_top),
+]
+for x1, y1, x2, y2 in ring:
+    rect("tap", x1, y1, x2, y2)
+    rect("li", x1, y1, x2, y2)
+    rect("met1", x1, y1, x2, y2)
+    cuts("licon", x1, y1, x2, y2, 0.17, 0.17, 0.12)
+    cuts("mcon", x1, y1, x2, y2, 0.17, 0.19, 0.12)
+rect("psdm", ring_in_left - ring_w - 0.125, ring_bottom - ring_w - 0.125, ring_in_right + ring_w + 0.125, ring_bottom + 0.125)
+rect("psdm", ring_in_left - ring_w - 0.125, ring_top - 0.125, ring_in_right + ring_w + 0.125, ring_top + ring_w + 0.125)
+rect("psdm", ring_in_left - ring_w - 0.125, ring_bottom, ring_in_left + 0.125, ring_top)
+rect("psdm", ring_in_right - 0.125, ring_bottom, ring_in_right + ring_w + 0.125, ring_top)
+ring_out_left = ring_in_left - ring_w - 0.125
+ring_out_right = ring_in_right + ring_w + 0.125
+
+# Vertical straps beside the array, third metal
+x0 = ring_out_right + 0.8
+strap = {
+    "IB1": (x0, x0 + 0.6),
+    "VCASL": (x0 + 1.2, x0 + 2.2),
+    "VSS": (x0 + 2.8, x0 + 4.0),
+    "S2": (x0 + 4.6, x0 + 5.6),
+    "D1": (x0 + 6.2, x0 + 8.2),
+}
+g1_strap = (ring_out_left - 2.2, ring_out_left - 0.8)
+
+# Source, cascode node and drain buses, second metal
+bands = [(0.2, 1.2), (1.5, 2.5), (2.8, 3.8)]
+bus_order = ["VSS", "S2", "D1"]
+bus_y = {}
+for r in range(rows):
+    y0 = row_y(r)
+    order = bus_order if r % 2 == 0 else bus_order[::-1]
+    for net, (b1, b2) in zip(order, bands):
+        ya, yb = y0 + b1, y0 + b2
+        x_end = strap[net][1]
+        rect("met2", strip_x(0) - 0.13, ya, x_end, yb)
+        for i, strip_net in enumerate(rows_strips[r]):
+            if strip_net == net:
+                x = strip_x(i)
+                via1(x - 0.13, ya, x + 0.13, yb)
+        via2(strap[net][0], ya, x_end, yb)
+        bus_y.setdefault(net, []).append((ya, yb))
+        if net == "VSS":
+            via1(ring_in_right, ya, ring_in_right + ring_w, yb)
+
+# Gate and bias runs across the ring
+for k, (net, yc) in side_runs.items():
+    if net == "G1":
+        rect("met2", g1_strap[0], yc - 0.3, exit_left + 0.2, yc + 0.3)
+        via2(g1_strap[0], yc - 0.3, g1_strap[1], yc + 0.3)
+    else:
+        rect("met2", exit_right - 0.2, yc - 0.3, strap["VCASL"][1], yc + 0.3)
+        via2(strap["VCASL"][0], yc - 0.3, strap["VCASL"][1], yc + 0.3)
+rect("met2", exit_right - 0.2, yc2 - 0.3, strap["IB1"][1], yc2 + 0.3)
+via2(strap["IB1"][0], yc2 - 0.3, strap["IB1"][1], yc2 + 0.3)
+
+
+# Poly resistors, res_high_po
+def resistor(cx, y_bottom, w, l):
+    """One vertical leg; returns the met1 heads (bottom, top)."""
+    half = l / 2 + 2.08
+    cy = y_bottom + half
+    rect("poly", cx - w / 2, cy - half, cx + w / 2, cy + half)
+    rect("polyres", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
+    rpm_half = max(w / 2 + 0.2, 0.635)
+    rect("rpm", cx - rpm_half, cy - half - 0.2, cx + rpm_half, cy + half + 0.2)
+    rect("npc", cx - w / 2 - 0.095, cy - half - 0.095, cx + w / 2 + 0.095, cy + half + 0.095)
+    rect("psdm", cx - rpm_half - 0.2, cy - half - 0.4, cx + rpm_half + 0.2, cy + half + 0.4)
+    count = max(1, int((w - 0.16 + 0.52) // 0.71))
+    used = count * 0.19 + (count - 1) * 0.52
+    heads = []
+    for sign in (-1, 1):
+        inner = cy + sign * l / 2
+        outer = cy + sign * half
+        for n in range(count):
+            x = cx - used / 2 + n * 0.71
+            rect("licon", x, inner, x + 0.19, inner + sign * 2.0)
+        rect("li", cx - w / 2, inner - sign * 0.08, cx + w / 2, outer)
+        mx = max(w / 2 - 0.08, 0.085)
+        cuts("mcon", cx - mx, min(inner, outer), cx + mx, max(inner, outer), 0.17, 0.19, 0.0, 0.09)
+        m1x = max(w / 2 - 0.02, 0.125)
+        box = (cx - m1x, min(inner, outer) + 0.025, cx + m1x, max(inner, outer) - 0.06)
+        rect("met1", *box)
+        heads.append(box)
+    return heads
+
+
+def resistor_height(size):
+    return size["l"] + 4.16
+
+
+# Load RL1 below the array, legs side by side
+rl1 = SIZES["rl1"]
+rl1_top = ring_bottom - ring_w - 1.2
+rl1_bottom = rl1_top - resistor_height(rl1)
+leg_pitch = rl1["w"] + 1.6
+rl1_heads = []
+for n in range(rl1["legs"]):
+    cx = array_left + rl1["w"] / 2 + n * leg_pitch
+    rl1_heads.append(resistor(cx, rl1_bottom, rl1["w"], rl1["l"]))
+vdd_box = (rl1_heads[0][0][0], rl1_heads[0][0][1] + 0.1, rl1_heads[-1][0][2], rl1_heads[0][0][3] - 0.1)
+d1_low = (rl1_heads[0][1][0], rl1_heads[0][1][1] + 0.1, strap["D1"][1], rl1_heads[0][1][3] - 0.1)
+rect("met2", *vdd_box)
+rect("met2", *d1_low)
+for bottom, top_head in rl1_heads:
+    via1(bottom[0], bottom[1] + 0.1, bottom[2], bottom[3] - 0.1)
+    via1(top_head[0], top_head[1] + 0.1, top_head[2], top_head[3] - 0.1)
+via2(strap["D1"][0], d1_low[1], strap["D1"][1], d1_low[3])
+label("met2", "VDD", vdd_box[0], vdd_box[1], vdd_box[0] + 2.0, vdd_box[3])
+
+# Feedback, gate bias and cascode filter resistors above the array
+res_bottom = ring_top + ring_w + 1.6
+rf = SIZES["rf"]
+rg1 = SIZES["rg1"]
+rcas = SIZES["rcas"]
+rf_x = array_left + rf["w"] / 2
+rg1_x = rf_x + rf["w"] / 2 + 2.5
+rcas_x = strap["IB1"][0] - 4.0
+rf_heads = resistor(rf_x, res_bottom, rf["w"], rf["l"])
+rg1_heads = resistor(rg1_x, res_bottom, rg1["w"], rg1["l"])
+rcas_heads = resistor(rcas_x, res_bottom, rcas["w"], rcas["l"])
+
+# G1: Rf and Rg1 lower heads to the G1 strap
+g1_top = rf_heads[0][3]
+low = rf_heads[0]
+rect("met2", g1_strap[0], low[1] + 0.1, rg1_heads[0][2], low[3] - 0.1)
+via1(low[0], low[1] + 0.1, low[2], low[3] - 0.1)
+rb = rg1_heads[0]
+via1(rb[0], rb[1] + 0.1, rb[2], rb[3] - 0.1)
+via2(g1_strap[0], low[1] + 0.1, g1_strap[1], low[3] - 0.1)
+rect("met3", g1_strap[0], bar_center(0) - 0.3, g1_strap[1], g1_top)
+
+# IB1: Rg1 upper head to the IB1 strap
+rt = rg1_heads[1]
+ib1_run = (rt[0], rt[1] + 0.1, strap["IB1"][1], rt[3] - 0.1)
+rect("met2", *ib1_run)
+via1(rt[0], rt[1] + 0.1, rt[2], rt[3] - 0.1)
+via2(strap["IB1"][0], ib1_run[1], strap["IB1"][1], ib1_run[3])
+rect("met3", strap["IB1"][0], yc2 - 0.3, strap["IB1"][1], ib1_run[3])
+label("met3", "IB1", strap["IB1"][0], yc2 + 1.0, strap["IB1"][1], yc2 + 2.0)
+
+# VCASL: Rcas lower head to its strap; VCAS on the upper head
+cb = rcas_heads[0]
+rect("met2", cb[0], cb[1] + 0.1, strap["VCASL"][1], cb[3] - 0.1)
+via1(cb[0], cb[1] + 0.1, cb[2], cb[3] - 0.1)
+via2(strap["VCASL"][0], cb[1] + 0.1, strap["VCASL"][1], cb[3] - 0.1)
+ct = rcas_heads[1]
+label("met1", "VCAS", ct[0], ct[1], ct[2], ct[3])
+
+# FB: Rf upper head up to fourth metal
+ft = rf_heads[1]
+stack("met1", "met4", ft[0], ft[1] + 0.1, ft[2], ft[3] - 0.1)
+fb_run = (ft[0], ft[1] + 0.1, None, ft[3] - 0.1)
+
+# Straps: VSS and S2 span the buses, D1 reaches down to RL1
+all_bus = [y for pair in bus_y.values() for y in pair]
+bus_low = min(a for a, b in all_bus)
+bus_high = max(b for a, b in all_bus)
+rect("met3", strap["S2"][0], bus_low, strap["S2"][1], bus_high)
+vcasl_top = ft[3] + 2.4
+rect("met3", strap["VCASL"][0], bar_y(1), strap["VCASL"][1], vcasl_top)
+label("met3", "D1", strap["D1"][0], bus_low, strap["D1"][1], bus_low + 1.0)
+
+
+# MIM capacitors, cap_mim_m3_1
+SIDE = SIZES["mim_side"]
+GAP = 2.0
+MIM_PITCH = SIDE + GAP
+
+
+def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0):
+    """Units at (column, row) slots; one bottom plate and one top sheet."""
+    plate = db.Region()
+    sheet = db.Region()
+    for col, row in slots:
+        x = origin_x + col * MIM_PITCH
+        y = origin_y + row * MIM_PITCH
+        rect("capm", x, y, x + SIDE, y + SIDE)
+        cuts("via3", x + 0.3, y + 0.3, x + SIDE - 0.3, y + SIDE - 0.3, 0.2, 0.2, 0.0)
+        plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad), nm(x + SIDE + plate_net_pad), nm(y + SIDE + plate_net_pad)))
+        sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + SIDE - 0.195), nm(y + SIDE - 0.195)))
+        if (col + 1, row) in slots:
+            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + MIM_PITCH + SIDE - 0.195), nm(y + SIDE - 0.195)))
+        if (col, row + 1) in slots:
+            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + SIDE - 0.195), nm(y + MIM_PITCH + SIDE - 0.195)))
+    top.shapes(index["met3"]).insert(plate.merged())
+    top.shapes(index["met4"]).insert(sheet.merged())
+
+
+def slots_by_column(count, rows_max, skip_far=False):
+    slots = []
+    col = 0
+    while len(slots) < count:
+        for row in range(rows_max):
+            if len(slots) < count:
+                slots.append((col, row))
+        col += 1
+    return slots
+
+
+field_bottom = rl1_bottom - 0.6
+field_rows = 5
+
+# Cin left of the array, bottom plate on G1 joined to the strap
+cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_units"], field_rows)]
+cin_x = g1_strap[0] - 1.0 + 0.8 - SIDE
+mim_field(cin_x, field_bottom, cin_slots)
+rect("met3", g1_strap[0] - 1.0, bar_center(0) - 0.3, g1_strap[1], g1_top)
+label("met4", "IN", cin_x + 5.0, field_bottom + 5.0, cin_x + 7.0, field_bottom + 7.0)
+
+# Cf right of the straps, bottom plate on D1 joined to the strap
+cf_x = strap["D1"][1] + 0.2
+cf_slots = slots_by_column(SIZES["cf_units"], 4)
+mim_field(cf_x, field_bottom, cf_slots, plate_net_pad=1.0)
+rect("met3", strap["D1"][0], d1_low[1], cf_x, bus_high)
+rect("met4", fb_run[0], fb_run[1], cf_x + 1.0, fb_run[3])
+
+# Ccas above the resistors, bottom plate on VSS, top plate on VCASL
+ccas_x = array_left
+ccas_y = vcasl_top + 3.0
+ccas_slots = [(0, r) for r in range(SIZES["ccas_units"])]
+mim_field(ccas_x, ccas_y, ccas_slots)
+rect("met3", strap["VSS"][0], bus_low, strap["VSS"][1], ccas_y + 2.0)
+rect("met3", ccas_x + SIDE, ccas_y, strap["VSS"][1], ccas_y + 2.0)
+via3(strap["VCASL"][0], vcasl_top - 1.0, strap["VCASL"][1], vcasl_top)
+rect("met4", ccas_x + SIDE - 1.0, vcasl_top - 1.0, strap["VCASL"][1], ccas_y + 1.0)
+label("met1", "VSS", ring[0][0] + 1.0, ring[0][1], ring[0][0] + 2.0, ring[0][3])
+
+# Write the cell
+target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ellna_lna1.gds"
+os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+layout.write(target)
+box = top.dbbox()
+print(f"ellna_lna1: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, written to {target}")

@@ -41,6 +41,12 @@ The plot is made by `make plots` from the typical run of `make sim`, on the sche
 
 The noise figure misses its limit at the two hot corners, and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
 
+## Drawn input stage
+
+The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db script whose size table sits at its top. M1 and M2 share one diffusion in four rows of interleaved fingers, with the replica M1R and M2R at the end of the second row and dummies at every row end, inside a substrate guard ring. Cin lies to the left on the G1 side and Cf to the right on the D1 side, so both gate and drain wiring stay short. `signoff/ellna_lna1.toml` signs the stage off alone (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds its stage-gain row, and every row of `signoff/ellna.toml` runs on the extracted stage.
+
+![Drawn input stage](doc/ellna_lna1_layout.png)
+
 ## Ports
 
 | Port | Direction | Description |
@@ -77,8 +83,11 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 | `make trim CORNER=ss_1v62_m40` | The production trim at one corner |
 | `make plots` | The typical run of `make sim`, plotted into `doc/` |
 | `make test` | The measurement tests (pytest) |
-| `make check` | The tests, then `signoff run` on each configuration in `signoff/` |
-| `make layout`, `make model`, `make iip3` | Not built yet, so they stop with an error |
+| `make check` | The tests, the drawing of the input stage, then `signoff run` on each configuration in `signoff/` |
+| `make gds` | Draws the input stage into `build/gds/ellna_lna1.gds` |
+| `make layout` | Draws the input stage, signs it off alone, then reruns the trim bench at typical on its extraction |
+| `make layout-plot` | Writes the picture of the drawn input stage into `doc/` |
+| `make model`, `make iip3` | Not built yet, so they stop with an error |
 
 ## Production trim
 
