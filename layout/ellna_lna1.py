@@ -9,16 +9,16 @@ import klayout.db as db
 SIZES = {
     "finger_w": 4.0,
     "finger_l": 0.15,
-    "m1_fingers": 120,
-    "m2_fingers": 80,
+    "m1_fingers": 140,
+    "m2_fingers": 60,
     "rows": 4,
-    "rl1": {"w": 5.73, "l": 5.8, "legs": 4},
-    "rf": {"w": 5.73, "l": 5.0, "legs": 1},
+    "rl1": {"w": 5.73, "l": 7.6, "legs": 4},
+    "rf": {"w": 5.73, "l": 5.2, "legs": 1},
     "rg1": {"w": 0.35, "l": 4.5, "legs": 1},
     "rcas": {"w": 0.35, "l": 5.0, "legs": 1},
-    "rbleed": None,
+    "rbleed": {"w": 5.73, "l": 2.4, "legs": 1},
     "mim_side": 30.0,
-    "cin_units": 22,
+    "cin_units": 16,
     "cf_units": 7,
     "ccas_units": 3,
 }
@@ -133,8 +133,10 @@ def split(total, parts):
 rows = SIZES["rows"]
 W = SIZES["finger_w"]
 g1_rows = split(SIZES["m1_fingers"], rows)
-g2_rows = split(SIZES["m2_fingers"], rows)
+g2_rows = split(SIZES["m2_fingers"], rows)[::-1]
 sequences = [row_sequence(g1_rows[r], g2_rows[r]) for r in range(rows)]
+if len({len(s) for s in sequences}) != 1 or rows % 2:
+    sys.exit(f"ellna_lna1: {g1_rows} and {g2_rows} fingers do not fill {rows} equal rows")
 last = max(len(s) for s in sequences) - 1
 
 
@@ -459,7 +461,18 @@ rl1_heads = []
 for n in range(rl1["legs"]):
     cx = array_left + rl1["w"] / 2 + n * leg_pitch
     rl1_heads.append(resistor(cx, rl1_bottom, rl1["w"], rl1["l"]))
-vdd_box = (rl1_heads[0][0][0], rl1_heads[0][0][1] + 0.1, rl1_heads[-1][0][2], rl1_heads[0][0][3] - 0.1)
+vdd_right = rl1_heads[-1][0][2]
+
+# Bleed from VDD to S2, under the S2 strap
+bleed = SIZES["rbleed"]
+if bleed:
+    rb_x = strap["S2"][1] - bleed["w"] / 2 - 0.2
+    rb_low, rb_high = resistor(rb_x, rl1_bottom, bleed["w"], bleed["l"])
+    vdd_right = rb_low[2]
+    via1(rb_low[0], rb_low[1] + 0.1, rb_low[2], rb_low[3] - 0.1)
+    stack("met1", "met3", strap["S2"][0], rb_high[1] + 0.1, rb_high[2], rb_high[3] - 0.1)
+    rect("met3", strap["S2"][0], rb_high[1] + 0.1, strap["S2"][1], row_y(0) + 1.0)
+vdd_box = (rl1_heads[0][0][0], rl1_heads[0][0][1] + 0.1, vdd_right, rl1_heads[0][0][3] - 0.1)
 d1_low = (rl1_heads[0][1][0], rl1_heads[0][1][1] + 0.1, strap["D1"][1], rl1_heads[0][1][3] - 0.1)
 rect("met2", *vdd_box)
 rect("met2", *d1_low)
@@ -548,7 +561,7 @@ def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0):
     top.shapes(index["met4"]).insert(sheet.merged())
 
 
-def slots_by_column(count, rows_max, skip_far=False):
+def slots_by_column(count, rows_max):
     slots = []
     col = 0
     while len(slots) < count:
@@ -560,10 +573,9 @@ def slots_by_column(count, rows_max, skip_far=False):
 
 
 field_bottom = rl1_bottom - 0.6
-field_rows = 5
 
 # Cin left of the array, bottom plate on G1 joined to the strap
-cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_units"], field_rows)]
+cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_units"], 4)]
 cin_x = g1_strap[0] - 1.0 + 0.8 - SIDE
 mim_field(cin_x, field_bottom, cin_slots)
 rect("met3", g1_strap[0] - 1.0, bar_center(0) - 0.3, g1_strap[1], g1_top)

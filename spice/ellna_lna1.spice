@@ -2,29 +2,37 @@
 .subckt ellna_lna1 IN D1 IB1 VCAS VDD VSS
 
 * input coupling
-* 40 pF (22 units of 30 x 30 um) puts the corner near 40 MHz against 100 ohm, so S11 holds at 0.4 GHz
-XCin IN G1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+* 29 pF (16 units of 30 x 30 um), corner near 55 MHz against 100 ohm. More would add bottom-plate
+* capacitance at G1, which S11 pays for at 2.5 GHz.
+XCin IN G1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 
 * gain device
-* 120 unit fingers at about 82 uA each give gm1 near 106 mS for 9.8 mA
-XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=120
+* 140 unit fingers at about 85 uA each, gm1 near 127 mS for 11.9 mA, since M1 sets most of the excess noise
+XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=140
 
 * cascode
-* 80 fingers, two thirds of M1, to take drain capacitance off D1 while M1 keeps VDS above VDSAT + 0.1 V
-XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=80
+* 60 fingers carry the unit current each, like the replica M2R, once the bleed takes its share
+XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=60
+
+* bleed
+* About 200 ohm from VDD carries 6.8 mA of M1's 11.9 mA past RL1 at typical.
+* A resistor adds 4kT/R at S2, a twentieth of M1's drain noise, and almost no capacitance.
+* It follows VDD and 1/R rather than the bias, so M2 runs short of current at 1.98 V and
+* -40 C with high R. That limits the bleed to 0.6 to 0.7 V of RL1 drop at typical.
+XRB VDD S2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
 
 * load
-* four 400 ohm legs in parallel, about 100 ohm, the most drop that leaves M2 0.1 V above VDSAT at ss_1v62_85
-XRL1 VDD D1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.8 m=4
+* four 495 ohm legs in parallel, about 124 ohm, for the loop gain that holds S11 at 2.5 GHz
+XRL1 VDD D1 VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 m=4
 
 * shunt feedback
-* Rf near 355 ohm holds Rin near 45 ohm at low frequency, so the loop still matches at 2.5 GHz
-XRf FB G1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.0
+* Rf near 360 ohm holds Rin near 42 ohm at low frequency, so high R still matches at 2.5 GHz
+XRf FB G1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.2
 * Cf 12.6 pF only blocks DC, its reactance at 0.4 GHz is under 10% of Rf
 XCf FB D1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 
 * replica bias
-* one finger of M1 under one finger of M2, so the replica sees the VDS of the array and IB1 scales by 120
+* one finger of M1 under one finger of M2, so the replica sees the VDS of the array and IB1 scales by 140
 XM2R IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XM1R R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * About 5 kohm, 1% of the noise of the 50 ohm source. Cf is multiplied by the stage gain while
