@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -55,6 +56,61 @@ GROUPS = {
     "buffer": ("xdut.xbuf.",),
     "bias": ("xdut.xbias.", "xdut.xdecap."),
 }
+
+# Input-stage devices known by their kind and nets, since an extracted netlist renumbers them
+STAGE1_NETS = {
+    "m1": ("nfet", "g1", {"s2"}),
+    "rf": ("res", None, {"fb", "g1"}),
+    "rl1": ("res", None, {"vdd", "d1"}),
+    "bleed": ("res", None, {"vdd", "s2"}),
+}
+STAGE1_PATH = "xdut.xlna1."
+
+
+def classify(fields):
+    """Group name of one instance line of the input stage, or None."""
+    model = next((field for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")), None)
+    if model is None:
+        return None
+    nets = [net.lower() for net in fields[1:fields.index(model)]]
+    kind = "nfet" if "nfet" in model.lower() else "res" if "res_" in model.lower() else None
+    for name, (wanted, gate, pins) in STAGE1_NETS.items():
+        if kind != wanted:
+            continue
+        if kind == "nfet" and len(nets) == 4 and nets[1] == gate and pins <= {nets[0], nets[2]}:
+            return name
+        if kind == "res" and len(nets) >= 2 and set(nets[:2]) == pins:
+            return name
+    return None
+
+
+def stage1_groups(netlist, cell="ellna_lna1"):
+    """GROUPS with the input stage's devices named as the netlist names them."""
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise MeasurementError(f"{path}: no subcircuit {cell}")
+
+    found = {name: [] for name in STAGE1_NETS}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            name = classify(fields)
+            if name:
+                found[name].append(f"{STAGE1_PATH}{fields[0].lower()}.")
+    missing = [name for name, prefixes in found.items() if not prefixes]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)} found in {cell}")
+
+    groups = {name: tuple(prefixes) for name, prefixes in found.items()}
+    groups.update({name: prefixes for name, prefixes in GROUPS.items() if name not in groups})
+    return groups
+
+
 DEVICE_TOTAL = re.compile(r"^onoise[._]([a-z])\.(.*)$", re.I)
 DEVICE_PART = re.compile(r"(\.msky130_fd_pr__[np]fet_\w+\.\w+|_(1overf|thermal))$", re.I)
 

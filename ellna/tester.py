@@ -194,7 +194,8 @@ wrdata noise.dat all
     check_alive(supply_currents(output, 1), "noise")
     data = read_wrdata(Path(run["dir"]) / "noise.dat")
     figures = noise.band_figures(data.scale, data.vector("inoise_spectrum"))
-    parts = noise.shares(data.scale, data.vector("onoise_spectrum"), noise.device_densities(data), noise.F_MID)
+    groups = noise.stage1_groups(run["netlist"])
+    parts = noise.shares(data.scale, data.vector("onoise_spectrum"), noise.device_densities(data), noise.F_MID, groups)
     figures |= {f"noise_share_{name}_pct": value for name, value in parts.items()}
     figures["noise_share_source_pct"] = 100 - sum(parts.values())
     return figures

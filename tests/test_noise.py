@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, parse_figures, run_cli, run_ngspice, write_wrdata
-from ellna.noise import band_figures, device_densities, nf_db, shares
+from conftest import CASES, REPO, parse_figures, run_cli, run_ngspice, write_wrdata
+from ellna.noise import band_figures, device_densities, nf_db, shares, stage1_groups
 from ellna.reader import MeasurementError, read_wrdata
 
 PAD_LOSS = 10 ** (6 / 10)
@@ -113,3 +113,38 @@ def test_noise_shares_by_group(tmp_path):
     bare = read_wrdata(write_wrdata(tmp_path / "bare.txt", "frequency", freq, {"onoise_spectrum": total}))
     with pytest.raises(MeasurementError):
         device_densities(bare)
+
+
+def test_stage1_groups_from_extracted_names():
+    print("grouping the input stage of an extracted-style netlist by its nets")
+    groups = stage1_groups(CASES / "extracted_lna1.spice")
+    assert groups["m1"] == ("xdut.xlna1.x1.", "xdut.xlna1.x7.")
+    assert groups["rl1"] == ("xdut.xlna1.x34.", "xdut.xlna1.x58.")
+    assert groups["bleed"] == ("xdut.xlna1.x102.",)
+    assert groups["rf"] == ("xdut.xlna1.x177.",)
+    assert list(groups)[:5] == ["m1", "rf", "rl1", "bleed", "stage1_other"]
+
+    # the replica, the cascode and Rg1 stay in the rest of stage 1
+    freq = np.array([1.0e9, 2.0e9])
+    densities = {"xdut.xlna1.x12.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x1.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x234.x0.rbody": np.full(2, 1e-9)}
+    parts = shares(freq, np.full(2, 2e-9), densities, 1.5e9, groups)
+    assert parts["m1"] == pytest.approx(25.0)
+    assert parts["stage1_other"] == pytest.approx(50.0)
+
+
+def test_stage1_groups_from_schematic():
+    groups = stage1_groups(REPO / "spice" / "ellna_lna1.spice")
+    assert groups["m1"] == ("xdut.xlna1.xm1.",)
+    assert groups["rf"] == ("xdut.xlna1.xrf.",)
+    assert groups["rl1"] == ("xdut.xlna1.xrl1.",)
+    assert groups["bleed"] == ("xdut.xlna1.xrb.",)
+
+
+@pytest.mark.parametrize("name, message", [("no_bleed_lna1.spice", "no bleed"),
+                                           ("empty.txt", "no subcircuit"),
+                                           ("does_not_exist.spice", "cannot read")])
+def test_stage1_groups_refuse(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        stage1_groups(CASES / name)
