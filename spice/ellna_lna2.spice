@@ -6,16 +6,16 @@
 XCc12 IN G2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * gate bias
-* five fingers of M3, so I(M3) is 10.4 times IB2
-XM3R IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=5
+* four fingers of M3, so I(M3) is 10 times IB2
+XM3R IB2 IB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=4
 * About 8 kOhm. At 3 kOhm its noise was 4% of the output noise at 0.4 GHz.
 XRg2 IB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
 
 * amplifier
-* 52 fingers at about 2.2 mA at code 8 keep M3 near moderate inversion, so gm follows IB2 more
-* closely and the trim spans more gain. L=0.18, because L=0.15 saturates at ff_1v98_m40.
-* Its gate loads D1, so more fingers cost S11 at 2.5 GHz.
-XM3 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=52
+* 40 fingers at about 2.2 mA at code 8 bring M3 towards moderate inversion, so gm follows IB2
+* more closely and the trim spans more gain. L=0.18, because L=0.15 saturates at ff_1v98_m40.
+* Its gate loads D1, and 52 fingers cost 0.6 dB of S11 at 2.5 GHz on the extracted core.
+XM3 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=40
 
 * cascode
 * holds the M3 drain off VDD, so I(M3) keeps to its mirror ratio over the supply range
