@@ -7,20 +7,36 @@ Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
 
+* probe fingers of M1 and M2
+Em1d m1d 0 xdut.xlna1.s2 0 1
+Em1g m1g 0 xdut.xlna1.g1 0 1
+Em1s m1s 0 0 0 1
+Xprobe_m1 m1d m1g m1s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+Em2d m2d 0 xdut.d1 0 1
+Em2g m2g 0 xdut.xlna1.vcasl 0 1
+Em2s m2s 0 xdut.xlna1.s2 0 1
+Xprobe_m2 m2d m2g m2s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
 * stack devices and mirror outputs
-.save @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vdsat]
 .save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) i(Vsup)
 
 .control
@@ -60,15 +76,15 @@ foreach code 8 15
   let v_d2 = min(v_d2, node[last])
 
   * least VDS - VDSAT
-  let vds = @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
-  echo "code $code xdut.xlna1.xm1 margin $&margin"
+  echo "code $code xprobe_m1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
-  let vds = @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.xlna1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds = @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
-  echo "code $code xdut.xlna1.xm2 margin $&margin"
+  echo "code $code xprobe_m2 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
@@ -95,10 +111,25 @@ foreach code 8 15
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xbias.xpa1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpca margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpb1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xbias.xp1_1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xc1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -109,6 +140,11 @@ foreach code 8 15
   let vdsat = @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xbias.xp2t3_1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xc2 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -124,6 +160,16 @@ foreach code 8 15
   let vdsat = @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xbias.xpx1 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xcx margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xdut.xbias.xpn1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
 end
 

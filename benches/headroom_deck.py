@@ -3,9 +3,20 @@
 from pathlib import Path
 
 # Stack devices of the signal path and every mirror output of the bias block
-NFETS = ["xdut.xlna1.xm1", "xdut.xlna1.xm2", "xdut.xlna2.xm3", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
-PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xp1_1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1",
-         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1"]
+# The beta multiplier's own nmos pair is no mirror output: its cascode holds NA and NB near
+# 0.28 V on purpose, like the drain of M1, and it is left out.
+NFETS = ["xdut.xlna2.xm3", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
+PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xpca", "xdut.xbias.xpb1",
+         "xdut.xbias.xp1_1", "xdut.xbias.xc1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1", "xdut.xbias.xc2",
+         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1"]
+# The drawn input stage is simulated from its extraction, whose fingers carry Magic's names.
+# A probe finger of the same size copies each device's terminal voltages through unit-gain
+# VCVS, so it loads nothing and its VDSAT is that of one finger of the array.
+PROBES = {
+    "m1": ("xdut.xlna1.s2", "xdut.xlna1.g1", "0"),
+    "m2": ("xdut.d1", "xdut.xlna1.vcasl", "xdut.xlna1.s2"),
+}
+PROBE_SIZE = "w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58"
 MODEL = {"n": "msky130_fd_pr__nfet_01v8", "p": "msky130_fd_pr__pfet_01v8"}
 
 # G1 settles through Rg1 against Cin and the gain-multiplied Cf, so read late and prove it.
@@ -18,7 +29,12 @@ def device(path, kind):
 
 
 def deck():
-    fets = [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
+    fets = [(f"xprobe_{name}", "n") for name in PROBES]
+    fets += [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
+    probes = "\n".join(f"""E{name}d {name}d 0 {drain} 0 1
+E{name}g {name}g 0 {gate} 0 1
+E{name}s {name}s 0 {source} 0 1
+Xprobe_{name} {name}d {name}g {name}s 0 sky130_fd_pr__nfet_01v8 {PROBE_SIZE}""" for name, (drain, gate, source) in PROBES.items())
     saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in fets)
     checks = "".join(f"""  let vds = {device(path, kind)}[vds]
   let vdsat = {device(path, kind)}[vdsat]
@@ -34,6 +50,9 @@ Vsup vsup 0 pwl(0 0 1u {{vdd}})
 Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
+
+* probe fingers of M1 and M2
+{probes}
 
 * stack devices and mirror outputs
 {saves}

@@ -3,13 +3,21 @@
 import argparse
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from ellna.reader import MeasurementError, check_waveform, read_wrdata
 
-BAND = 0.02
-ALIVE_AMPS = 2e-3
+CURRENT_BAND = 0.01
+VOLTAGE_BAND = 2e-3
+TOLERANCE = 0.03
+
+SUPPLY = "idd"
+NODES = ("v(xdut.xlna1.g1)", "v(xdut.d1)")
+BRANCH = "branch"
+GATES = ("v(xdut.xbias.vp)", "v(xdut.xbias.vnc)")
+FORCED = ("vp_high", "vp_low", "vnc_high", "vnc_low")
 
 
 @dataclass
@@ -18,60 +26,114 @@ class Schedule:
     pd_high: float = 40e-6
     pd_low: float = 45e-6
     stop: float = 60e-6
+    release: float = 20e-6
+    forced_stop: float = 40e-6
     average: float = 1e-6
 
 
-def mean_between(t, i, start, stop):
-    inside = (t >= start) & (t < stop)
-    if inside.sum() < 2:
-        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
-    return float(np.trapezoid(i[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-
-
-def settling_time(t, i, event, end, average=1e-6, band=BAND):
-    """Time from event until i stays within band of its mean over the last average before end."""
-    final = mean_between(t, i, end - average, end)
-    if abs(final) < ALIVE_AMPS:
-        raise DeadBias(f"supply current {final * 1e3:.3f} mA before {end:g} s, the bias never started")
-    window = (t >= event) & (t < end)
-    outside = np.abs(i[window] - final) > band * abs(final)
-    if not outside.any():
-        return 0.0
-    last = t[window][np.nonzero(outside)[0][-1]]
-    if last >= end - average:
-        raise MeasurementError(f"current still outside the {100 * band:g}% band at {last:g} s")
-    return float(last - event)
-
-
-class DeadBias(Exception):
+class WrongState(Exception):
     pass
 
 
-def measure(t, i, schedule, pd_limit):
-    """Settling times after the ramp and after PD falls, and the current while PD is high."""
-    t, i = check_waveform(t, i, "supply current")
-    if t[0] > 0 or t[-1] < schedule.stop * (1 - 1e-9):
-        raise MeasurementError(f"record {t[0]:g}..{t[-1]:g} s does not cover 0..{schedule.stop:g} s")
+def mean_between(t, values, start, stop):
+    inside = (t >= start) & (t < stop)
+    if inside.sum() < 2:
+        raise MeasurementError(f"no samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
-    figures = {"ipd_pulse_ua": 1e6 * abs(mean_between(t, i, schedule.pd_low - schedule.average, schedule.pd_low))}
-    figures["settle_ramp_us"] = 1e6 * settling_time(t, i, schedule.ramp_end, schedule.pd_high, schedule.average)
-    figures["settle_pd_us"] = 1e6 * settling_time(t, i, schedule.pd_low, schedule.stop, schedule.average)
+
+def last_outside(t, values, event, end, band, average):
+    """Last time after event when values leave band around their mean over the last average before end."""
+    final = mean_between(t, values, end - average, end)
+    window = (t >= event) & (t < end)
+    outside = np.abs(values[window] - final) > band(final)
+    if not outside.any():
+        return event
+    last = float(t[window][np.nonzero(outside)[0][-1]])
+    if last >= end - average:
+        raise MeasurementError(f"still moving at {last:g} s")
+    return last
+
+
+def settling_time(record, event, end, average):
+    """Time from event until the supply current and the stage-1 nodes have settled."""
+    t = record["time"]
+    latest = last_outside(t, record[SUPPLY], event, end, lambda final: CURRENT_BAND * abs(final), average)
+    for name in NODES:
+        latest = max(latest, last_outside(t, record[name], event, end, lambda final: VOLTAGE_BAND, average))
+    return latest - event
+
+
+def check_state(record, end, intended, average, label):
+    """Raise WrongState unless the 1x branch and the loop gates end near their intended values."""
+    for name in (BRANCH, *GATES):
+        final = mean_between(record["time"], record[name], end - average, end)
+        target = intended[name]
+        if abs(final - target) > TOLERANCE * abs(target):
+            raise WrongState(f"{label}: {name} ends at {final:.4g}, intended {target:.4g}")
+
+
+def measure(normal, forced, intended, schedule, pd_limit):
+    """Settling times after the ramp, after PD falls and after each forced start."""
+    if abs(intended[BRANCH]) <= 0:
+        raise MeasurementError("intended 1x-branch current is zero")
+    runs = [("normal start", normal, schedule.stop)] + [(name, record, schedule.forced_stop) for name, record in forced.items()]
+    for label, record, stop in runs:
+        t = record["time"]
+        if t[0] > 0 or t[-1] < stop * (1 - 1e-9):
+            raise MeasurementError(f"{label}: record {t[0]:g}..{t[-1]:g} s does not cover 0..{stop:g} s")
+
+    # check every end state
+    check_state(normal, schedule.pd_high, intended, schedule.average, "ramp")
+    check_state(normal, schedule.stop, intended, schedule.average, "PD release")
+    for name, record in forced.items():
+        check_state(record, schedule.forced_stop, intended, schedule.average, name)
+
+    # settle after each event
+    t = normal["time"]
+    figures = {"ipd_pulse_ua": 1e6 * abs(mean_between(t, normal[SUPPLY], schedule.pd_low - schedule.average, schedule.pd_low))}
+    figures["settle_ramp_us"] = 1e6 * settling_time(normal, schedule.ramp_end, schedule.pd_high, schedule.average)
+    figures["settle_pd_us"] = 1e6 * settling_time(normal, schedule.pd_low, schedule.stop, schedule.average)
+    for name, record in forced.items():
+        figures[f"settle_{name}_us"] = 1e6 * settling_time(record, schedule.release, schedule.forced_stop, schedule.average)
     if figures["ipd_pulse_ua"] < pd_limit * 1e6:
-        figures["settle_us"] = max(figures["settle_ramp_us"], figures["settle_pd_us"])
+        figures["settle_us"] = max(value for key, value in figures.items() if key.startswith("settle_"))
     return figures
 
 
+def load(path):
+    data = read_wrdata(path)
+    record = {"time": data.scale}
+    for name in (SUPPLY, *NODES, BRANCH, *GATES):
+        _, record[name] = check_waveform(data.scale, data.vector(name), f"{path}: {name}")
+    return record
+
+
+def load_intended(path):
+    data = read_wrdata(path)
+    intended = {}
+    for name, column in ((BRANCH, BRANCH), (GATES[0], "vp"), (GATES[1], "vnc")):
+        values = np.asarray(data.vector(column), dtype=float)
+        if values.size != 1:
+            raise MeasurementError(f"{path}: {column} has {values.size} values, an operating point has one")
+        intended[name] = float(values[0])
+    return intended
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ellna.settle", description="Print the bias settling time of a start-up run written by wrdata.")
-    parser.add_argument("file", help="wrdata file with the supply current idd")
-    parser.add_argument("--vector", default="idd", help="supply current vector (default idd)")
+    parser = argparse.ArgumentParser(prog="python -m ellna.settle", description="Print the bias settling times of the start-up runs written by wrdata.")
+    parser.add_argument("folder", help="folder with startup.dat, intended.dat and forced_*.dat")
     parser.add_argument("--pd-limit", type=float, default=10e-6, help="largest supply current with PD high, in A")
     args = parser.parse_args(argv)
 
+    folder = Path(args.folder)
     try:
-        data = read_wrdata(args.file)
-        figures = measure(data.scale, data.vector(args.vector), Schedule(), args.pd_limit)
-    except DeadBias as error:
+        intended = load_intended(folder / "intended.dat")
+        normal = load(folder / "startup.dat")
+        forced = {name: load(folder / f"forced_{name}.dat") for name in FORCED}
+        print(f"intended 1x branch {intended[BRANCH] * 1e6:.2f} uA, VP {intended[GATES[0]]:.4f} V, VNC {intended[GATES[1]]:.4f} V")
+        figures = measure(normal, forced, intended, Schedule(), args.pd_limit)
+    except WrongState as error:
         print(f"{error}, no settle_us")
         return 0
     except MeasurementError as error:

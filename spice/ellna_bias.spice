@@ -15,70 +15,124 @@ XTI3_P TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1
 XTI3_N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08
 
 * core 1x side
-* one unit finger, the same device and density as M1
-XNA VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* 8x side, 8 unit fingers over Rs put I*Rs near 0.1 V, so a VGS offset moves I_unit less
-XNB1 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB2 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB3 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB4 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB5 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB6 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB7 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XNB8 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* Rs sets gm of the unit finger, 4.2 um long for 84 uA at tt
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.2
+* two unit fingers of M1 at its density, each its own instance so that their offsets average
+XNA1 NA VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNA2 NA VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* cascode keeps NA near the drain voltage of M1, its m= copies set no ratio
+XNCA VN VNC NA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=2
+
+* core 8x side
+* sixteen unit fingers, each its own instance
+XNB1 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB2 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB3 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB4 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB5 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB6 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB7 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB8 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB9 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB10 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB11 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB12 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB13 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB14 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB15 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XNB16 NB VN RS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* cascode, the same device as on the 1x side
+XNCB XB VNC NB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=2
+* two strips in parallel set I_unit near 84 uA at tt, so gm of a unit finger scales as 1/Rs
+XRS1 RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.8
+XRS2 RS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=4.8
 
 * core pmos mirror
-* unit W=8 L=1 carries I_unit/6; long L for output resistance, wide for low VSG at 1.62 V
-XPB1 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPB2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPB3 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPB4 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPB5 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPB6 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA2 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA3 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA4 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA5 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPA6 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* Unit W=16 L=1 carries I_unit/6, so each side holds 12 units. The core and the IB1, IB2 and VX
+* outputs are cascoded by L=0.15 devices on VP, whose lower threshold leaves the units 0.3 to 0.45 V
+* of VSD without a separate cascode bias. m= is kept on the cascodes because they set no ratio.
+XPA1 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA2 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA3 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA4 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA5 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA6 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA7 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA8 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA9 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA10 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA11 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPA12 PAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPCA VN VP PAS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=24
+XPB1 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB2 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB3 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB4 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB5 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB6 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB7 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB8 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB9 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB10 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB11 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPB12 XB VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+* The 8x drain XB drives VP through a follower, one VGS down, so the nmos cascode keeps its
+* headroom at 1.62 V. A resistor shift with a sink on VN was tried first and latched near 1.2 mA.
+XNF VDD XB VP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Bypass the follower with 0.8 pF, so XB and VP move as one diode node above the follower pole.
+* Without it the loop oscillated at 67 MHz at ff_1v98_m40.
+XCL XB VP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XNFS VP VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * 20 x 20 um (0.8 pF) ties VP to VDD on top of the mirror gate capacitance, so VSG holds through supply steps
 XCVP VP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* IB1 output, 6 units
-XP1_1 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP1_2 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP1_3 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP1_4 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP1_5 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP1_6 IB1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* nmos cascode gate
+* 3 units into a unit finger over RN put NA and NB near 0.28 V at tt
+XPN1 VNC VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPN2 VNC VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPN3 VNC VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XNN VNC VNC RN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XRN RN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=33
 
-* IB2 base leg, 5 units, sized from the untrimmed spread with mismatch
-XP2B1 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2B2 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2B3 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2B4 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2B5 IB2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* IB1 output, 6 units
+XP1_1 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP1_2 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP1_3 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP1_4 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP1_5 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP1_6 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XC1 IB1 VP A1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=12
+
+* IB2 base leg, 10 units, so a trim unit moves S21 by 0.6 dB or less on the steeper stage 2
+XP2B1 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B2 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B3 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B4 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B5 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B6 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B7 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B8 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B9 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B10 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 0, 1 unit
-XP2T0_1 IB2 VG0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XP2T0_1 A2 VG0 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 1, 2 units
-XP2T1_1 IB2 VG1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T1_2 IB2 VG1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XP2T1_1 A2 VG1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T1_2 A2 VG1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 2, 4 units
-XP2T2_1 IB2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T2_2 IB2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T2_3 IB2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T2_4 IB2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XP2T2_1 A2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T2_2 A2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T2_3 A2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T2_4 A2 VG2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 3, 8 units
-XP2T3_1 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_2 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_3 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_4 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_5 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_6 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_7 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP2T3_8 IB2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XP2T3_1 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_2 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_3 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_4 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_5 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_6 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_7 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2T3_8 A2 VG3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+* one cascode for all legs, sized for code 15
+XC2 IB2 VP A2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=56
 
 * trim gate switches
 * transmission gate passes VP when the bit is high, the pull-up parks the leg gate at VDD otherwise
@@ -96,44 +150,52 @@ XTG3_P VG3 TB3 VP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58
 XTU3 VG3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * IB3 output, 9 units
-XP3_1 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_2 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_3 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_4 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_5 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_6 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_7 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_8 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XP3_9 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* Left without a cascode, because M6R sits above 1 V at ff and 85 C and leaves no room for one at 1.62 V.
+XP3_1 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_2 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_3 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_4 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_5 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_6 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_7 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_8 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP3_9 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
 * cascode gate reference
-* 6 units feed a unit finger at I_unit, so VCAS sits one unit VGS above VL
-XPC1 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPC2 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPC3 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPC4 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPC5 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPC6 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* 6 units feed a unit finger at I_unit, so VCAS sits one unit VGS above VL. No cascode fits above VCAS.
+XPC1 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPC2 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPC3 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPC4 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPC5 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPC6 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XNC VCAS VCAS VL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * VL is I_unit*Rc plus a share of a diode voltage through R1. The diode share rises at ss and
 * cold while I_unit*Rc falls, which holds VCAS - VGS within 0.27 to 0.43 V over the corners.
 XRC VL VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.5
 XR1 VX VL VSS sky130_fd_pr__res_high_po w=0.69 l=28.0
 * 3 units into two unit fingers keep VX near one VGS with about half the feed left in the diode at ss -40 C
-XPX1 VX VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPX2 VX VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XPX3 VX VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XPX1 A5 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPX2 A5 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPX3 A5 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XCX VX VP A5 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=6
 XNX VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=2
 
 * start-up
-* two long pull-ups in series keep the static draw under 1 uA and are cut by PD
-* L=20 in one device falls in a model bin that fails the parameter check at ss, so two L=10 are used
-XSU1 SM PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
-XSU2 ST PD SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
-* sense pulls ST low once VN carries loop current
-XSS ST VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58
-* starter pull-down on VP, the long channel limits the kick current
+* Two pull-ups in series, cut by PD, give ST a few uA on its own. A weaker pull-up let the core
+* rest at 12 uA with VNC starved at ff_1v98_m40, with the sense already satisfied.
+XSU1 SM PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
+XSU2 ST PD SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
+* Sense the 1x branch against a copy of the pmos side. ST falls only once the 1x branch carries at
+* least a third of what one pmos unit predicts, so a loop held up by the starter alone keeps it on.
+XSR ST VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XSSC ST VNC SS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XSS SS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XSI_P STB ST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XSI_N STB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* pull VP down and VNC up until the sense releases, the long channels limit the kick current
 XSK VP ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1 ps=1
+XSKN VNC STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1 ps=1
 * PD holds the starter off
 XSD ST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1 ps=1
 
@@ -141,11 +203,17 @@ XSD ST PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * minimum size, they only discharge gate lines
 XDP VP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XDN VN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XDNC VNC PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XDC VCAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* IB1 feeds the replica through M2R, whose gate PD parks at VSS with VCAS, so IB1 has no path
+* of its own to ground. Without this switch G1 floated up to 1 V and M1 drew the bleed, 8.5 mA.
+XDI1 IB1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * wire loads
 CWVP VP VSS 50f
 CWVN VN VSS 10f
+CWXB XB VSS 20f
+CWVNC VNC VSS 20f
 CWVCAS VCAS VSS 20f
 CWIB1 IB1 VSS 30f
 CWIB2 IB2 VSS 30f
@@ -157,6 +225,7 @@ CWVG0 VG0 VSS 5f
 CWVG1 VG1 VSS 5f
 CWVG2 VG2 VSS 10f
 CWVG3 VG3 VSS 15f
-* bottom plate of XCVP, 400 um2
+* bottom plates of XCVP (on VDD) and XCL (on VP), 400 um2 each
 CBVP VDD VSS 5f
+CBCL VP VSS 5f
 .ends

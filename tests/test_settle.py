@@ -1,67 +1,170 @@
 """Bias settling time tests"""
 
 import math
+import shutil
 
 import numpy as np
 import pytest
 
-from conftest import CASES, run_cli
+from conftest import CASES, run_cli, write_wrdata
 from ellna.reader import MeasurementError
-from ellna.settle import Schedule, measure
+from ellna.settle import BRANCH, FORCED, GATES, NODES, SUPPLY, Schedule, WrongState, measure
 
 ON_AMPS = 17e-3
+PD_AMPS = 0.5e-6
+NODE_STEP = 0.2
+INTENDED = {BRANCH: 170e-6, GATES[0]: 0.56, GATES[1]: 1.15}
 
 
-def start_up(tau_ramp, tau_pd, pd_amps=0.5e-6):
-    """Supply current that rises with tau after the ramp and after PD falls."""
+def rise(t, start, tau, final, initial=0.0):
+    """Exponential from initial to final with tau, starting at start."""
+    after = t >= start
+    values = np.full_like(t, initial)
+    values[after] = final + (initial - final) * np.exp(-(t[after] - start) / tau)
+    return values
+
+
+def record(t, events, tau, scale=1.0, off=None):
+    """Signals that rise after each event and fall to zero over the off window."""
+    signals = {"time": t}
+    finals = {SUPPLY: ON_AMPS, NODES[0]: 0.8, NODES[1]: 0.9, BRANCH: INTENDED[BRANCH] * scale,
+              GATES[0]: INTENDED[GATES[0]], GATES[1]: INTENDED[GATES[1]]}
+    for name, final in finals.items():
+        initial = final - NODE_STEP if name in NODES else 0.0
+        values = np.zeros_like(t)
+        for start, stop in events:
+            inside = (t >= start) & (t < stop)
+            values[inside] = rise(t, start, tau, final, initial)[inside]
+        if off is not None:
+            values[(t >= off[0]) & (t < off[1])] = PD_AMPS if name == SUPPLY else 0.0
+        signals[name] = values
+    return signals
+
+
+def runs(tau_ramp=1e-6, tau_pd=1e-6, tau_forced=1e-6, forced_scale=None):
     schedule = Schedule()
     t = np.linspace(0, schedule.stop, 60001)
-    i = np.zeros_like(t)
-    first = (t >= schedule.ramp_end) & (t < schedule.pd_high)
-    i[first] = ON_AMPS * (1 - np.exp(-(t[first] - schedule.ramp_end) / tau_ramp))
-    i[(t >= schedule.pd_high) & (t < schedule.pd_low)] = pd_amps
-    second = t >= schedule.pd_low
-    i[second] = ON_AMPS * (1 - np.exp(-(t[second] - schedule.pd_low) / tau_pd))
-    return t, i, schedule
+    normal = record(t, [(schedule.ramp_end, schedule.pd_high)], tau_ramp, off=(schedule.pd_high, schedule.pd_low))
+    second = record(t, [(schedule.pd_low, schedule.stop)], tau_pd)
+    for name in normal:
+        if name != "time":
+            normal[name] = np.where(t >= schedule.pd_low, second[name], normal[name])
+    t_forced = np.linspace(0, schedule.forced_stop, 40001)
+    forced = {name: record(t_forced, [(schedule.release, schedule.forced_stop)], tau_forced) for name in FORCED}
+    if forced_scale:
+        name, scale = forced_scale
+        forced[name] = record(t_forced, [(schedule.release, schedule.forced_stop)], tau_forced, scale)
+    return normal, forced, schedule
 
 
-def test_exponential_settles_at_tau_ln50():
-    print("settling of 1 us and 1.5 us exponentials")
-    t, i, schedule = start_up(1e-6, 1.5e-6)
-    figures = measure(t, i, schedule, 10e-6)
-    assert figures["settle_ramp_us"] == pytest.approx(math.log(50), abs=0.01)
-    assert figures["settle_pd_us"] == pytest.approx(1.5 * math.log(50), abs=0.01)
-    assert figures["settle_us"] == pytest.approx(1.5 * math.log(50), abs=0.01)
+def node_settling(tau):
+    """Settling time of a node that steps by NODE_STEP, against the 2 mV band."""
+    return tau * math.log(NODE_STEP / 2e-3)
+
+
+def test_exponential_settles_on_the_slowest_signal():
+    print("1 us ramp, 1.5 us PD release, 0.5 us forced starts")
+    normal, forced, schedule = runs(1e-6, 1.5e-6, 0.5e-6)
+    figures = measure(normal, forced, INTENDED, schedule, 10e-6)
+    assert figures["settle_ramp_us"] == pytest.approx(node_settling(1.0), abs=0.01)
+    assert figures["settle_pd_us"] == pytest.approx(node_settling(1.5), abs=0.01)
+    assert figures["settle_vp_high_us"] == pytest.approx(node_settling(0.5), abs=0.01)
+    assert figures["settle_us"] == pytest.approx(node_settling(1.5), abs=0.01)
     assert figures["ipd_pulse_ua"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_worst_event_in_both_orders():
-    for tau_ramp, tau_pd in [(0.5e-6, 1.5e-6), (1.5e-6, 0.5e-6)]:
-        t, i, schedule = start_up(tau_ramp, tau_pd)
-        figures = measure(t, i, schedule, 10e-6)
-        print(f"ramp {tau_ramp:g} s, PD {tau_pd:g} s: settle {figures['settle_us']:.3f} us")
-        assert figures["settle_us"] == pytest.approx(1.5 * math.log(50), abs=0.01)
+    for taus in [(0.5e-6, 1.5e-6, 0.4e-6), (1.5e-6, 0.5e-6, 0.4e-6), (0.4e-6, 0.5e-6, 1.5e-6)]:
+        normal, forced, schedule = runs(*taus)
+        figures = measure(normal, forced, INTENDED, schedule, 10e-6)
+        print(f"time constants {taus}: settle {figures['settle_us']:.3f} us")
+        assert figures["settle_us"] == pytest.approx(node_settling(1.5), abs=0.01)
+
+
+def test_supply_current_band_is_one_percent():
+    normal, forced, schedule = runs(1e-6, 1e-6, 1e-6)
+    for record_ in [normal, *forced.values()]:
+        record_[SUPPLY] = np.where(record_["time"] >= schedule.pd_low, ON_AMPS, record_[SUPPLY])
+    t = normal["time"]
+    late = t >= schedule.pd_low
+    normal[SUPPLY][late] = ON_AMPS * (1 - np.exp(-(t[late] - schedule.pd_low) / 1.2e-6))
+    figures = measure(normal, forced, INTENDED, schedule, 10e-6)
+    print(f"1.2 us current tail: settle after PD {figures['settle_pd_us']:.3f} us")
+    assert figures["settle_pd_us"] == pytest.approx(1.2 * math.log(100), abs=0.01)
+
+
+def test_wrong_end_state_gives_no_settling():
+    for scale in (0.9, 1.1):
+        normal, forced, schedule = runs(forced_scale=("vnc_low", scale))
+        print(f"1x branch ends at {scale:g} of intended after VNC held low")
+        with pytest.raises(WrongState, match="vnc_low"):
+            measure(normal, forced, INTENDED, schedule, 10e-6)
+
+    normal, forced, schedule = runs()
+    forced["vp_high"][GATES[1]] = forced["vp_high"][GATES[1]] * 0.9
+    with pytest.raises(WrongState, match="vp_high"):
+        measure(normal, forced, INTENDED, schedule, 10e-6)
+
+    normal, forced, schedule = runs()
+    dead = dict(INTENDED, **{BRANCH: 0.0})
+    with pytest.raises(MeasurementError):
+        measure(normal, forced, dead, schedule, 10e-6)
 
 
 def test_power_down_that_fails_gives_no_settling():
-    t, i, schedule = start_up(1e-6, 1e-6, pd_amps=3e-3)
-    figures = measure(t, i, schedule, 10e-6)
+    normal, forced, schedule = runs()
+    normal[SUPPLY][(normal["time"] >= schedule.pd_high) & (normal["time"] < schedule.pd_low)] = 3e-3
+    figures = measure(normal, forced, INTENDED, schedule, 10e-6)
     assert "settle_us" not in figures
     assert figures["ipd_pulse_ua"] == pytest.approx(3000, rel=1e-3)
 
 
-def test_dead_or_short_records_fail(tmp_path):
-    t, i, schedule = start_up(1e-6, 1e-6)
-    with pytest.raises(MeasurementError):
-        measure(t[: len(t) // 2], i[: len(t) // 2], schedule, 10e-6)
-    with pytest.raises(MeasurementError):
-        measure(t, i[:-1], schedule, 10e-6)
+def write_folder(folder, normal, forced, intended=INTENDED):
+    def columns(signals):
+        return {name: values for name, values in signals.items() if name != "time"}
+    write_wrdata(folder / "startup.dat", "time", normal["time"], columns(normal))
+    for name, signals in forced.items():
+        write_wrdata(folder / f"forced_{name}.dat", "time", signals["time"], columns(signals))
+    write_wrdata(folder / "intended.dat", "vsup#branch", [-ON_AMPS],
+                 {"branch": [intended[BRANCH]], "vp": [intended[GATES[0]]], "vnc": [intended[GATES[1]]]})
 
-    # write a dead bias and a garbled file for the command line
-    dead = tmp_path / "dead.txt"
-    dead.write_text(" time idd\n" + "".join(f" {x:.9e} {1e-9:.9e}\n" for x in t[::100]))
-    result = run_cli("ellna.settle", str(dead))
-    print(result.stdout)
+
+def thin(signals, step=20):
+    return {name: values[::step] for name, values in signals.items()}
+
+
+def test_command_line(tmp_path):
+    normal, forced, _ = runs(1e-6, 1e-6, 1e-6)
+    good = tmp_path / "good"
+    good.mkdir()
+    write_folder(good, thin(normal), {name: thin(signals) for name, signals in forced.items()})
+    result = run_cli("ellna.settle", good)
+    assert result.returncode == 0 and "settle_us = " in result.stdout
+
+    # a forced start that ends in a wrong state prints no figure
+    normal, forced, _ = runs(forced_scale=("vp_low", 0.5))
+    wrong = tmp_path / "wrong"
+    wrong.mkdir()
+    write_folder(wrong, thin(normal), {name: thin(signals) for name, signals in forced.items()})
+    result = run_cli("ellna.settle", wrong)
     assert result.returncode == 0 and "settle_us =" not in result.stdout
-    assert run_cli("ellna.settle", str(CASES / "garbled_tran.txt")).returncode != 0
-    assert run_cli("ellna.settle", str(tmp_path / "missing.txt")).returncode != 0
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    normal, forced, schedule = runs()
+    with pytest.raises(MeasurementError):
+        measure({name: values[: len(values) // 2] for name, values in normal.items()}, forced, INTENDED, schedule, 10e-6)
+
+    # missing forced run, garbled file, intended point with two rows
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    write_folder(folder, thin(normal), {name: thin(signals) for name, signals in forced.items()})
+    (folder / "forced_vnc_high.dat").unlink()
+    assert run_cli("ellna.settle", folder).returncode != 0
+    shutil.copy(CASES / "garbled_tran.txt", folder / "forced_vnc_high.dat")
+    assert run_cli("ellna.settle", folder).returncode != 0
+    write_folder(folder, thin(normal), {name: thin(signals) for name, signals in forced.items()})
+    write_wrdata(folder / "intended.dat", "vsup#branch", [-1.0, -2.0],
+                 {"branch": [1e-4, 1e-4], "vp": [0.5, 0.5], "vnc": [1.1, 1.1]})
+    assert run_cli("ellna.settle", folder).returncode != 0
+    assert run_cli("ellna.settle", tmp_path / "missing").returncode != 0
