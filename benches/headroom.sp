@@ -20,7 +20,7 @@ Xprobe_m2 m2d m2g m2s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.
 * stack devices and mirror outputs
 .save @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
@@ -86,10 +86,10 @@ foreach code 8 15
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xprobe_m2 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
-  let vds = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
-  echo "code $code xdut.xlna2.xm3 margin $&margin"
+  echo "code $code xdut.xlna2.xm3_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]

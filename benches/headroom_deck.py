@@ -5,7 +5,7 @@ from pathlib import Path
 # Stack devices of the signal path and every mirror output of the bias block
 # The beta multiplier's own nmos pair is no mirror output: its cascode holds NA and NB near
 # 0.28 V on purpose, like the drain of M1, and it is left out.
-NFETS = ["xdut.xlna2.xm3", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
+NFETS = ["xdut.xlna2.xm3_1", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
 PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xpca", "xdut.xbias.xpb1",
          "xdut.xbias.xp1_1", "xdut.xbias.xc1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1", "xdut.xbias.xc2",
          "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1"]

@@ -20,6 +20,10 @@ ALIVE_AMPS = 2e-3
 
 TONE_HZ = 1.5e9
 SUPPLIES = (1.62, 1.80, 1.98)
+# The bias is a self-biased loop with a starter. Newton's method from zero can land on a second,
+# unstarted solution (seen at ff, -40 C and 1.62 V with 8 uA in the 1x branch), so every
+# operating point comes from a 20 us transient from power-up instead, as the chip starts.
+STARTED_OP = "optran 0 0 0 100n 20u 0"
 TONE_DBM = -35.0
 TONE_START = 10e-6
 TONE_PERIODS = 90
@@ -99,6 +103,7 @@ def sweep_codes(run):
 foreach code {' '.join(str(code) for code in CODES)}
   alterparam code=$code
   reset
+  {STARTED_OP}
   op
   let supply = -i(Vsup)
   echo "supply $&supply"
@@ -136,6 +141,7 @@ def band(run, code):
     body = PORTS + f"""
 .param code={code}
 .control
+{STARTED_OP}
 op
 let supply = -i(Vsup)
 echo "supply $&supply"
@@ -155,6 +161,7 @@ def supply_drift(run, code, reference):
 foreach supply {' '.join(f'{volts:.2f}' for volts in SUPPLIES)}
   alterparam vdd=$supply
   reset
+  {STARTED_OP}
   op
   let current = -i(Vsup)
   echo "supply $&current"
@@ -183,6 +190,7 @@ Rsource source rfin 50 dtemp={source_offset:g}
 Rload rfout 0 50 noisy=0
 .param code={code}
 .control
+{STARTED_OP}
 op
 let supply = -i(Vsup)
 echo "supply $&supply"
@@ -250,6 +258,7 @@ Rload rfout 0 50
 .option reltol=1e-5
 .control
 save v(source) v(rfout) i(Vsup)
+{STARTED_OP}
 op
 let supply = -i(Vsup)
 echo "supply $&supply"

@@ -16,10 +16,10 @@ SIZES = {
     "rf": {"w": 5.73, "l": 5.2, "legs": 1},
     "rg1": {"w": 0.35, "l": 4.5, "legs": 1},
     "rcas": {"w": 0.35, "l": 5.0, "legs": 1},
-    "rbleed": {"w": 5.73, "l": 2.4, "legs": 1},
+    "rbleed": {"w": 5.73, "l": 1.9, "legs": 1},
     "mim_side": 30.0,
     "cin_units": 16,
-    "cf_units": 7,
+    "cf_units": 4,
     "ccas_units": 3,
 }
 

@@ -7,7 +7,8 @@
 XCin IN G1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 
 * gain device
-* 140 unit fingers at about 85 uA each, gm1 near 127 mS for 11.9 mA, since M1 sets most of the excess noise
+* 140 unit fingers at about 100 uA each (IB1 is 7/6 of the unit current), about 14 mA at typical,
+* since M1 sets most of the excess noise. 6/6 left NF at 4.53 dB at ss_1v62_85 on the extracted core.
 XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=140
 
 * cascode
@@ -15,11 +16,11 @@ XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=
 XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=60
 
 * bleed
-* About 200 ohm from VDD carries 6.8 mA of M1's 11.9 mA past RL1 at typical.
+* About 160 ohm from VDD carries about 9 mA of M1's current past RL1 at typical.
 * A resistor adds 4kT/R at S2, a twentieth of M1's drain noise, and almost no capacitance.
-* It follows VDD and 1/R rather than the bias, so M2 runs short of current at 1.98 V and
-* -40 C with high R. That limits the bleed to 0.6 to 0.7 V of RL1 drop at typical.
-XRB VDD S2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
+* It follows VDD and 1/R rather than the bias, so M2 runs short of current at 1.98 V, -40 C
+* and low R, and RL1 keeps its full share at slow, hot and low R. That leaves RL1 0.72 V at typical.
+XRB VDD S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
 
 * load
 * four 495 ohm legs in parallel, about 124 ohm, for the loop gain that holds S11 at 2.5 GHz
@@ -28,8 +29,9 @@ XRL1 VDD D1 VSS sky130_fd_pr__res_high_po w=5.73 l=7.6 m=4
 * shunt feedback
 * Rf near 360 ohm holds Rin near 42 ohm at low frequency, so high R still matches at 2.5 GHz
 XRf FB G1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.2
-* Cf 12.6 pF only blocks DC, its reactance at 0.4 GHz is under 10% of Rf
-XCf FB D1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+* Cf 7.2 pF only blocks DC, its reactance at 0.4 GHz is 15% of Rf. 12.6 pF multiplied by the
+* stage gain held G1 and D1 settling for 11 us at ss_1v62_m40; 7.2 pF settles in 7 us.
+XCf FB D1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * replica bias
 * one finger of M1 under one finger of M2, so the replica sees the VDS of the array and IB1 scales by 140
