@@ -8,6 +8,8 @@ Rsrc src rfin 50
 Rout rfout 0 50
 
 .control
+* operating point from a 20 us transient start, as the bias loop has an unstarted DC solution
+optran 0 0 0 100n 20u 0
 op
 if -i(Vsup) < 2e-3
   echo "bias never started: no gain printed"
