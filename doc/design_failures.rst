@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the first cut was brought up is kept here with its cause and
-its fix. Figures are from ``signoff sim`` runs of the schematic.
+Each failure met while the circuit was brought up and drawn is kept here with its
+cause and its fix. Figures are from ``signoff sim`` runs: of the schematic up to the
+section Bleed past RL1, and from there on with ellna_lna1 from its extraction unless a
+section says otherwise.
 
 Input match lost at the slow corners
 ------------------------------------
@@ -94,3 +96,133 @@ recorded here, each run at every corner with the trim bench.
 M1 is a third of the output noise at the hot corners and its share rises towards
 2.5 GHz with the input capacitance, which the S11 row already holds at its limit. The
 row stays open in the pending list.
+
+Later attempts on the noise figure
+----------------------------------
+
+With the bleed past RL1, stage 2 at 40 fingers and the supply-flat bias, NF was
+4.54 dB at ss_1v62_85 on the extracted core. Two more attempts, each run with the trim
+bench at the hot corners:
+
+#. Rg1 from 5 to 3.3 kohm, to settle faster: NF rose by 0.015 dB. Rejected.
+#. IB1 from 6 to 7 units (7/6 of the unit current in each finger of M1) with the
+   bleed from 200 to 160 ohm, so the extra current bypasses RL1: NF 4.40 dB at
+   ss_1v62_85 and 4.25 dB at ff_1v98_85, idd 22.3 mA at typical. Kept, and the nf row
+   is met. It cost supply drift (1.35 dB at ff_1v98_85, from 1.05 dB).
+
+Bleed past RL1
+--------------
+
+A resistor from VDD to S2 takes part of M1's current past RL1 and adds 4kT/R at S2,
+about a twentieth of M1's drain noise. It follows VDD and 1/R rather than the bias,
+so its share grows at 1.98 V, -40 C and low R, where M2 is left with the least current,
+and shrinks at slow, hot and low R, where M1's current is 40% above typical and RL1
+takes all of the excess. The first limits the bleed, and the second leaves the
+crossing of ss, low R, 85 C and 1.62 V with M2 in triode (see the pending list). A
+bleed of 136 ohm (1.6 um) was tried as a fourth attempt on the supply drift: drift
+fell to 0.87 dB at ss_1v62_85 and 1.17 dB at ff_1v98_85, but the crossing of ff, low R,
+85 C and 1.62 V then reached only 12.63 dB at code 15. Not kept.
+
+Supply drift at the hot and fast corners
+----------------------------------------
+
+With the supply-flat bias (unit current within 1.8% over 1.62 to 1.98 V at typical)
+S21 at 1.5 GHz still moves 0.8 to 1.3 dB over the supply at ss_1v62_85, ff_1v98_m40
+and ff_1v98_85. At ff_1v98_85 the 1.39 dB between 1.98 and 1.62 V splits as 0.80 dB in
+stage 1, 0.28 dB in stage 2 and 0.32 dB in the buffer: D1 falls by more than the supply,
+because the bleed's current falls with VDD and RL1 takes it. Three attempts were made on
+a copy with its bias held at 1.8 V, before the new bias was built, and are recorded
+in full:
+
+#. M5 wider: 1.45 to 1.16 dB at the worst corner.
+#. VCAS lower: no change.
+#. M2 at L=0.25: 0.95 dB, but S11 reached -8.3 dB. Rejected.
+
+A fourth attempt, the stronger bleed above, is recorded in Bleed past RL1. The row
+stays in the pending list with its best figures.
+
+Power-down left stage 1 drawing 8.5 mA
+--------------------------------------
+
+With PD high the current bench read 8.46 mA. IB1 reaches ground only through the
+replica M2R, whose gate PD parks at VSS with VCAS, so IB1 and G1 floated up to 1.0 V
+and M1 drew the bleed's current. A minimum switch from IB1 to VSS, gated by PD, now
+parks the gate: 1.1 to 2.0 uA over the corners.
+
+Second operating point of the bias loop
+---------------------------------------
+
+At ff, -40 C and 1.62 V the supply-drift run's .op, reached from the previous
+supply's solution through gmin stepping, found the bias with 7.7 uA in the 1x branch,
+VNC at 0.68 V and the starter on but too weak to leave that state, and read S21 as
+-26 dB. A nodeset on the starter node moved the fault to 1.8 V. Transient starts, from
+the supply ramp and with VP or VNC held at either rail, all end in the started state.
+The tester, the stability bench and the stage bench now take their operating point from
+a 20 us transient start (ngspice's optran); a 2 us one was not yet settled and read
+0.8 mA less supply current.
+
+Gain-multiplied Cf slowing the settling
+---------------------------------------
+
+With Cf at 12.6 pF the startup bench read 11.3 us at ss_1v62_m40: the bias core settles
+within 1 us, but D1 is G1's error times the stage gain, and G1 settles through Rg1
+against Cin plus Cf times the stage gain. Cf at 7.2 pF settles in 7.3 us there and also
+improved S11 at ss_1v62_85 from -9.1 to -9.7 dB; its reactance at 0.4 GHz is 15% of Rf.
+
+Headroom bench on the extracted core
+------------------------------------
+
+Once ellna_lna1 came from its extraction, the headroom bench failed: its fingers carry
+Magic's names, so xm1 and xm2 no longer exist. The bench now copies the terminal
+voltages of M1 and M2 through unit-gain VCVS onto probe fingers of the same size,
+which load nothing.
+
+One mismatch draw for an array
+------------------------------
+
+With M3 written as m=40 and its replica as m=4, each array took one mismatch draw,
+the offset of a single finger, and the 8 samples at ff_1v98_m40 picked codes 4 to 15.
+With an instance a finger they pick 7 to 12.
+
+Bias loop details
+-----------------
+
+The comments of the bias netlist record three failures met while the cascoded core
+was brought up: a resistor level shift with a sink on VN latched near 1.2 mA; the
+follower that drives VP oscillated at 67 MHz at ff_1v98_m40 until a 0.8 pF capacitor
+joined XB to VP; and a weaker starter pull-up let the core rest at 12 uA with VNC
+starved at ff_1v98_m40 while the sense was already satisfied.
+
+Stage 2 wider for the trim slope
+--------------------------------
+
+Stage 2 at 52 fingers cost 0.6 dB of S11 at 2.5 GHz on the extracted core through its
+gate capacitance on D1; it is at 40 fingers.
+
+Buffer sink at L=0.7
+--------------------
+
+M6 had been taken to L=1 for half the drain noise of L=0.5. Once the headroom bench read
+a settled operating point, L=1 left the sink under VDSAT + 0.1 V at ss_1v62_85. It is at
+L=0.7 with 45 fingers, and the headroom bench reads 0.14 V of margin for it there.
+
+Drawing the input stage
+-----------------------
+
+The first drawings of ellna_lna1 failed DRC or LVS on: the VCAS filter capacitor's
+plates in the wrong order, vias off the manufacturing grid, the resistor implant
+window narrower than the rules ask, the bleed resistor left open at one end, and M1
+and M2 rows of unequal length. Each was mended in the script; the rows now hold 50
+fingers each (M1 and M2 together, 200). The planted layout fault was first a short
+Rf, then aimed at the bleed resistor, whose length sets M2's share of the current;
+with the bleed at 1.9 um, half its length left the stage gain at 16.5 dB and was not
+caught, so the fault is a decimal slip to 0.19 um.
+
+Tester log
+----------
+
+The trim picker first accepted numbers in forms that Python's int and float take but a
+tester never writes, digits outside ASCII, a sweep that did not move with the code and
+a log cut inside its last number, and crashed on undecodable bytes. The log now has one
+number grammar, ASCII only, a closing count, and a sweep that must be monotonic in code,
+and each refusal has its case in ``tests/cases/``.

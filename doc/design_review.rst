@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below names its failing case, the fix taken into the plan and the bench or run
 that shows it. The second group came from a later reading of the plan and the
-specification. Where a finding needs a part that is not built yet, it is listed in
-the pending list under the same name.
+specification. DR10 to DR16 came from a review of the first circuit, and DR17 to DR21
+from a review of the plan as it was changed after them; their status below is from
+``signoff sim`` runs of today's netlist, with ellna_lna1 simulated from its extraction
+unless the row says otherwise. Where a finding needs a part that is not built yet, or
+is still missed, it is listed in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +99,115 @@ the pending list under the same name.
      - RL1 sized with the headroom bench at that crossing.
      - Project row ``headroom_fast_low_supply``: headroom bench at ff, 85 C and 1.62 V.
        Runs in CI.
+   * - DR10 unsettled operating point
+     - The headroom bench read its transient at 6 us, while G1 settles through Rg1
+       against Cin plus Cf times the stage gain; M2's true margin at ss_1v62_85 was
+       0.081 V, not the 0.11 V printed.
+     - Hid a missed project row
+     - The headroom bench reads at 15 us and prints no figure unless V(G1) and V(D1)
+       moved 1 mV or less over the last microsecond. Settling in the startup bench is
+       when V(G1) and V(D1) are within 2 mV of their final values and the supply
+       current within 1%. Cf was halved to 7.2 pF, which cut the settling at
+       ss_1v62_m40 from 11.3 to 7.3 us. M1 and M2 of the drawn core are read through
+       probe fingers that copy their terminal voltages.
+     - Headroom and startup benches in CI. At ss_1v62_85 the transient margin is
+       0.14045 V and a plain .op gives 0.140453 V (V(D1) 0.68008 and 0.68007 V), run
+       once outside CI with a copy of the deck that replaces the transient by .op.
+       Least margin 0.13 V or more at every corner. Met.
+   * - DR11 slow transistors with low resistors
+     - At ss, low R and C, 85 C and 1.62 V the trim picked code 15 for 9.79 dB, with
+       M2 and M6 in triode, and RL1 carried 0.65 V at typical.
+     - Blocks S21 at a crossing
+     - Bleed resistor from VDD to S2 (about 160 ohm, 9 mA at typical), so RL1 carries
+       only part of M1's current. VCAS lowered so that M2 and M1 share the room at
+       ff, 85 C and 1.62 V.
+     - Trim bench at the crossing through ``make crossings``. Open: RL1 carries
+       0.72 V at typical, not 0.5 V, because the bleed follows VDD/R while M1 follows
+       the bias and a larger bleed starves M2 at ff_1v98_m40. At the crossing the
+       trim still picks code 15 for 10.2 dB; in the pending list.
+   * - DR12 supply sensitivity of the bias
+     - The unit current rose 28% from 1.62 to 1.98 V, and S21 at 1.5 GHz moved 2.5 dB
+       at one code.
+     - Blocks the trimmed window over supply
+     - Beta multiplier with nmos cascodes (VNC) and self-cascoded pmos units, two
+       1x fingers and sixteen 8x fingers over Rs, VP driven through a follower. The
+       project row ``supply_drift`` (0.4 dB) reads S21 at 1.5 GHz at 1.62, 1.80 and
+       1.98 V at the code picked at the corner's own supply.
+     - Unit current 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical (1.8%), run
+       once outside CI. ``supply_drift`` in CI: 0.39 dB at typical, met; 0.42 to
+       1.23 dB at the other corners, missed, in the pending list with its attempts.
+   * - DR13 noise after stage 1
+     - Stage 2 and the buffer gave 19.5% of the output noise, and NF missed 4.5 dB at
+       ss_1v62_85 (4.78) and ff_1v98_85 (4.59).
+     - Blocked the nf row
+     - Stage 1 given 7/6 of the unit current with the bleed carrying the extra, so
+       gm1 rises without more drop across RL1; stage 2 at 40 fingers.
+     - Trim bench in CI. NF 4.41 dB at ss_1v62_85 and 4.27 dB at ff_1v98_85 on the
+       extracted core; the nf row is met at every corner. The 4.3 dB aim is missed at
+       ss_1v62_85 by 0.11 dB.
+   * - DR14 linearity margin
+     - IIP3 on transistors was -11.3 dBm at typical and -13.7 dBm at ss_1v62_m40,
+       1 dB from the limit.
+     - Risks iip3
+     - Two-tone measurement in ``ellna/iip3.py`` with its tests; record before and
+       after the rework.
+     - ``runs/twotone.toml``, outside CI, recorded in IIP3 on transistors.
+   * - DR15 match margin before extraction
+     - S11 was -8.35 dB at ss_1v62_85 on the schematic, and the extracted core adds
+       wiring at G1 and D1.
+     - Risked s11 once drawn
+     - Stage 2 held at 40 fingers to lighten D1, Cf halved, G1 wiring kept short.
+     - Trim bench in CI on the extracted core: -9.7 dB or less at every locked
+       corner, met. Crossings in Results: ff, high R, 85 C, 1.62 V reads -8.7 dB on
+       the extracted core, which meets the row but not the -9 dB aim.
+   * - DR16 mismatch of the unit current
+     - One 1x finger in the bias core, and arrays written with m= that share one
+       mismatch draw, sent one sample to code 15.
+     - Blocked trim_reach
+     - Two 1x fingers and sixteen 8x fingers, each its own instance; M3R five and M3
+       forty instances. With M3 at m=40 the samples at ff_1v98_m40 picked codes 4 to
+       15, and 7 to 12 with an instance a finger. The drawn M1 and M2 are extracted
+       finger by finger.
+     - ``trim_reach`` in CI with 8 samples: codes 3 to 12 over the five corners. Met.
+   * - DR17 trim range on a flat bias
+     - Once the supply term of the bias is gone, the untrimmed S21 at code 8 spreads
+       2.55 dB over the locked corners and 5.4 dB over the crossings.
+     - Blocks trim_reach at the crossings
+     - Stage 2 at 40 fingers near moderate inversion for a steeper trim, base leg
+       sized last at 12 units with M3 at 8 times IB2.
+     - Trim bench: code 8 spreads 12.3 to 13.9 dB over the locked corners, and the
+       first step is 0.51 dB or less. Over the crossings the spread is more than
+       3 dB (Results, section Crossings), and the low-R crossings at 85 C and 1.62 V
+       miss the window; in the pending list.
+   * - DR18 mirrors that follow VDD
+     - M3's and M6's drains move with the supply while their diodes do not.
+     - Blocks supply_drift
+     - M3 under the cascode M4 from VCAS; M6 budgeted in the supply_drift row.
+     - ``supply_drift`` in CI, as DR12.
+   * - DR19 later-stage noise against current
+     - Cutting the later stages' noise by gm3 alone needs more current than idd
+       allows.
+     - Contradicted the current budget
+     - The NF margin taken from stage 1 (7/6 of the unit current in M1), stage 2 and
+       the buffer kept near their shares.
+     - idd 22.1 mA at typical and code 8, met. Noise shares printed by the trim bench
+       in CI.
+   * - DR20 crossing list from the old gain map
+     - The most gain is at slow transistors, -40 C and 1.98 V, which no corner held.
+     - Left the highest-gain case unrun
+     - The crossings of ``runs/crossings.toml`` include ss, high R, -40 C and 1.98 V.
+     - ``make crossings``, recorded in Results, section Crossings.
+   * - DR21 start-up of a cascoded core
+     - A cascoded core can rest in a wrong state above the 2 mA alive floor, and the
+       startup bench would still print a settling time.
+     - A start-up proof that passes on a dead core
+     - The starter compares the 1x branch with a copy of one pmos unit and keeps
+       pulling VP down and VNC up until the branch carries current; PD parks VP,
+       VN, VNC and VCAS. The startup bench also starts with VP and VNC each held at
+       either rail until 20 us, and prints nothing unless the 1x-branch current and
+       VP and VNC end within 3% of the operating point.
+     - Startup bench in CI: 4.6 to 8.4 us at the five corners, and 4.5 us at ff,
+       -40 C and 1.62 V outside CI. Met. Newton's method from zero finds a second,
+       unstarted solution at ff, -40 C and 1.62 V (8 uA in the 1x branch), which no
+       transient start reached, so the tester and stability benches take their
+       operating point from a 20 us transient start (optran).

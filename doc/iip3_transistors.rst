@@ -93,3 +93,60 @@ At ss_1v62_m40 the circuit reads -13.7 dBm, 0.3 dB above the specification's lim
 
 At tt_1v80_27 and -35 dBm a tone, halving the time step moved the intercept by
 +0.03 dB and a relative tolerance of 1e-6 moved it by -0.03 dB.
+
+After the rework
+----------------
+
+The same two runs were repeated on the reworked circuit (supply-flat bias, bleed past
+RL1, 7/6 of the unit current in M1, stage 2 at 40 fingers; the netlists of commit
+3a770ea), with ellna_lna1 from its extraction and the other blocks from
+their schematics, by the same two commands. Both runs are outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Power a tone (dBm)
+     - Gain (dB)
+     - Lower IM3 (dBc)
+     - Upper IM3 (dBc)
+     - IIP3 (dBm)
+     - OIP3 (dBm)
+   * - tt_1v80_27
+     - 5
+     - -35
+     - 12.82
+     - -49.27
+     - -48.80
+     - -10.61
+     - 2.21
+   * - tt_1v80_27
+     - 5
+     - -30
+     - 12.65
+     - -39.33
+     - -39.00
+     - -10.51
+     - 2.14
+   * - ss_1v62_m40
+     - 6
+     - -35
+     - 13.15
+     - -49.47
+     - -46.36
+     - -11.82
+     - 1.33
+   * - ss_1v62_m40
+     - 6
+     - -30
+     - 13.00
+     - -37.64
+     - -35.90
+     - -12.05
+     - 0.95
+
+The upper product is again the larger one. At -35 dBm a tone the intercept rose by
+0.7 dB at typical and by 1.8 dB at ss_1v62_m40, which now reads -11.8 dBm, within the
+-12 dBm aim of the rework and 2.2 dB above the specification's limit. The gain at
+ss_1v62_m40 is 13.15 dB, since the trim there picked code 6 for 13.16 dB at 1.5 GHz.

@@ -191,9 +191,10 @@ XNX VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=
 * rest at 12 uA with VNC starved at ff_1v98_m40, with the sense already satisfied.
 XSU1 SM PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
 XSU2 ST PD SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
-* Sense the 1x branch against a copy of the pmos side. ST falls only once the 1x branch carries at
-* least a third of what one pmos unit predicts, so a loop held up by the starter alone keeps it on.
-XSR ST VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+* Sense the 1x branch against a copy of two pmos units. ST falls only once the 1x branch carries at
+* least two thirds of what they predict, so a loop held up by the starter alone keeps it on. With one
+* unit the supply ramp at ff, low R, 85 C and 1.62 V left the core at 23 uA with VNC starved.
+XSR ST VP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=32.58 ps=32.58
 XSSC ST VNC SS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XSS SS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XSI_P STB ST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
