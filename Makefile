@@ -35,7 +35,7 @@ corners: $(PYTHON)
 
 # Plot the typical run of make sim into doc/
 plots: sim
-	$(PYTHON) -m ellna.plots build/signoff/ellna.sim.trim/spec/trim/$(TYPICAL) doc/ellna_$(TYPICAL).png --title "Ellna at $(TYPICAL) after trim, schematic"
+	$(PYTHON) -m ellna.plots build/signoff/ellna.sim.trim/spec/trim/$(TYPICAL) doc/ellna_$(TYPICAL).png --title "Ellna at $(TYPICAL) after trim, input stage extracted"
 
 # Production trim at one corner
 trim: $(PYTHON)

@@ -122,7 +122,7 @@ is still missed, it is listed in the pending list.
        only part of M1's current. VCAS lowered so that M2 and M1 share the room at
        ff, 85 C and 1.62 V.
      - Trim bench at the crossing through ``make crossings``. Open: RL1 carries
-       0.72 V at typical, not 0.5 V, because the bleed follows VDD/R while M1 follows
+       0.70 V at typical, not 0.5 V, because the bleed follows VDD/R while M1 follows
        the bias and a larger bleed starves M2 at ff_1v98_m40. At the crossing the
        trim still picks code 15 for 10.2 dB; in the pending list.
    * - DR12 supply sensitivity of the bias
@@ -134,7 +134,7 @@ is still missed, it is listed in the pending list.
        project row ``supply_drift`` (0.4 dB) reads S21 at 1.5 GHz at 1.62, 1.80 and
        1.98 V at the code picked at the corner's own supply.
      - Unit current 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical (1.8%), run
-       once outside CI. ``supply_drift`` in CI: 0.39 dB at typical, met; 0.42 to
+       once outside CI. ``supply_drift`` in CI: 0.39 dB at typical, met; 0.51 to
        1.23 dB at the other corners, missed, in the pending list with its attempts.
    * - DR13 noise after stage 1
      - Stage 2 and the buffer gave 19.5% of the output noise, and NF missed 4.5 dB at
@@ -168,7 +168,7 @@ is still missed, it is listed in the pending list.
        forty instances. With M3 at m=40 the samples at ff_1v98_m40 picked codes 4 to
        15, and 7 to 12 with an instance a finger. The drawn M1 and M2 are extracted
        finger by finger.
-     - ``trim_reach`` in CI with 8 samples: codes 3 to 12 over the five corners. Met.
+     - ``trim_reach`` in CI with 8 samples: codes 4 to 14 over the five corners. Met.
    * - DR17 trim range on a flat bias
      - Once the supply term of the bias is gone, the untrimmed S21 at code 8 spreads
        2.55 dB over the locked corners and 5.4 dB over the crossings.

@@ -1,14 +1,18 @@
 Results
 =======
 
-Every figure here is from the schematic netlist with its estimated wire loads, made by
-``signoff run signoff/ellna.toml`` on the sources committed with this file. No block is
-drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not
-built yet. The trim bench picks its code with the production procedure, so the
-figures after trim are at the code given in the first row.
+The corner figures here come from ``signoff run signoff/ellna.toml`` on commit 7fa7fff,
+with ellna_lna1 simulated from its extracted layout (Magic, capacitance only) and the
+other blocks from their schematics with estimated wire loads. signoff's tables call
+every row "met on the schematic" and name the netlist "schematic"; the run logs name
+the blocks that came from schematics, and ellna_lna1 is not among them. No figure comes
+from the Verilog-A model, which is not built yet. The trim bench picks its code with
+the production procedure, so the figures after trim are at the code in the first row.
 
 Corners
 -------
+
+Figures in bold miss their limit.
 
 .. list-table::
    :header-rows: 1
@@ -22,132 +26,141 @@ Corners
      - ff_1v98_85
    * - Picked code
      - 1 to 14
-     - 4
      - 5
      - 6
-     - 3
+     - 5
      - 9
+     - 11
    * - S21 at 1.5 GHz, code 8 (dB)
      - none
-     - 14.30
-     - 13.95
-     - 13.63
-     - 14.49
-     - 12.81
+     - 13.74
+     - 13.80
+     - 13.92
+     - 12.74
+     - 12.33
    * - S21 at 1.5 GHz after trim (dB)
      - 12.25 to 13.75
-     - 12.99
-     - 12.93
-     - 13.05
-     - 12.95
-     - 12.98
-   * - S21 minimum, 0.4 to 2.5 GHz (dB)
-     - 11 or more
-     - 12.74
-     - 12.79
-     - 12.56
-     - 12.58
-     - 12.72
-   * - Flatness, half of peak to peak (dB)
-     - 1.5 or less
-     - 0.20
-     - 0.07
-     - 0.27
-     - 0.40
-     - 0.23
-   * - S11 maximum (dB)
-     - -8 or less
-     - -12.2
-     - -9.0
-     - -8.3
-     - -13.1
-     - -12.5
-   * - S11 at 0.4 GHz (dB)
-     - none
-     - -15.6
-     - -17.2
-     - -17.9
-     - -13.1
-     - -13.9
-   * - S21 droop from 1.5 to 0.4 GHz (dB)
-     - none
-     - 0.25
-     - 0.14
-     - -0.01
-     - 0.36
-     - 0.26
-   * - S22 maximum (dB)
-     - -10 or less (stretch)
-     - -13.1
-     - -13.0
-     - -12.6
-     - -11.8
-     - -13.0
-   * - NF maximum (dB)
-     - 4.5 or less
-     - 4.12
-     - 3.67
-     - **4.78**
-     - 3.85
-     - **4.59**
-   * - NF at 1.5 GHz (dB)
-     - none
-     - 3.74
-     - 3.37
-     - 4.33
-     - 3.13
-     - 4.10
-   * - Tone gain from power-up (dB)
-     - 11 or more
-     - 12.96
      - 12.88
+     - 13.16
+     - 13.05
      - 13.01
      - 12.93
-     - 12.96
+   * - S21 minimum, 0.4 to 2.5 GHz (dB)
+     - 11 or more
+     - 12.40
+     - 12.76
+     - 12.76
+     - 12.41
+     - 12.43
+   * - Flatness, half of peak to peak (dB)
+     - 1.5 or less
+     - 0.50
+     - 0.33
+     - 0.18
+     - 0.74
+     - 0.58
+   * - S11 maximum (dB)
+     - -8 or less
+     - -11.7
+     - -11.0
+     - -9.9
+     - -9.8
+     - -10.7
+   * - S11 at 0.4 GHz (dB)
+     - none
+     - -11.7
+     - -13.2
+     - -14.1
+     - -9.8
+     - -10.7
+   * - S21 droop from 1.5 to 0.4 GHz (dB)
+     - none
+     - 0.47
+     - 0.40
+     - 0.29
+     - 0.61
+     - 0.51
+   * - S22 maximum (dB)
+     - -10 or less (stretch)
+     - -11.0
+     - -11.3
+     - -11.9
+     - **-8.6**
+     - -10.2
+   * - NF maximum (dB)
+     - 4.5 or less
+     - 3.72
+     - 3.16
+     - 4.41
+     - 3.40
+     - 4.27
+   * - NF at 1.5 GHz (dB)
+     - none
+     - 3.43
+     - 2.86
+     - 3.95
+     - 2.83
+     - 3.91
+   * - S21 drift over 1.62 to 1.98 V (dB)
+     - 0.4 or less (project)
+     - 0.39
+     - **0.51**
+     - **0.95**
+     - **0.79**
+     - **1.23**
+   * - Tone gain from power-up (dB)
+     - 11 or more
+     - 12.86
+     - 13.16
+     - 13.03
+     - 13.00
+     - 12.91
    * - mu minimum, every code
      - 1 or more
+     - 1.020
+     - 1.026
      - 1.028
-     - 1.037
-     - 1.039
-     - 1.017
-     - 1.021
+     - 1.012
+     - 1.015
    * - Bias settling (us)
      - 10 or less
-     - 2.48
-     - 3.59
-     - 2.84
-     - 1.84
-     - 1.48
+     - 6.21
+     - 7.49
+     - 8.34
+     - 4.61
+     - 4.70
    * - Least VDS - VDSAT (V)
-     - 0.1 or more
-     - 0.20
-     - 0.18
-     - 0.11
-     - 0.22
-     - 0.12
+     - 0.1 or more (project)
+     - 0.197
+     - 0.133
+     - 0.140
+     - 0.237
+     - 0.161
    * - Supply current, PD high (uA)
-     - 10 or less
+     - 10 or less (project)
+     - 1.4
+     - 1.2
+     - 1.8
+     - 1.1
      - 1.7
-     - 1.5
-     - 2.2
-     - 1.3
-     - 2.1
 
-The supply current at tt_1v80_27 and code 8 is 18.7 mA (limit 23 mA). At ff, 85 C and
-1.62 V the least VDS - VDSAT is 0.14 V, set by the buffer sink M6. NF misses its limit
-at the two hot corners, where every device's noise rises with temperature while the
-constant-gm bias holds gm.
+The supply current at tt_1v80_27 and code 8 is 22.1 mA (limit 23 mA). At ff, 85 C and
+1.62 V the least VDS - VDSAT is 0.125 V, set by the cascode M2. S22 misses its stretch
+goal at ff_1v98_m40. The supply drift, a project row, is met only at typical; it is in
+the pending list with its attempts.
 
 With the 8 mismatch samples at each corner, S21 at 1.5 GHz after trim lies between
-12.84 and 13.20 dB. The picked codes run from 3 to 12, except one sample at
-ss_1v62_m40 whose unit current is 20% low and which needs code 15, one past the
-project's reach row.
+12.87 and 13.15 dB, and the picked codes run from 4 to 14 (tt_1v80_27 4 to 7,
+ss_1v62_m40 4 to 8, ss_1v62_85 4 to 8, ff_1v98_m40 7 to 11, ff_1v98_85 10 to 14).
+
+The unit current of the bias is 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical
+(1.8%), read once outside CI from 15 us transients of the whole amplifier at code 8.
 
 Noise shares
 ------------
 
 Shares of the output noise power at 1.5 GHz, as printed by the trim bench at the
-picked code.
+picked code in the same run, on the extracted input stage.
 
 .. list-table::
    :header-rows: 1
@@ -156,34 +169,37 @@ picked code.
      - tt_1v80_27 (%)
      - ss_1v62_85 (%)
    * - 50 ohm source at 290 K
-     - 42.2
-     - 36.9
+     - 45.4
+     - 40.3
    * - M1
-     - 26.1
-     - 31.7
+     - 22.8
+     - 28.0
    * - Rf
-     - 9.6
+     - 9.5
      - 9.0
    * - RL1
-     - 1.7
-     - 1.9
+     - 1.3
+     - 1.5
+   * - Bleed resistor
+     - 0.5
+     - 0.6
    * - rest of stage 1
-     - 0.9
-     - 1.0
+     - 1.6
+     - 1.8
    * - Stage 2 and coil
-     - 11.5
-     - 12.0
+     - 12.1
+     - 12.4
    * - Buffer
-     - 8.0
-     - 7.4
+     - 6.7
+     - 6.5
 
 Stage gains
 -----------
 
-Gains at 1.5 GHz and code 8, read from AC runs of the whole amplifier in the trim
-bench's fixture: stage 1 from RFIN to D1, stage 2 from D1 to D2, and the buffer from
-D2 to RFOUT into 50 ohm with 150 fF of pad. These runs were made once while sizing,
-outside CI.
+Gains at 1.5 GHz and code 8 from AC runs of the whole amplifier in the bench fixture,
+with ellna_lna1 extracted: stage 1 from RFIN to D1, stage 2 from D1 to D2, and the
+buffer from D2 to RFOUT into 50 ohm with 150 fF of pad. These runs were made once on
+commit 7fa7fff with a scratch deck, outside CI, and are not repeated by any target.
 
 .. list-table::
    :header-rows: 1
@@ -195,26 +211,204 @@ outside CI.
      - ff_1v98_m40
      - ff_1v98_85
    * - Stage 1 (dB)
-     - 16.2
-     - 15.4
-     - 15.7
-     - 15.8
-     - 15.5
+     - 18.5
+     - 18.7
+     - 18.4
+     - 18.0
+     - 17.3
    * - Stage 2 (dB)
-     - 5.9
-     - 5.6
-     - 5.7
-     - 6.4
-     - 5.8
+     - 2.5
+     - 1.8
+     - 2.5
+     - 2.0
+     - 2.5
    * - Buffer (dB)
-     - -7.9
-     - -8.0
-     - -8.8
-     - -7.0
-     - -8.2
+     - -6.4
+     - -6.5
+     - -7.1
+     - -5.6
+     - -6.4
+   * - V(D1) (V)
+     - 1.10
+     - 1.15
+     - 0.68
+     - 1.52
+     - 1.01
 
-The buffer leaves its -7.5 to -8.5 dB budget at ss_1v62_85 and ff_1v98_m40, because
-1/(gm5 + gmb5) follows the process while the 50 ohm load does not.
+Crossings
+---------
+
+``make crossings JOBS=3`` ran every bench once at each of the nine crossings of
+``runs/crossings.toml`` on commit 3a770ea, with ellna_lna1 extracted. It exits 1,
+because at every crossing at least one row is missed, if only a row that the
+specification sets at typical alone (idd, nf_typical). Its startup run at ff, low R,
+85 C and 1.62 V gave no figure: the supply ramp left the bias core at 23 uA with VNC
+starved. The starter was mended (Design failures, section Bias loop details), and the
+startup bench was rerun at all nine crossings on commit 7fa7fff with
+``signoff sim runs/crossings.toml startup --corner NAME``; that row below comes from
+those runs. The sense change does not move the started operating point, so the other
+rows were not rerun. Figures in bold miss a limit of the specification or of the
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_lowrc_1v62_85
+     - ss_lowrc_1v62_m40
+     - ss_highrc_1v98_m40
+     - ss_lowrc_1v98_m40
+     - ff_highrc_1v98_m40
+     - ff_highrc_1v62_85
+     - ff_lowrc_1v62_85
+     - fs_1v62_m40
+     - sf_1v62_85
+   * - Picked code
+     - **15**
+     - 13
+     - 4
+     - 10
+     - 4
+     - 6
+     - **15**
+     - 7
+     - 7
+   * - S21 at 1.5 GHz, code 8 (dB)
+     - 9.10
+     - 11.89
+     - 14.22
+     - 12.49
+     - 14.38
+     - 13.71
+     - 11.10
+     - 13.37
+     - 13.22
+   * - S21 at 1.5 GHz after trim (dB)
+     - **10.18**
+     - 12.96
+     - 12.85
+     - 12.96
+     - 12.92
+     - 13.12
+     - 12.30
+     - 13.07
+     - 12.97
+   * - S21 minimum (dB)
+     - **9.97**
+     - 12.28
+     - 12.44
+     - 12.28
+     - 12.55
+     - 12.95
+     - 11.88
+     - 12.57
+     - 12.56
+   * - Flatness (dB)
+     - 0.15
+     - 0.81
+     - 0.31
+     - 0.83
+     - 0.28
+     - 0.09
+     - 0.46
+     - 0.53
+     - 0.38
+   * - S11 maximum (dB)
+     - -9.2
+     - -9.7
+     - -10.4
+     - -9.5
+     - -9.8
+     - -8.6
+     - -10.4
+     - -11.6
+     - -11.5
+   * - NF maximum (dB)
+     - **4.80**
+     - 3.29
+     - 3.20
+     - 3.31
+     - 3.26
+     - **4.52**
+     - 4.41
+     - 3.18
+     - 4.28
+   * - S22 maximum (dB)
+     - -9.6
+     - -9.8
+     - -11.5
+     - -10.0
+     - -9.9
+     - -11.4
+     - -9.9
+     - -10.2
+     - -11.3
+   * - S21 drift over supply (dB)
+     - 3.20
+     - 0.60
+     - 0.42
+     - 0.60
+     - 0.69
+     - 0.98
+     - 1.25
+     - 0.60
+     - 0.86
+   * - Tone gain from power-up (dB)
+     - 10.16
+     - 12.92
+     - 12.87
+     - 12.93
+     - 12.99
+     - 13.11
+     - 12.27
+     - 13.06
+     - 12.94
+   * - mu minimum
+     - 1.014
+     - 1.014
+     - 1.026
+     - 1.014
+     - 1.022
+     - 1.025
+     - 1.014
+     - 1.018
+     - 1.020
+   * - Bias settling (us), after the starter fix
+     - 4.42
+     - 4.68
+     - 8.06
+     - 4.55
+     - 8.17
+     - 7.74
+     - 4.58
+     - 5.99
+     - 6.49
+   * - Least VDS - VDSAT (V)
+     - **-0.007**
+     - 0.115
+     - 0.159
+     - 0.142
+     - 0.242
+     - 0.152
+     - 0.125
+     - 0.188
+     - 0.147
+   * - Supply current, code 8 (mA)
+     - 29.7
+     - 23.4
+     - 16.6
+     - 24.5
+     - 16.4
+     - 20.0
+     - 28.8
+     - 18.9
+     - 23.6
+
+At ss, low R and C, 85 C and 1.62 V, M1 carries 40% more current than at typical and
+RL1 takes all of the excess, since the bleed follows VDD/R; M2 runs in triode, stage 1
+loses 4 dB and the trim cannot reach the window. At ff, high R, 85 C and 1.62 V the
+noise figure is 0.02 dB over its limit. Both are in the pending list. Over the corners
+and crossings the untrimmed S21 at code 8 spans 9.10 to 14.38 dB.
 
 Trial of the ringing checks
 ---------------------------

@@ -19,7 +19,7 @@ XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 p
 * About 160 ohm from VDD carries about 9 mA of M1's current past RL1 at typical.
 * A resistor adds 4kT/R at S2, a twentieth of M1's drain noise, and almost no capacitance.
 * It follows VDD and 1/R rather than the bias, so M2 runs short of current at 1.98 V, -40 C
-* and low R, and RL1 keeps its full share at slow, hot and low R. That leaves RL1 0.72 V at typical.
+* and low R, and RL1 keeps its full share at slow, hot and low R. That leaves RL1 0.70 V at typical.
 XRB VDD S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
 
 * load

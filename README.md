@@ -13,33 +13,35 @@ RFIN --Cin--+--M2/M1--D1--Cc12--M3--D2--Cc23---------G3     S3--Cout-- RFOUT
             |
            Rg1 <- M1R <- IB1     Rg2 <- M3R <- IB2 (trimmed)
 
-ellna_bias: beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, VCAS
+ellna_bias: cascoded beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, VCAS
+RB bleeds part of M1's current from VDD to the M1 drain, past RL1
 ```
 
 The input stage is a cascode matched to 50 ohm by Rf and Cf in shunt feedback, stage 2 is a common-source stage with a shunt-peaked load, and a source follower drives 50 ohm. Every stage current is a multiple of one constant-gm current whose resistor is res_high_po like the loads and Rf, so each stage gain is a ratio of like resistors and holds over process and temperature. The trim scales the stage-2 current alone.
 
 ## Results
 
-These figures are from the schematic netlist with estimated wire loads, made by `signoff run signoff/ellna.toml` on the committed sources. None comes from an extracted layout or from the model, which are not built yet. The Results document in `doc/` gives every corner.
+These figures come from `signoff run signoff/ellna.toml` on commit 7fa7fff, with the input stage ellna_lna1 simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. None comes from the model, which is not built yet. The Results document in `doc/` gives every corner, the mismatch samples and the crossings.
 
 | Figure | Limit | tt_1v80_27 | Worst corner |
 |---|---|---|---|
-| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.99 dB (code 4) | 12.93 dB, ss_1v62_m40 |
-| S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.74 dB | 12.56 dB, ss_1v62_85 |
-| Flatness, half of peak to peak | 1.5 dB or less | 0.20 dB | 0.40 dB, ff_1v98_m40 |
-| S11 maximum | -8 dB or less | -12.2 dB | -8.3 dB, ss_1v62_85 |
-| Noise figure maximum | 4.5 dB or less | 4.12 dB | 4.78 dB, ss_1v62_85 (missed) |
-| Supply current, code 8 | 23 mA or less | 18.7 mA | |
-| S22 maximum (stretch) | -10 dB or less | -13.1 dB | -11.8 dB, ff_1v98_m40 |
-| Tone gain from power-up | 11 dB or more | 12.96 dB | 12.88 dB, ss_1v62_m40 |
-| mu factor minimum | 1 or more | 1.028 | 1.017, ff_1v98_m40 |
-| Bias settling | 10 us or less | 2.5 us | 3.6 us, ss_1v62_m40 |
+| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.88 dB (code 5) | 13.16 dB, ss_1v62_m40 |
+| S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.40 dB | 12.40 dB, tt_1v80_27 |
+| Flatness, half of peak to peak | 1.5 dB or less | 0.50 dB | 0.74 dB, ff_1v98_m40 |
+| S11 maximum | -8 dB or less | -11.7 dB | -9.8 dB, ff_1v98_m40 |
+| Noise figure maximum | 4.5 dB or less | 3.72 dB | 4.41 dB, ss_1v62_85 |
+| Supply current, code 8 | 23 mA or less | 22.1 mA | |
+| S22 maximum (stretch) | -10 dB or less | -11.0 dB | -8.6 dB, ff_1v98_m40 (missed) |
+| Tone gain from power-up | 11 dB or more | 12.86 dB | 12.86 dB, tt_1v80_27 |
+| mu factor minimum | 1 or more | 1.020 | 1.012, ff_1v98_m40 |
+| Bias settling | 10 us or less | 6.2 us | 8.3 us, ss_1v62_85 |
+| S21 drift over 1.62 to 1.98 V (project) | 0.4 dB or less | 0.39 dB | 1.23 dB, ff_1v98_85 (missed) |
 
 ![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
 
-The plot is made by `make plots` from the typical run of `make sim`, on the schematic.
+The plot is made by `make plots` from the typical run of `make sim`, with the input stage extracted.
 
-The noise figure misses its limit at the two hot corners, and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
+The supply drift, a project row, is met only at typical, some crossings miss their rows (slow transistors with low resistors at 85 C and 1.62 V worst), and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Drawn input stage
 
@@ -102,7 +104,7 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 # end 16 readings
 ```
 
-The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4 or 5, and the 8 mismatch samples at each corner pick codes 3 to 12, with one exception listed in `signoff/pending`.
+The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 5, and the 8 mismatch samples at each corner pick codes 4 to 14. The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
 
 ## Runs outside CI
 
