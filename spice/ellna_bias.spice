@@ -102,8 +102,9 @@ XP1_6 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps
 XP1_7 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XC1 IB1 VP A1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=14
 
-* IB2 base leg, 12 units, so a trim unit moves S21 by 0.6 dB or less on the steeper stage 2,
-* and the codes picked over the corners and 8 mismatch samples fall within 2 to 13
+* IB2 base leg, 13 units, so a trim unit moves S21 by 0.6 dB or less on the steeper stage 2,
+* and the codes picked over the corners and 8 mismatch samples keep a code to spare at each end.
+* With 12 units one sample at ff_1v98_85 picked code 14.
 XP2B1 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B2 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B3 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
@@ -116,6 +117,7 @@ XP2B9 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps
 XP2B10 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B11 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B12 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XP2B13 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 0, 1 unit
 XP2T0_1 A2 VG0 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 1, 2 units
