@@ -168,14 +168,14 @@ is still missed, it is listed in the pending list.
        forty instances. With M3 at m=40 the samples at ff_1v98_m40 picked codes 4 to
        15, and 7 to 12 with an instance a finger. The drawn M1 and M2 are extracted
        finger by finger.
-     - ``trim_reach`` in CI with 8 samples: codes 4 to 14 over the five corners. Met.
+     - ``trim_reach`` in CI with 8 samples: codes 3 to 13 over the five corners. Met.
    * - DR17 trim range on a flat bias
      - Once the supply term of the bias is gone, the untrimmed S21 at code 8 spreads
        2.55 dB over the locked corners and 5.4 dB over the crossings.
      - Blocks trim_reach at the crossings
      - Stage 2 at 40 fingers near moderate inversion for a steeper trim, base leg
-       sized last at 12 units with M3 at 8 times IB2.
-     - Trim bench: code 8 spreads 12.3 to 13.9 dB over the locked corners, and the
+       sized last at 13 units with M3 at 8 times IB2.
+     - Trim bench: code 8 spreads 12.5 to 14.2 dB over the locked corners, and the
        first step is 0.51 dB or less. Over the crossings the spread is more than
        3 dB (Results, section Crossings), and the low-R crossings at 85 C and 1.62 V
        miss the window; in the pending list.
@@ -190,7 +190,7 @@ is still missed, it is listed in the pending list.
      - Contradicted the current budget
      - The NF margin taken from stage 1 (7/6 of the unit current in M1), stage 2 and
        the buffer kept near their shares.
-     - idd 22.1 mA at typical and code 8, met. Noise shares printed by the trim bench
+     - idd 22.2 mA at typical and code 8, met. Noise shares printed by the trim bench
        in CI.
    * - DR20 crossing list from the old gain map
      - The most gain is at slow transistors, -40 C and 1.98 V, which no corner held.

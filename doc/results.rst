@@ -1,7 +1,7 @@
 Results
 =======
 
-The corner figures here come from ``signoff run signoff/ellna.toml`` on commit 7fa7fff,
+The corner figures here come from ``signoff run signoff/ellna.toml`` on commit 2a99370,
 with ellna_lna1 simulated from its extracted layout (Magic, capacitance only) and the
 other blocks from their schematics with estimated wire loads. signoff's tables call
 every row "met on the schematic" and name the netlist "schematic"; the run logs name
@@ -26,18 +26,18 @@ Figures in bold miss their limit.
      - ff_1v98_85
    * - Picked code
      - 1 to 14
+     - 4
      - 5
-     - 6
-     - 5
-     - 9
-     - 11
+     - 4
+     - 8
+     - 10
    * - S21 at 1.5 GHz, code 8 (dB)
      - none
-     - 13.74
-     - 13.80
-     - 13.92
-     - 12.74
-     - 12.33
+     - 13.98
+     - 14.08
+     - 14.17
+     - 13.01
+     - 12.55
    * - S21 at 1.5 GHz after trim (dB)
      - 12.25 to 13.75
      - 12.88
@@ -125,9 +125,9 @@ Figures in bold miss their limit.
    * - Bias settling (us)
      - 10 or less
      - 6.21
-     - 7.49
+     - 7.50
      - 8.34
-     - 4.61
+     - 4.62
      - 4.70
    * - Least VDS - VDSAT (V)
      - 0.1 or more (project)
@@ -144,14 +144,14 @@ Figures in bold miss their limit.
      - 1.1
      - 1.7
 
-The supply current at tt_1v80_27 and code 8 is 22.1 mA (limit 23 mA). At ff, 85 C and
+The supply current at tt_1v80_27 and code 8 is 22.2 mA (limit 23 mA). At ff, 85 C and
 1.62 V the least VDS - VDSAT is 0.125 V, set by the cascode M2. S22 misses its stretch
 goal at ff_1v98_m40. The supply drift, a project row, is met only at typical; it is in
 the pending list with its attempts.
 
 With the 8 mismatch samples at each corner, S21 at 1.5 GHz after trim lies between
-12.87 and 13.15 dB, and the picked codes run from 4 to 14 (tt_1v80_27 4 to 7,
-ss_1v62_m40 4 to 8, ss_1v62_85 4 to 8, ff_1v98_m40 7 to 11, ff_1v98_85 10 to 14).
+12.87 and 13.18 dB, and the picked codes run from 3 to 13 (tt_1v80_27 3 to 7,
+ss_1v62_m40 3 to 7, ss_1v62_85 3 to 7, ff_1v98_m40 6 to 10, ff_1v98_85 9 to 13).
 
 The unit current of the bias is 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical
 (1.8%), read once outside CI from 15 us transients of the whole amplifier at code 8.
@@ -200,6 +200,8 @@ Gains at 1.5 GHz and code 8 from AC runs of the whole amplifier in the bench fix
 with ellna_lna1 extracted: stage 1 from RFIN to D1, stage 2 from D1 to D2, and the
 buffer from D2 to RFOUT into 50 ohm with 150 fF of pad. These runs were made once on
 commit 7fa7fff with a scratch deck, outside CI, and are not repeated by any target.
+The base leg of IB2 had 12 units there and has 13 since, which changes the code that
+gives a current, not the currents themselves.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +241,9 @@ Crossings
 ---------
 
 ``make crossings JOBS=3`` ran every bench once at each of the nine crossings of
-``runs/crossings.toml`` on commit 3a770ea, with ellna_lna1 extracted. It exits 1,
+``runs/crossings.toml`` on commit 3a770ea, with ellna_lna1 extracted. The IB2 base leg
+had 12 units then; with 13 units each picked code is about one lower, and the code-8
+figures are those of code 9 then. It exits 1,
 because at every crossing at least one row is missed, if only a row that the
 specification sets at typical alone (idd, nf_typical). Its startup run at ff, low R,
 85 C and 1.62 V gave no figure: the supply ramp left the bias core at 23 uA with VNC

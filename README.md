@@ -21,16 +21,16 @@ The input stage is a cascode matched to 50 ohm by Rf and Cf in shunt feedback, s
 
 ## Results
 
-These figures come from `signoff run signoff/ellna.toml` on commit 7fa7fff, with the input stage ellna_lna1 simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. None comes from the model, which is not built yet. The Results document in `doc/` gives every corner, the mismatch samples and the crossings.
+These figures come from `signoff run signoff/ellna.toml` on commit 2a99370, with the input stage ellna_lna1 simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. None comes from the model, which is not built yet. The Results document in `doc/` gives every corner, the mismatch samples and the crossings.
 
 | Figure | Limit | tt_1v80_27 | Worst corner |
 |---|---|---|---|
-| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.88 dB (code 5) | 13.16 dB, ss_1v62_m40 |
+| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.88 dB (code 4) | 13.16 dB, ss_1v62_m40 |
 | S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.40 dB | 12.40 dB, tt_1v80_27 |
 | Flatness, half of peak to peak | 1.5 dB or less | 0.50 dB | 0.74 dB, ff_1v98_m40 |
 | S11 maximum | -8 dB or less | -11.7 dB | -9.8 dB, ff_1v98_m40 |
 | Noise figure maximum | 4.5 dB or less | 3.72 dB | 4.41 dB, ss_1v62_85 |
-| Supply current, code 8 | 23 mA or less | 22.1 mA | |
+| Supply current, code 8 | 23 mA or less | 22.2 mA | |
 | S22 maximum (stretch) | -10 dB or less | -11.0 dB | -8.6 dB, ff_1v98_m40 (missed) |
 | Tone gain from power-up | 11 dB or more | 12.86 dB | 12.86 dB, tt_1v80_27 |
 | mu factor minimum | 1 or more | 1.020 | 1.012, ff_1v98_m40 |
@@ -104,7 +104,7 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 # end 16 readings
 ```
 
-The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 5, and the 8 mismatch samples at each corner pick codes 4 to 14. The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
+The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4, and the 8 mismatch samples at each corner pick codes 3 to 13. The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
 
 ## Runs outside CI
 
