@@ -133,8 +133,8 @@ is still missed, it is listed in the pending list.
        1x fingers and sixteen 8x fingers over Rs, VP driven through a follower. The
        project row ``supply_drift`` (0.4 dB) reads S21 at 1.5 GHz at 1.62, 1.80 and
        1.98 V at the code picked at the corner's own supply.
-     - Unit current 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical (1.8%), run
-       once outside CI. ``supply_drift`` in CI: 0.39 dB at typical, met; 0.51 to
+     - Unit current 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical (1.8%), from
+       the bias_supply bench of ``runs/diagnostics.toml``, outside CI. ``supply_drift`` in CI: 0.39 dB at typical, met; 0.51 to
        1.23 dB at the other corners, missed, in the pending list with its attempts.
    * - DR13 noise after stage 1
      - Stage 2 and the buffer gave 19.5% of the output noise, and NF missed 4.5 dB at

@@ -154,7 +154,8 @@ With the 8 mismatch samples at each corner, S21 at 1.5 GHz after trim lies betwe
 ss_1v62_m40 3 to 7, ss_1v62_85 3 to 7, ff_1v98_m40 6 to 10, ff_1v98_85 9 to 13).
 
 The unit current of the bias is 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical
-(1.8%), read once outside CI from 15 us transients of the whole amplifier at code 8.
+(1.8%), from 15 us transients of the whole amplifier at code 8:
+``signoff sim runs/diagnostics.toml bias_supply --corner tt_1v80_27``, outside CI.
 
 Noise shares
 ------------
@@ -198,10 +199,9 @@ Stage gains
 
 Gains at 1.5 GHz and code 8 from AC runs of the whole amplifier in the bench fixture,
 with ellna_lna1 extracted: stage 1 from RFIN to D1, stage 2 from D1 to D2, and the
-buffer from D2 to RFOUT into 50 ohm with 150 fF of pad. These runs were made once on
-commit 7fa7fff with a scratch deck, outside CI, and are not repeated by any target.
-The base leg of IB2 had 12 units there and has 13 since, which changes the code that
-gives a current, not the currents themselves.
+buffer from D2 to RFOUT into 50 ohm with 150 fF of pad. They come from
+``signoff sim runs/diagnostics.toml stage_gains --corner NAME`` on commit 2a99370's
+netlists, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -219,11 +219,11 @@ gives a current, not the currents themselves.
      - 18.0
      - 17.3
    * - Stage 2 (dB)
-     - 2.5
-     - 1.8
-     - 2.5
-     - 2.0
-     - 2.5
+     - 2.7
+     - 2.1
+     - 2.7
+     - 2.2
+     - 2.7
    * - Buffer (dB)
      - -6.4
      - -6.5

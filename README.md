@@ -120,6 +120,6 @@ The two-tone intercept on transistors runs from `runs/twotone.toml`, for example
 | `benches/` | ngspice decks and the shared fixture, with the script that writes the headroom deck |
 | `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, two-tone intercept, settling, trim picker and the tester procedures |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `runs/` | Configurations for runs outside CI: the crossings and the two-tone on transistors |
+| `runs/` | Configurations for runs outside CI: the crossings, the two-tone on transistors, and the stage gains and unit current against supply (`runs/diagnostics.toml`) |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, results and design failures |
