@@ -96,12 +96,10 @@ Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
 
 
-def sweep_codes(run):
-    """Read S21 at 1.5 GHz at every code in one session, as the tester does."""
-    body = PORTS + f"""
-.control
-foreach code {' '.join(str(code) for code in CODES)}
-  alterparam code=$code
+def s21_at_each(param, values, tag):
+    """Control lines that set param to each value, start the bias, and echo 'supply AMPS' and 'TAG VALUE S21_DB' at 1.5 GHz."""
+    return f"""foreach value {' '.join(values)}
+  alterparam {param}=$value
   reset
   {STARTED_OP}
   op
@@ -109,8 +107,15 @@ foreach code {' '.join(str(code) for code in CODES)}
   echo "supply $&supply"
   sp lin 1 {TONE_HZ:g} {TONE_HZ:g}
   let reading = db(s_2_1)
-  echo "reading $code $&reading"
-end
+  echo "{tag} $value $&reading"
+end"""
+
+
+def sweep_codes(run):
+    """Read S21 at 1.5 GHz at every code in one session, as the tester does."""
+    body = PORTS + f"""
+.control
+{s21_at_each("code", [str(code) for code in CODES], "reading")}
 .endc"""
     output = simulate(run, "sweep", "Ellna tester code sweep", body)
     check_alive(supply_currents(output, len(CODES)), "code sweep")
@@ -158,17 +163,7 @@ def supply_drift(run, code, reference):
     body = PORTS + f"""
 .param code={code}
 .control
-foreach supply {' '.join(f'{volts:.2f}' for volts in SUPPLIES)}
-  alterparam vdd=$supply
-  reset
-  {STARTED_OP}
-  op
-  let current = -i(Vsup)
-  echo "supply $&current"
-  sp lin 1 {TONE_HZ:g} {TONE_HZ:g}
-  let reading = db(s_2_1)
-  echo "drift $supply $&reading"
-end
+{s21_at_each("vdd", [f"{volts:.2f}" for volts in SUPPLIES], "drift")}
 .endc"""
     output = simulate(run, "drift", "Ellna S21 against supply at the picked code", body)
     check_alive(supply_currents(output, len(SUPPLIES)), "supply drift")
