@@ -13,6 +13,10 @@ CROSSINGS := ss_lowrc_1v62_85 ss_lowrc_1v62_m40 ss_highrc_1v98_m40 ss_lowrc_1v98
 CROSSING_BENCHES := trim current function stability startup headroom
 JOBS ?= 1
 
+MODEL_RUNS := build/signoff/ellna.sim.model/spec/model
+TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
+IIP3_CORNERS := tt_1v80_27 ss_1v62_m40
+
 .PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 clean
 
 all: sim
@@ -76,9 +80,34 @@ check: test gds
 	  signoff run $$config || exit 1; \
 	done
 
-model iip3:
-	@echo "make $@: not built yet, listed in signoff/pending"
-	@exit 1
+# Fit the model at typical, print its figures and record them
+model: $(PYTHON) gds
+	signoff sim $(CONFIG) model --corner $(TYPICAL)
+	$(PYTHON) -m ellna.records model $(MODEL_RUNS)/$(TYPICAL) --corner $(TYPICAL) \
+	  --command "make model" > build/model.rst
+	mv build/model.rst doc/model.rst
+	@sed -n '/^Parameters/,$$p' doc/model.rst
+
+# Two-tone on the model at every corner, then the longer transistor runs, recorded in doc/
+iip3: $(PYTHON) gds
+	signoff sim $(CONFIG) model
+	rm -rf build/iip3
+	@for folder in $(MODEL_RUNS)/*/; do \
+	  mkdir -p build/iip3/model/$$(basename $$folder); \
+	  cp $$folder/command.log $$folder/model_sweep.csv build/iip3/model/$$(basename $$folder)/ || exit 1; \
+	done
+	@for corner in $(IIP3_CORNERS); do \
+	  echo "signoff sim runs/twotone.toml twotone --corner $$corner"; \
+	  signoff sim runs/twotone.toml twotone --corner $$corner || exit 1; \
+	  mkdir -p build/iip3/transistors/$$corner; \
+	  cp $(TWOTONE_RUNS)/$$corner/command.log build/iip3/transistors/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m ellna.records iip3 build/iip3/model build/iip3/transistors \
+	  --model-command "signoff sim $(CONFIG) model" \
+	  $(foreach corner,$(IIP3_CORNERS),--transistor-command "signoff sim runs/twotone.toml twotone --corner $(corner)") \
+	  > build/iip3.rst
+	mv build/iip3.rst doc/iip3.rst
+	@cat doc/iip3.rst
 
 clean:
 	rm -rf build

@@ -226,3 +226,31 @@ tester never writes, digits outside ASCII, a sweep that did not move with the co
 a log cut inside its last number, and crashed on undecodable bytes. The log now has one
 number grammar, ASCII only, a closing count, and a sweep that must be monotonic in code,
 and each refusal has its case in ``tests/cases/``.
+
+Model sections lost in AC
+-------------------------
+
+The first Verilog-A model chained its forward path through real variables (the cubic's
+output, the high-pass output and each biquad's output fed the next contribution), and
+each biquad's slope node took the time derivative of the other state node. Compiled by
+OpenVAF and run in ngspice 45, the AC response then ignored one biquad outright, and
+which one it ignored moved when a noise node was added. S21 at 1.5 GHz of the model
+was 8.7 dB under the equations at ss_1v62_85. With a state node's equation holding only
+its own ddt, the sections came back, but a feed-through term still read the wrong
+variable (0.15 dB at 0.1 GHz). Every stage of the forward path is now a node of its
+own, each node's equation holds only its own ddt, and the drain of the input network
+is a voltage contribution. A test compiles the model and holds its S-parameters and
+noise to the fit's equations within 1e-4 and 0.02 dB.
+
+Compression against intermodulation
+-----------------------------------
+
+The cubic term was first to come from the gain compression of one 1.5 GHz tone on
+transistors. At tt_1v80_27 that compression (0.06 dB at -30 dBm, 0.49 dB at -22 dBm)
+gives an intercept near -8.5 dBm, while the two-tone reads -10.6 dBm at 20 MHz spacing,
+because a tone spacing puts second-order products through the bias and coupling
+networks, which a single tone does not. The two-tone intercept at tt falls from
+-10.2 dBm at 10 MHz spacing to -11.8 dBm at 200 MHz. The cubic term is therefore fitted
+to the IM3 products of the transistor two-tone at 1.500 and 1.520 GHz, the tone plan of
+the design review, so the model's intercept at 1.500 and 1.510 GHz is about 0.4 dB under
+that of the transistors at that closer spacing.

@@ -29,7 +29,10 @@ TONE_START = 10e-6
 TONE_PERIODS = 90
 
 TWO_TONE_HZ = (1.500e9, 1.520e9)
-TWO_TONE_DBM = (-35.0, -30.0)
+# The intercept is read at -35 dBm a tone, where the gain has not yet compressed.
+TWO_TONE_DBM = (-40.0, -35.0, -30.0, -25.0)
+TWO_TONE_READ_DBM = -35.0
+PART_TEMPS = (-40, 27, 85)
 TWO_TONE_STEP = 5e-12
 TWO_TONE_WINDOWS = 3
 
@@ -96,11 +99,15 @@ Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
 
 
-def s21_at_each(param, values, tag):
-    """Control lines that set param to each value, start the bias, and echo 'supply AMPS' and 'TAG VALUE S21_DB' at 1.5 GHz."""
+def s21_at_each(param, values, tag, after_reset=""):
+    """Control lines that set param to each value, start the bias, and echo 'supply AMPS' and 'TAG VALUE S21_DB' at 1.5 GHz.
+
+    after_reset is a control line run after each reset, since a reset restores the deck's options.
+    """
     return f"""foreach value {' '.join(values)}
   alterparam {param}=$value
   reset
+  {after_reset}
   {STARTED_OP}
   op
   let supply = -i(Vsup)
@@ -285,14 +292,38 @@ def level_figures(result, pin_dbm):
 def run_two_tone(run):
     code, _ = pick_code(run)
     figures = {"code": code}
-    worst = None
     for pin_dbm in TWO_TONE_DBM:
         result = two_tone(run, code, pin_dbm)
         figures |= level_figures(result, pin_dbm)
-        if worst is None or result.iip3_dbm < worst.iip3_dbm:
-            worst = result
-    figures["iip3_dbm"] = worst.iip3_dbm
-    figures["oip3_dbm"] = worst.oip3_dbm
+        if pin_dbm == TWO_TONE_READ_DBM:
+            figures["iip3_dbm"] = result.iip3_dbm
+            figures["oip3_dbm"] = result.oip3_dbm
+    return figures
+
+
+def run_trimmed_part(run):
+    """S21 at 1.5 GHz of a part trimmed at the corner, then read over temperature and supply."""
+    code, readings = pick_code(run)
+    body = PORTS + f"""
+.param code={code}
+.control
+foreach degrees {' '.join(str(degrees) for degrees in PART_TEMPS)}
+{s21_at_each("vdd", [f"{volts:.2f}" for volts in SUPPLIES], "part $degrees", "option temp=$degrees")}
+end
+.endc"""
+    output = simulate(run, "part", "Ellna trimmed part over temperature and supply", body)
+    check_alive(supply_currents(output, len(PART_TEMPS) * len(SUPPLIES)), "trimmed part")
+    found = re.findall(r"^part (\S+) (\S+) (\S+)$", output, re.M)
+    readings_part = {(int(float(degrees)), round(float(volts), 2)): float(value) for degrees, volts, value in found}
+    wanted = {(degrees, volts) for degrees in PART_TEMPS for volts in SUPPLIES}
+    if set(readings_part) != wanted or len(found) != len(wanted):
+        raise TesterError(f"expected S21 at {len(wanted)} temperatures and supplies, found {len(found)}")
+    figures = {"code": code, "s21_1g5_db": readings[code]}
+    for (degrees, volts), value in sorted(readings_part.items()):
+        label = f"m{abs(degrees)}" if degrees < 0 else f"{degrees}"
+        figures[f"s21_{label}c_{volts:.2f}".replace(".", "v") + "_db"] = value
+    values = list(readings_part.values())
+    figures["spread_db"] = max(values) - min(values)
     return figures
 
 
@@ -311,7 +342,7 @@ def run_function(run):
     return {"code": code} if gain is None else {"code": code, "gain_db": gain}
 
 
-PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone}
+PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone, "part": run_trimmed_part}
 
 
 def main(argv=None):
