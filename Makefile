@@ -16,8 +16,10 @@ JOBS ?= 1
 MODEL_RUNS := build/signoff/ellna.sim.model/spec/model
 TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
 IIP3_CORNERS := tt_1v80_27 ss_1v62_m40
+DATASHEET_BENCHES := trim function stability startup headroom model
+PART_CORNERS := tt_1v80_27 ss_1v80_27 ff_1v80_27
 
-.PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 clean
+.PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 datasheet clean
 
 all: sim
 
@@ -108,6 +110,26 @@ iip3: $(PYTHON) gds
 	  > build/iip3.rst
 	mv build/iip3.rst doc/iip3.rst
 	@cat doc/iip3.rst
+
+# Run every bench at every corner, then write the datasheet's tables and plots into doc/.
+# The two-tone plot reads the runs of make iip3, which must come first.
+datasheet: $(PYTHON)
+	@test -d build/iip3/transistors || { echo "make datasheet: run make iip3 first"; exit 1; }
+	$(LAYOUT_PYTHON) layout/ellna_lna1.py $(GDS) | tee build/gds/size.txt
+	@for bench in $(DATASHEET_BENCHES); do \
+	  echo "signoff sim $(CONFIG) $$bench"; \
+	  signoff sim $(CONFIG) $$bench; \
+	done
+	signoff sim $(CONFIG) current --at code=0,8,15
+	rm -rf build/part
+	@for corner in $(PART_CORNERS); do \
+	  echo "signoff sim runs/datasheet.toml part --corner $$corner"; \
+	  signoff sim runs/datasheet.toml part --corner $$corner; \
+	  mkdir -p build/part/$$corner; \
+	  cp build/signoff/datasheet.sim.part/spec/part/$$corner/command.log build/part/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m ellna.datasheet build/signoff --iip3 build/iip3 --part build/part --area build/gds/size.txt \
+	  --out doc --command "make datasheet"
 
 clean:
 	rm -rf build

@@ -1,0 +1,166 @@
+Ellna datasheet
+===============
+
+Ellna is a wideband low-noise amplifier hard macro for SKY130. It covers 0.4 to
+2.5 GHz with 13 dB of gain at 1.5 GHz after a 4-bit production trim, from a 1.62 to
+1.98 V supply over -40 to 85 C, into and out of 50 ohm. It is built as three stages:
+a cascode input stage matched by resistive-capacitive shunt feedback, a common-source
+stage with a shunt-peaked load, and a source follower that drives the output. Every
+stage current is a multiple of one constant-gm bias current, and the trim scales the
+stage-2 current alone.
+
+Ellna holds no logic. PD and the trim code are static pins into transistor switches,
+and the code is picked on the tester in Python, so there is no SystemVerilog, no
+OpenROAD flow and no logic fault in this project.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - RF input, 50 ohm, AC-coupled on chip (29 pF)
+   * - RFOUT
+     - output
+     - RF output into 50 ohm, AC-coupled on chip (40 pF)
+   * - PD
+     - input
+     - Power-down, active high, static CMOS level
+   * - TRIM3 TRIM2 TRIM1 TRIM0
+     - input
+     - Gain trim code, binary, static, TRIM3 is the MSB
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - Substrate and signal ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - Source and load
+     - 50 ohm, with 150 fF of pad and ESD capacitance at each port
+   * - Supply connection
+     - 1 nH and 0.2 ohm of bond wire were assumed in every simulation
+   * - PD and TRIM pins
+     - static levels at VSS or VDD, driven through 1 kohm in the benches
+
+Every figure below was simulated with that fixture. The signal pads, ESD and bond
+wires are not part of the macro.
+
+Trim procedure
+--------------
+
+The gain at 1.5 GHz spreads over process, resistor corner and temperature by more than
+the specification's window of 12.25 to 13.75 dB, so each part is trimmed once on the
+tester:
+
+1. Power the part at 1.8 V with PD low and wait 10 us for the bias to settle.
+2. Read S21 at 1.5 GHz at every code from 0 to 15.
+3. Write the readings as a tester log and run ``python -m ellna.trim LOG``, which
+   picks the code nearest 13 dB (the lower code on a tie) and refuses a log that is
+   cut short, garbled or not monotonic in the code.
+4. Store the code in the part's configuration and drive TRIM3 to TRIM0 with it from
+   power-up on.
+
+The picked codes at every corner and mismatch sample are in the row on the trim's
+reach in the table Rows at every corner, which keeps one code free at each end, and
+the largest step between adjacent codes is given below that table. A part is trimmed
+once, at the tester's temperature and supply, and keeps its code over the whole range.
+The table Trimmed once, used over the range gives S21 at 1.5 GHz of such a part.
+
+Power-down
+----------
+
+PD high turns the bias loop, every mirror and the cascode gate off. The supply current
+with PD high is given in the table Supply current. After PD falls, the bias settles
+within the time given in the table Settling and area.
+
+Performance
+-----------
+
+.. include:: datasheet_figures.rst
+
+Curves
+------
+
+S-parameters at every corner after trim, from the trim bench (``make datasheet``, the
+input stage extracted). The grey band is 0.4 to 2.5 GHz.
+
+.. image:: datasheet_sparams.png
+
+Noise figure over the band at every corner after trim, source at 290 K, from the same
+runs. The dashed line is the specification's 4.5 dB.
+
+.. image:: datasheet_nf.png
+
+S21 at 1.5 GHz against the trim code at every corner, with the picked code boxed and
+the specification's window in grey, from the tester log of the same runs.
+
+.. image:: datasheet_trim.png
+
+Two tones at 1.500 and 1.520 GHz: the output power of a tone and of the worse IM3
+product against the input power of a tone, on transistors (points, from ``make iip3``)
+and on the Verilog-A model fitted at the same corner (lines). The model's cubic term
+alone is fitted, so its lines fold over past about -20 dBm a tone, where the
+transistors compress more gently.
+
+.. image:: datasheet_twotone.png
+
+The drawn input stage, ellna_lna1, from ``make layout-plot``.
+
+.. image:: ellna_lna1_layout.png
+
+Behavioural model
+-----------------
+
+``model/ellna.va`` is a Verilog-A model of the macro for system simulation, compiled
+by OpenVAF and loaded into ngspice through OSDI (``pre_osdi ellna.osdi`` in a control
+block). It takes the ports RFIN, RFOUT and VSS, and leaves the pads outside:
+
+- the input impedance of a coupling capacitor, a gate shunt and shunt feedback
+  across a stage of finite gain with one pole
+- the forward path from the gate, a memoryless cubic term, a high-pass corner and two
+  biquads that give the band shape
+- a Thevenin output with its own resistance, a lead network and the output coupling
+- an input-referred noise voltage and noise current at the gate, the current with a
+  white part and a part rising as the square of the frequency
+
+The model is unilateral, so it gives no reverse isolation and no stability figure.
+Its parameters are fitted at each corner by the model bench from block runs on
+transistors at the code that the trim picked there. ``make model`` writes the card of
+the typical corner and its figures into the Model fit at typical record, and ``make
+iip3`` gives the model's intercept at every corner in the Third-order intercept
+record. S21 at 1.5 GHz of the model agrees with the transistors within the figures of
+the row on the model's agreement in the table above. Fitted to the intermodulation of
+tones 20 MHz apart, the model reads the intercept of closer tones about 0.4 dB lower
+than the transistors do at typical.
+
+Open items
+----------
+
+The items below are not met or not built, and stand in ``signoff/pending`` with their
+reasons:
+
+- S21 drift over 1.62 to 1.98 V at a fixed code, a project row of 0.4 dB, is met at
+  typical only.
+- Three of the nine crossings of the specification's ranges miss a row (slow
+  transistors with low resistors at 85 C and 1.62 V is the worst), and the untrimmed
+  spread over the corners and crossings is larger than the design review asks.
+- The RL1 drop at typical and the noise figure at ss_1v62_85 miss the design review's
+  aims, while the specification's rows are met.

@@ -19,6 +19,10 @@ RB bleeds part of M1's current from VDD to the M1 drain, past RL1
 
 The input stage is a cascode matched to 50 ohm by Rf and Cf in shunt feedback, stage 2 is a common-source stage with a shunt-peaked load, and a source follower drives 50 ohm. Every stage current is a multiple of one constant-gm current whose resistor is res_high_po like the loads and Rf, so each stage gain is a ratio of like resistors and holds over process and temperature. The trim scales the stage-2 current alone.
 
+Ellna holds no logic. PD and the trim code are static pins into transistor switches, and the code is picked on the tester in Python, so the project has no SystemVerilog, no OpenROAD flow and no logic fault.
+
+The datasheet, `doc/datasheet.rst`, is the document to read first when you integrate the macro.
+
 ## Results
 
 These figures come from `signoff run signoff/ellna.toml` on commit 2a99370, with the input stage ellna_lna1 simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. None comes from the model, which is not built yet. The Results document in `doc/` gives every corner, the mismatch samples and the crossings.
@@ -90,7 +94,9 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 | `make gds` | Draws the input stage into `build/gds/ellna_lna1.gds` |
 | `make layout` | Draws the input stage, signs it off alone, then reruns the trim bench at typical on its extraction |
 | `make layout-plot` | Writes the picture of the drawn input stage into `doc/` |
-| `make model`, `make iip3` | Not built yet, so they stop with an error |
+| `make model` | Fits the Verilog-A model at typical from block runs, prints its parameters and figures, and records them in `doc/model.rst` |
+| `make iip3` | Two-tone on the model at every corner, then on transistors at tt_1v80_27 and ss_1v62_m40 at four powers, recorded in `doc/iip3.rst` (about 20 minutes) |
+| `make datasheet` | Every bench at every corner, the supply current at codes 0, 8 and 15 and a part trimmed once, written as the datasheet's tables and plots into `doc/` (after `make iip3`) |
 
 ## Production trim
 
@@ -110,7 +116,7 @@ The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digi
 
 The crossings of the specification's ranges that no locked corner holds (slow transistors with low resistors, fast with high resistors, the skewed processes) are corners of `runs/crossings.toml`, which includes the sign-off configuration. `make crossings` runs every bench of the amplifier once at each of them, one bench after another with `JOBS=1`, or up to four benches at once with `JOBS=4`, and collects each run's `spec/values.csv` into one table per bench. `CROSSINGS=NAME` limits it to one crossing. It fails when a run misses a row or gives no values, so read the tables for the figures.
 
-The two-tone intercept on transistors runs from `runs/twotone.toml`, for example `signoff sim runs/twotone.toml twotone --corner ss_1v62_m40`. Its record is in `doc/iip3_transistors.rst`.
+The two-tone intercept on transistors runs from `runs/twotone.toml`, for example `signoff sim runs/twotone.toml twotone --corner ss_1v62_m40`, and `make iip3` runs it at two corners. Its records are in `doc/iip3.rst` and, for the circuit before the rework of the design review, `doc/iip3_transistors.rst`. The datasheet's extra corners and its trimmed-part run are in `runs/datasheet.toml`.
 
 ## Layout of the repository
 
@@ -118,8 +124,9 @@ The two-tone intercept on transistors runs from `runs/twotone.toml`, for example
 |---|---|
 | `spice/` | One subcircuit a file, with the reason for each size beside the device and an estimated wire-load group |
 | `benches/` | ngspice decks and the shared fixture, with the script that writes the headroom deck |
-| `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, two-tone intercept, settling, trim picker and the tester procedures |
+| `ellna/` | Measurement code: S-parameters, mu factor, noise figure, sine fit, two-tone intercept, settling, trim picker, the tester procedures, the model fit and bench, and the records and datasheet writers |
+| `model/` | The Verilog-A model of the macro, `ellna.va` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `runs/` | Configurations for runs outside CI: the crossings, the two-tone on transistors, and the stage gains and unit current against supply (`runs/diagnostics.toml`) |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Design review, results and design failures |
+| `doc/` | Datasheet, design review, results, design failures and the records of long runs |
