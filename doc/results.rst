@@ -5,8 +5,9 @@ The corner figures here come from ``signoff run signoff/ellna.toml`` on commit 2
 with ellna_lna1 simulated from its extracted layout (Magic, capacitance only) and the
 other blocks from their schematics with estimated wire loads. signoff's tables call
 every row "met on the schematic" and name the netlist "schematic"; the run logs name
-the blocks that came from schematics, and ellna_lna1 is not among them. No figure comes
-from the Verilog-A model, which is not built yet. The trim bench picks its code with
+the blocks that came from schematics, and ellna_lna1 is not among them. No figure here
+comes from the Verilog-A model, whose figures at every corner are in the datasheet and
+in the Third-order intercept record. The trim bench picks its code with
 the production procedure, so the figures after trim are at the code in the first row.
 
 Corners

@@ -85,7 +85,7 @@ def row_table(runs):
     values = {}
     for bench in BENCHES:
         values |= read_values(Path(runs) / f"ellna.sim.{bench}" / "spec" / "values.csv")
-    header = ["Row", "Limit", "Unit"] + list(CORNERS) + ["Source"]
+    header = ["Row", "Limit", "Unit"] + list(CORNERS) + ["Source", "Status"]
     lines = []
     for row in limits():
         found = values.get(row["name"])
@@ -95,8 +95,19 @@ def row_table(runs):
         cells = [corner_cell(found, corner, worst) if corner in row.get("corners", CORNERS) else ""
                  for corner in CORNERS]
         source = "model" if row["figure"].startswith("model.") else "transistors, ellna_lna1 extracted"
-        lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "") or "code"] + cells + [source])
+        lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "") or "code"] + cells
+                     + [source, status(row, found)])
     return records.table(header, lines)
+
+
+def status(row, found):
+    """Met, or the places where a figure misses its limit."""
+    if "min" not in row and "max" not in row:
+        return "no limit"
+    misses = [where for where, value in found.items()
+              if value < row.get("min", -np.inf) or value > row.get("max", np.inf)]
+    text = "met" if not misses else "missed at " + ", ".join(sorted(misses))
+    return f"{text} (stretch)" if row.get("stretch") else text
 
 
 def deck_figures(path, names):
@@ -148,8 +159,7 @@ def trim_steps(runs):
         readings = trim.parse_log(corner_folder(runs, "trim", corner) / "tester.log")
         steps[corner] = max(abs(readings[code + 1] - readings[code]) for code in range(15))
     corner = max(steps, key=steps.get)
-    return (f"The largest step between adjacent trim codes is {steps[corner]:.2f} dB, at {corner}; "
-            f"the least corner's largest step is {min(steps.values()):.2f} dB.")
+    return f"Adjacent trim codes lie at most {steps[corner]:.2f} dB apart, at {corner}."
 
 
 def corner_folder(runs, bench, corner):
@@ -211,7 +221,7 @@ def plot_trim(runs, target):
 
 
 def plot_two_tone(iip3_root, target):
-    corners = sorted(folder.name for folder in (Path(iip3_root) / "transistors").iterdir() if folder.is_dir())
+    corners = [corner for corner in CORNERS if (Path(iip3_root) / "transistors" / corner).is_dir()]
     if not corners:
         raise MeasurementError(f"{iip3_root}: no transistor two-tone runs")
     figure, axes = plt.subplots(1, len(corners), figsize=(5 * len(corners), 3.4), squeeze=False)

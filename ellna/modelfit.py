@@ -7,6 +7,7 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares, nnls
 
 from ellna import iip3, noise
@@ -342,8 +343,6 @@ def fit_noise(freq, inoise, p, pad=PAD_FARADS, rs=Z0):
 
 def phasors(t, v, frequencies, start, stop):
     """Complex amplitudes a - jb of a cos + b sin at each frequency, over start..stop."""
-    from scipy.interpolate import CubicSpline
-
     first = max(int(np.searchsorted(t, start, side="right")) - 2, 0)
     last = min(int(np.searchsorted(t, stop, side="left")) + 2, t.size)
     count = int(math.ceil((stop - start) * max(frequencies) * iip3.POINTS_PER_PERIOD))
@@ -354,8 +353,8 @@ def phasors(t, v, frequencies, start, stop):
         angle = 2 * np.pi * frequency * grid
         columns += [np.cos(angle), np.sin(angle)]
     weights, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    pairs_ = weights[2:].reshape(-1, 2)
-    return pairs_[:, 0] - 1j * pairs_[:, 1]
+    cosine, sine = weights[2:].reshape(-1, 2).T
+    return cosine - 1j * sine
 
 
 def fit_cubic(t, source, output, f1, f2, p, pad=PAD_FARADS, periods=1):

@@ -125,16 +125,23 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands)
         if not folder.is_dir():
             continue
         figures = read_figures(folder)
-        levels = sorted({int(match[1]) for name in figures for match in [re.match(r"iip3_m(\d+)_dbm$", name)] if match})
+        levels = sorted({int(match[1]) for name in figures for match in [re.match(r"iip3_m(\d+)_dbm$", name)] if match}, reverse=True)
         if not levels:
             raise MeasurementError(f"{folder}: no two-tone levels")
+        worse_im3 = {}
         for level in levels:
             label = f"m{level}"
             need(figures, (f"gain_{label}_db", f"im3_lower_{label}_dbc", f"im3_upper_{label}_dbc",
                            f"iip3_{label}_dbm", f"oip3_{label}_dbm"), folder)
+            worse_im3[level] = -level + figures[f"gain_{label}_db"] + max(
+                figures[f"im3_lower_{label}_dbc"], figures[f"im3_upper_{label}_dbc"])
+        for level in levels:
+            label = f"m{level}"
+            quieter = level + 5
+            slope = f"{(worse_im3[level] - worse_im3[quieter]) / 5:.2f}" if quieter in worse_im3 else ""
             transistor_rows.append([folder.name, f"{figures['code']:.0f}", f"-{level}",
                                     f"{figures[f'gain_{label}_db']:.2f}", f"{figures[f'im3_lower_{label}_dbc']:.2f}",
-                                    f"{figures[f'im3_upper_{label}_dbc']:.2f}", f"{figures[f'iip3_{label}_dbm']:.2f}",
+                                    f"{figures[f'im3_upper_{label}_dbc']:.2f}", slope, f"{figures[f'iip3_{label}_dbm']:.2f}",
                                     f"{figures[f'oip3_{label}_dbm']:.2f}"])
     if not transistor_rows:
         raise MeasurementError(f"{transistor_root}: no transistor runs")
@@ -158,12 +165,13 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands)
         "",
         "The longer target runs the transistor two-tone at 1.500 and 1.520 GHz at four powers.",
         "The intercept to compare is the one at -35 dBm a tone, because the gain compresses at",
-        "the higher powers. These runs are outside CI.",
+        "the higher powers. The slope is the rise of the worse IM3 product per dB of input",
+        "from the level 5 dB below, 3 for a pure cubic. These runs are outside CI.",
         "",
         "Commands: " + ", ".join(f"``{command}``" for command in transistor_commands),
         "",
         table(["Corner", "Code", "Power a tone (dBm)", "Gain (dB)", "Lower IM3 (dBc)", "Upper IM3 (dBc)",
-               "IIP3 (dBm)", "OIP3 (dBm)"], transistor_rows),
+               "IM3 slope", "IIP3 (dBm)", "OIP3 (dBm)"], transistor_rows),
     ])
 
 
