@@ -147,9 +147,12 @@ transistors at the code that the trim picked there. ``make model`` writes the ca
 the typical corner and its figures into the Model fit at typical record, and ``make
 iip3`` gives the model's intercept at every corner in the Third-order intercept
 record. S21 at 1.5 GHz of the model agrees with the transistors within the figures of
-the row on the model's agreement in the table above. Fitted to the intermodulation of
-tones 20 MHz apart, the model reads the intercept of closer tones about 0.4 dB lower
-than the transistors do at typical.
+the row on the model's agreement in the table above. The cubic term is fitted to the
+intermodulation of tones 20 MHz apart. The transistors' intercept falls as the tones
+spread (at typical, from -10.2 dBm at 10 MHz to -11.8 dBm at 200 MHz, in the Design
+failures record, section Compression against intermodulation), which a memoryless
+cubic cannot follow, so the model reads closer tones about 0.4 dB low and wider tones
+high. For tones more than 20 MHz apart, take the transistor figures.
 
 Open items
 ----------

@@ -249,8 +249,11 @@ The cubic term was first to come from the gain compression of one 1.5 GHz tone o
 transistors. At tt_1v80_27 that compression (0.06 dB at -30 dBm, 0.49 dB at -22 dBm)
 gives an intercept near -8.5 dBm, while the two-tone reads -10.6 dBm at 20 MHz spacing,
 because a tone spacing puts second-order products through the bias and coupling
-networks, which a single tone does not. The two-tone intercept at tt falls from
--10.2 dBm at 10 MHz spacing to -11.8 dBm at 200 MHz. The cubic term is therefore fitted
-to the IM3 products of the transistor two-tone at 1.500 and 1.520 GHz, the tone plan of
-the design review, so the model's intercept at 1.500 and 1.510 GHz is about 0.4 dB under
-that of the transistors at that closer spacing.
+networks, which a single tone does not. The two-tone intercept at tt_1v80_27 and
+-35 dBm a tone also falls as the tones spread: -10.2 dBm at 10 MHz, -10.6 dBm at
+20 MHz, -11.2 dBm at 50 MHz, -11.5 dBm at 100 MHz and -11.8 dBm at 200 MHz. These runs
+were hand-written decks on the netlists of commit 54daa9d at code 4, outside CI. The
+cubic term is therefore fitted to the IM3 products of the transistor two-tone at 1.500
+and 1.520 GHz, the tone plan of the design review, so at typical the model's intercept
+at 1.500 and 1.510 GHz lies about 0.4 dB under that of the transistors at that closer
+spacing, and above it for tones more than 20 MHz apart.
