@@ -257,3 +257,37 @@ cubic term is therefore fitted to the IM3 products of the transistor two-tone at
 and 1.520 GHz, the tone plan of the design review, so at typical the model's intercept
 at 1.500 and 1.510 GHz lies about 0.4 dB under that of the transistors at that closer
 spacing, and above it for tones more than 20 MHz apart.
+
+Low-resistor crossings at 1.62 V
+--------------------------------
+
+At ss transistors with low resistors, 85 C and 1.62 V, M1 carries about 40% more than
+at typical and RL1 takes the excess, so M2 falls into triode and the trim reaches only
+10.3 dB at code 15. At ff with low resistors, 85 C and 1.62 V the trim needs code 15.
+Three attempts were run on a copy, each with the trim bench at the five corners and
+at four crossings, the headroom bench at the corners and at ss_lowrc_1v62_85, and the
+current bench at typical (``signoff sim``, without mismatch unless noted; the input
+stage redrawn and checked with ``signoff run signoff/ellna_lna1.toml``).
+
+#. A bias-tracking share of the bleed: XRB lengthened from 1.9 to 3.8 um, and a second
+   resistor from a new node VB to S2, fed from a pmos bank in ellna_bias that carries
+   52 unit currents (4.4 mA at typical) with 10.8 pF on VB. M2 left triode at
+   ss_lowrc_1v62_85, which then read 11.64 dB at code 15, and the RL1 drop at typical
+   fell from 0.70 to 0.59 V. With 8 mismatch samples at ff_1v98_85 the codes ran
+   from 8 to 15, past the trim's reach. Rejected.
+#. The same with the follower M5 at 22 fingers rather than 16, since the sink M6 was
+   then the device in triode at that crossing: ss_lowrc_1v62_85 reached 12.89 dB at
+   code 15 and ff_lowrc_1v62_85 took code 13, but S22 rose to -7.0 dB at ff_1v98_m40
+   and -8.2 dB at ff_1v98_85, and NF at ss_1v62_85 reached 4.49 dB. Rejected.
+#. The first attempt with a 14th unit in the IB2 base leg: every locked row of the
+   trim, headroom and current benches was met, with codes 1 to 14 over the samples at
+   ss_1v62_85 and ff_1v98_85 and supply drift down to 1.05 dB at ff_1v98_85. It still
+   left ss_lowrc_1v62_85 at 11.74 dB and ff_lowrc_1v62_85 at code 15, the untrimmed
+   spread at 4.1 dB over the corners and four crossings, raised NF at ss_1v62_85 from
+   4.41 to 4.46 dB and at ff_highrc_1v62_85 from 4.52 to 4.57 dB, and moved S11 at
+   ss_1v62_85 from -9.9 to -9.6 dB. It adds a port to ellna_lna1 and a bias branch
+   that the startup, stability, function and model benches have not run, and the
+   planted bleed fault no longer applies to its drawing. Not kept, since it closes
+   none of the rows and spends the noise margin.
+
+The crossings, the untrimmed spread and the RL1 drop stay in the pending list.
