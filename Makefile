@@ -84,16 +84,19 @@ check: test gds
 
 # Fit the model at typical, print its figures and record them
 model: $(PYTHON) gds
+	git describe --always --dirty > build/model.commit
 	signoff sim $(CONFIG) model --corner $(TYPICAL)
-	$(PYTHON) -m ellna.records model $(MODEL_RUNS)/$(TYPICAL) --corner $(TYPICAL) \
-	  --command "make model" > build/model.rst
+	$(PYTHON) -m ellna.records --commit $$(cat build/model.commit) model $(MODEL_RUNS)/$(TYPICAL) \
+	  --corner $(TYPICAL) --command "make model" > build/model.rst
 	mv build/model.rst doc/model.rst
 	@sed -n '/^Parameters/,$$p' doc/model.rst
 
 # Two-tone on the model at every corner, then the longer transistor runs, recorded in doc/
 iip3: $(PYTHON) gds
-	signoff sim $(CONFIG) model
 	rm -rf build/iip3
+	mkdir -p build/iip3
+	git describe --always --dirty > build/iip3/commit
+	signoff sim $(CONFIG) model
 	@for folder in $(MODEL_RUNS)/*/; do \
 	  mkdir -p build/iip3/model/$$(basename $$folder); \
 	  cp $$folder/command.log $$folder/model_sweep.csv build/iip3/model/$$(basename $$folder)/ || exit 1; \
@@ -104,7 +107,7 @@ iip3: $(PYTHON) gds
 	  mkdir -p build/iip3/transistors/$$corner; \
 	  cp $(TWOTONE_RUNS)/$$corner/command.log build/iip3/transistors/$$corner/ || exit 1; \
 	done
-	$(PYTHON) -m ellna.records iip3 build/iip3/model build/iip3/transistors \
+	$(PYTHON) -m ellna.records --commit $$(cat build/iip3/commit) iip3 build/iip3/model build/iip3/transistors \
 	  --model-command "signoff sim $(CONFIG) model" \
 	  $(foreach corner,$(IIP3_CORNERS),--transistor-command "signoff sim runs/twotone.toml twotone --corner $(corner)") \
 	  > build/iip3.rst
@@ -115,6 +118,7 @@ iip3: $(PYTHON) gds
 # The two-tone plot reads the runs of make iip3, which must come first.
 datasheet: $(PYTHON)
 	@test -d build/iip3/transistors || { echo "make datasheet: run make iip3 first"; exit 1; }
+	git describe --always --dirty > build/datasheet.commit
 	$(LAYOUT_PYTHON) layout/ellna_lna1.py $(GDS) | tee build/gds/size.txt
 	@for bench in $(DATASHEET_BENCHES); do \
 	  echo "signoff sim $(CONFIG) $$bench"; \
@@ -129,7 +133,7 @@ datasheet: $(PYTHON)
 	  cp build/signoff/datasheet.sim.part/spec/part/$$corner/command.log build/part/$$corner/ || exit 1; \
 	done
 	$(PYTHON) -m ellna.datasheet build/signoff --iip3 build/iip3 --part build/part --area build/gds/size.txt \
-	  --out doc --command "make datasheet"
+	  --out doc --command "make datasheet" --commit $$(cat build/datasheet.commit)
 
 clean:
 	rm -rf build

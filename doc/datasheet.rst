@@ -51,7 +51,7 @@ Operating conditions
      - Range
    * - Supply VDD
      - 1.62 to 1.98 V
-   * - Junction temperature
+   * - Temperature
      - -40 to 85 C
    * - Source and load
      - 50 ohm, with 150 fF of pad and ESD capacitance at each port

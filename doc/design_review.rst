@@ -63,7 +63,11 @@ is still missed, it is listed in the pending list.
      - Currents at ss_1v62_m40 are 0.6 times typical, costing about 2 dB of IIP3.
      - Risks IIP3
      - IIP3 budget held at ss_1v62_m40.
-     - Model IIP3 at every corner and transistor two-tone at typical. Not built yet.
+     - Model bench in CI at every corner, rows ``iip3`` and ``model_agreement``: the
+       model reads -11.9 dBm at ss_1v62_m40, its worst corner, and -10.6 dBm at
+       typical. ``make iip3`` records the transistor two-tone at tt_1v80_27 and
+       ss_1v62_m40 (-10.6 and -11.8 dBm at -35 dBm a tone) in Third-order intercept.
+       Met.
    * - DR7 coupling capacitors
      - 15 pF couplings put the corner at 106 MHz and S11 near -9 dB at 0.4 GHz.
      - Costs margin on S11 and flatness
@@ -151,7 +155,9 @@ is still missed, it is listed in the pending list.
      - Risks iip3
      - Two-tone measurement in ``ellna/iip3.py`` with its tests; record before and
        after the rework.
-     - ``runs/twotone.toml``, outside CI, recorded in IIP3 on transistors.
+     - ``runs/twotone.toml``, outside CI, recorded before and after the rework in IIP3
+       on transistors, and by ``make iip3`` on today's netlist in Third-order
+       intercept: -11.8 dBm at ss_1v62_m40 and -35 dBm a tone, within the -12 dBm aim.
    * - DR15 match margin before extraction
      - S11 was -8.35 dB at ss_1v62_85 on the schematic, and the extracted core adds
        wiring at G1 and D1.

@@ -62,8 +62,16 @@ def read_values(path):
     return values
 
 
-def corner_cell(found, corner, worst):
-    """Nominal figure at a corner, with the worst over mismatch samples beside it.
+def number(value, unit):
+    if unit == "code":
+        return f"{value:.0f}"
+    if abs(value) < 0.1:
+        return f"{value:.4f}"
+    return f"{value:.3f}" if unit == "" else f"{value:.2f}"
+
+
+def corner_cell(found, corner, worst, unit="dB"):
+    """Nominal figure at a corner, with the worst over mismatch samples (or their range, worst None) beside it.
 
     A row run at several codes (the current bench under --at) is read at the mid code.
     """
@@ -74,9 +82,11 @@ def corner_cell(found, corner, worst):
         if len(nominal) != 1:
             raise MeasurementError(f"several figures at {corner} and none at the mid code")
     samples = [value for where, value in found.items() if where.startswith(f"{corner} sample ")]
-    parts = [f"{value:.2f}" for value in nominal.values()]
-    if samples:
-        parts.append(f"samples {worst(samples):.2f}")
+    parts = [number(value, unit) for value in nominal.values()]
+    if samples and worst is None:
+        parts.append(f"samples {number(min(samples), unit)} to {number(max(samples), unit)}")
+    elif samples:
+        parts.append(f"samples {number(worst(samples), unit)}")
     return ", ".join(parts) or "not run"
 
 
@@ -91,11 +101,13 @@ def row_table(runs):
         found = values.get(row["name"])
         if found is None:
             raise MeasurementError(f"no values for row {row['name']}")
-        worst = min if "min" in row and "max" not in row else max
-        cells = [corner_cell(found, corner, worst) if corner in row.get("corners", CORNERS) else ""
+        # a row bounded on both sides gives the range of its samples
+        worst = None if "min" in row and "max" in row else min if "min" in row else max
+        unit = row.get("unit", "") or ("code" if row["figure"] == "trim.code" else "")
+        cells = [corner_cell(found, corner, worst, unit) if corner in row.get("corners", CORNERS) else ""
                  for corner in CORNERS]
         source = "model" if row["figure"].startswith("model.") else "transistors, ellna_lna1 extracted"
-        lines.append([row.get("about", row["name"]), limit_text(row), row.get("unit", "") or "code"] + cells
+        lines.append([row.get("about", row["name"]), limit_text(row), unit] + cells
                      + [source, status(row, found)])
     return records.table(header, lines)
 
@@ -166,6 +178,20 @@ def corner_folder(runs, bench, corner):
     return Path(runs) / f"ellna.sim.{bench}" / "spec" / bench / corner
 
 
+def style(axis, xlabel, ylabel=None):
+    axis.set_xlabel(xlabel, fontsize=8)
+    if ylabel:
+        axis.set_ylabel(ylabel, fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.tick_params(labelsize=7)
+
+
+def save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
 def plot_sparams(runs, target):
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), sharex=True)
     for corner in CORNERS:
@@ -175,14 +201,10 @@ def plot_sparams(runs, target):
             axis.set_title(name, fontsize=9)
     for axis in axes:
         axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9", zorder=0)
-        axis.set_xlabel("GHz", fontsize=8)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "GHz")
     axes[0].set_ylabel("dB", fontsize=8)
     axes[0].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save(figure, target)
 
 
 def plot_noise(runs, target):
@@ -191,14 +213,9 @@ def plot_noise(runs, target):
         data = read_wrdata(corner_folder(runs, "trim", corner) / "noise.dat")
         axis.plot(data.scale / 1e9, noise.nf_db(data.scale, data.vector("inoise_spectrum")), label=corner, linewidth=1)
     axis.axhline(4.5, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("GHz", fontsize=8)
-    axis.set_ylabel("NF (dB)", fontsize=8)
-    axis.grid(True, linewidth=0.3)
-    axis.tick_params(labelsize=7)
+    style(axis, "GHz", "NF (dB)")
     axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save(figure, target)
 
 
 def plot_trim(runs, target):
@@ -210,14 +227,9 @@ def plot_trim(runs, target):
         picked = trim.pick(readings)
         axis.plot([picked], [readings[picked]], marker="s", markersize=6, fillstyle="none", color=line.get_color())
     axis.axhspan(*WINDOW_DB, color="0.9", zorder=0)
-    axis.set_xlabel("trim code", fontsize=8)
-    axis.set_ylabel("S21 at 1.5 GHz (dB)", fontsize=8)
-    axis.grid(True, linewidth=0.3)
-    axis.tick_params(labelsize=7)
+    style(axis, "trim code", "S21 at 1.5 GHz (dB)")
     axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save(figure, target)
 
 
 def plot_two_tone(iip3_root, target):
@@ -242,14 +254,9 @@ def plot_two_tone(iip3_root, target):
         axis.plot(model_pin, [float(entry["pout_dbm"]) for entry in sweep], color="C0", linewidth=1, label="tone, model")
         axis.plot(model_pin, [float(entry["im3_dbm"]) for entry in sweep], color="C3", linewidth=1, label="IM3, model")
         axis.set_title(f"{corner}, 1.500 and 1.520 GHz", fontsize=9)
-        axis.set_xlabel("input power a tone (dBm)", fontsize=8)
-        axis.set_ylabel("output power (dBm)", fontsize=8)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
+        style(axis, "input power a tone (dBm)", "output power (dBm)")
         axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
-    plt.close(figure)
+    save(figure, target)
 
 
 def area(path):
@@ -264,7 +271,7 @@ def area(path):
     return float(match[1]), float(match[2]), int(match[3])
 
 
-def write(runs, iip3_root, part_root, area_report, out, command):
+def write(runs, iip3_root, part_root, area_report, out, command, commit):
     out = Path(out)
     plot_sparams(runs, out / "datasheet_sparams.png")
     plot_noise(runs, out / "datasheet_nf.png")
@@ -275,7 +282,7 @@ def write(runs, iip3_root, part_root, area_report, out, command):
     text = "\n".join([
         ".. This file is written by python -m ellna.datasheet; do not edit it by hand.",
         "",
-        f"The tables below come from ``{command}`` on {records.commit()}, which runs each bench at",
+        f"The tables below come from ``{command}`` on commit {commit}, which runs each bench at",
         "every corner with ``signoff sim``. Transistor figures simulate ellna_lna1 from its",
         "extraction and the other blocks from their schematics. Model figures come from the",
         "Verilog-A model fitted at each corner.",
@@ -283,7 +290,8 @@ def write(runs, iip3_root, part_root, area_report, out, command):
         "Rows at every corner",
         "--------------------",
         "",
-        "Where a row has mismatch samples, the worst of its 8 samples follows the nominal figure.",
+        "Where a row has mismatch samples, the worst of its 8 samples follows the nominal figure,",
+        "or their range where the row is bounded on both sides.",
         "",
         row_table(runs),
         trim_steps(runs),
@@ -321,9 +329,10 @@ def main(argv=None):
     parser.add_argument("--area", required=True, help="report of the drawing script")
     parser.add_argument("--out", required=True, help="folder for the plots and the tables")
     parser.add_argument("--command", required=True, help="command that made the runs")
+    parser.add_argument("--commit", required=True, help="commit that the runs were made on, as git describe gave it")
     args = parser.parse_args(argv)
     try:
-        write(args.runs, args.iip3, args.part, args.area, args.out, args.command)
+        write(args.runs, args.iip3, args.part, args.area, args.out, args.command, args.commit)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from ellna import iip3, modelfit, noise, sparams, tester
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import read_wrdata
 from ellna.tester import TesterError, log
 
 ROOT = tester.ROOT
@@ -180,15 +180,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ellna.model",
                                      description="Fit, build and check the Ellna model at one corner under signoff.")
     parser.parse_args(argv)
-    try:
-        run = tester.environment()
-        figures = run_model(run)
-    except (TesterError, MeasurementError) as error:
-        log(f"model: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return tester.run_procedure(run_model, "model")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,15 +63,6 @@ def read_card(folder):
     return values
 
 
-def commit():
-    """Short commit of the checkout, marked when files differ from it."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {done.stdout.strip()}"
-
-
 def table(header, rows):
     """reStructuredText list-table."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -82,7 +72,7 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def model_record(folder, corner, command):
+def model_record(folder, corner, command, commit):
     figures = read_figures(folder)
     need(figures, ("code", "s21_error_db", "iip3_dbm", "model_s21_1g5_db", "transistor_s21_1g5_db"), folder)
     card = read_card(folder)
@@ -93,7 +83,7 @@ def model_record(folder, corner, command):
         "====================",
         "",
         f"This record was written by ``python -m ellna.records model`` from the run of ``{command}``",
-        f"on {commit()}, at {corner}. The block runs simulate ellna_lna1 from its extraction and the",
+        f"on {commit}, at {corner}. The block runs simulate ellna_lna1 from its extraction and the",
         "other blocks from their schematics. Figures named model come from the Verilog-A model,",
         "the others from the transistors.",
         "",
@@ -108,7 +98,7 @@ def model_record(folder, corner, command):
     ])
 
 
-def iip3_record(model_root, transistor_root, model_command, transistor_commands):
+def iip3_record(model_root, transistor_root, model_command, transistor_commands, commit):
     model_rows = []
     for folder in sorted(Path(model_root).iterdir()):
         if not folder.is_dir():
@@ -150,7 +140,7 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands)
         "Third-order intercept",
         "=====================",
         "",
-        f"This record was written by ``python -m ellna.records iip3`` on {commit()}. The model",
+        f"This record was written by ``python -m ellna.records iip3`` on {commit}. The model",
         "figures come from the Verilog-A model, two tones at 1.500 and 1.510 GHz of -35 dBm",
         "each, fitted at each corner to block runs on transistors at the code that the trim",
         "picked there (ellna_lna1 from its extraction, the other blocks from their schematics).",
@@ -177,6 +167,7 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands)
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ellna.records", description="Write a record of a long run as reStructuredText.")
+    parser.add_argument("--commit", required=True, help="commit that the runs were made on, as git describe gave it")
     commands = parser.add_subparsers(dest="record", required=True)
     model = commands.add_parser("model", help="the model fit at one corner")
     model.add_argument("folder", help="run folder of the model bench")
@@ -190,10 +181,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.record == "model":
-            text = model_record(Path(args.folder), args.corner, args.command)
+            text = model_record(Path(args.folder), args.corner, args.command, f"commit {args.commit}")
         else:
             text = iip3_record(Path(args.model_root), Path(args.transistor_root), args.model_command,
-                               args.transistor_command)
+                               args.transistor_command, f"commit {args.commit}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

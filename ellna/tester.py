@@ -345,20 +345,24 @@ def run_function(run):
 PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone, "part": run_trimmed_part}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim, power-up and two-tone tests of Ellna under signoff.")
-    parser.add_argument("procedure", choices=PROCEDURES)
-    args = parser.parse_args(argv)
-
+def run_procedure(procedure, label):
+    """Run one procedure under signoff and print its figures, or nothing when it fails."""
     try:
         run = environment()
-        figures = PROCEDURES[args.procedure](run)
+        figures = procedure(run)
     except (TesterError, MeasurementError) as error:
-        log(f"tester: {error}")
+        log(f"{label}: {error}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim, power-up and two-tone tests of Ellna under signoff.")
+    parser.add_argument("procedure", choices=PROCEDURES)
+    args = parser.parse_args(argv)
+    return run_procedure(PROCEDURES[args.procedure], "tester")
 
 
 if __name__ == "__main__":

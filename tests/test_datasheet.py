@@ -45,3 +45,8 @@ def test_area_is_read_from_the_drawing_report(tmp_path):
     path.write_text("ellna_lna1: written\n")
     with pytest.raises(MeasurementError, match="no size"):
         datasheet.area(path)
+
+
+def test_two_sided_row_gives_the_sample_range():
+    found = {"tt_1v80_27 sample 1": 7.0, "tt_1v80_27 sample 2": 3.0, "tt_1v80_27 sample 3": 5.0}
+    assert datasheet.corner_cell(found, "tt_1v80_27", None, "code") == "samples 3 to 7"

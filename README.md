@@ -25,7 +25,7 @@ The datasheet, `doc/datasheet.rst`, is the document to read first when you integ
 
 ## Results
 
-These figures come from `signoff run signoff/ellna.toml` on commit 2a99370, with the input stage ellna_lna1 simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. None comes from the model, which is not built yet. The Results document in `doc/` gives every corner, the mismatch samples and the crossings.
+These figures come from `make datasheet` on commit 3bfe1c6, which runs every bench at every corner with `signoff sim`. Transistor figures simulate the input stage ellna_lna1 from its extracted layout and the other blocks from their schematics with estimated wire loads. The two rows marked model come from the Verilog-A model, fitted at each corner to block runs on transistors. The datasheet gives every row at every corner with the mismatch samples, and the Results document in `doc/` gives the crossings.
 
 | Figure | Limit | tt_1v80_27 | Worst corner |
 |---|---|---|---|
@@ -40,12 +40,14 @@ These figures come from `signoff run signoff/ellna.toml` on commit 2a99370, with
 | mu factor minimum | 1 or more | 1.020 | 1.012, ff_1v98_m40 |
 | Bias settling | 10 us or less | 6.2 us | 8.3 us, ss_1v62_85 |
 | S21 drift over 1.62 to 1.98 V (project) | 0.4 dB or less | 0.39 dB | 1.23 dB, ff_1v98_85 (missed) |
+| IIP3 at 1.5 GHz, two-tone (model) | -14 dBm or more | -10.61 dBm | -11.88 dBm, ss_1v62_m40 |
+| S21 at 1.5 GHz, model against transistors (model) | 0.5 dB or less | 0.002 dB | 0.009 dB, ss_1v62_85 |
 
 ![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
 
 The plot is made by `make plots` from the typical run of `make sim`, with the input stage extracted.
 
-The supply drift, a project row, is met only at typical, some crossings miss their rows (slow transistors with low resistors at 85 C and 1.62 V worst), and the IIP3 and model rows are not built yet. Every open item is listed, with its reason, in `signoff/pending`.
+The supply drift, a project row, is met only at typical, and some crossings miss their rows (slow transistors with low resistors at 85 C and 1.62 V worst). Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Drawn input stage
 
