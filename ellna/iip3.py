@@ -87,12 +87,12 @@ def fit_frequencies(f1, f2, window, order=ORDER):
     return kept
 
 
-def amplitudes(t, v, frequencies, start, stop):
-    """Least-squares amplitudes at the frequencies over start..stop.
+def phasors(t, v, frequencies, start, stop):
+    """Least-squares phasors a - jb of a cos + b sin at the frequencies over start..stop.
 
     The record is resampled onto a uniform grid before the fit, and an
     offset and a ramp are fitted with the tones, so a slow drift of the
-    bias does not leak into them. Returns the amplitudes and the RMS of
+    bias does not leak into them. Returns the phasors and the RMS of
     what the fit leaves.
     """
     first = max(int(np.searchsorted(t, start, side="right")) - 2, 0)
@@ -108,9 +108,15 @@ def amplitudes(t, v, frequencies, start, stop):
         columns += [np.cos(angle), np.sin(angle)]
     basis = np.column_stack(columns)
     weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    pairs = weights[2:].reshape(-1, 2)
+    cosine, sine = weights[2:].reshape(-1, 2).T
     misfit = float(np.sqrt(np.mean((samples - basis @ weights) ** 2)))
-    return np.hypot(pairs[:, 0], pairs[:, 1]), misfit
+    return cosine - 1j * sine, misfit
+
+
+def amplitudes(t, v, frequencies, start, stop):
+    """Least-squares amplitudes at the frequencies over start..stop, and the RMS of what the fit leaves."""
+    values, misfit = phasors(t, v, frequencies, start, stop)
+    return np.abs(values), misfit
 
 
 def dbm(amplitude, ohms):

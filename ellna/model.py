@@ -52,13 +52,7 @@ def simulate_model(run, osdi, card, name, title, body):
         ".end",
         "",
     ]))
-    log(f"model: {run['corner']}: ngspice {path.name}")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=run["dir"], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (Path(run["dir"]) / f"{name}.log").write_text(output)
-    if done.returncode != 0 or tester.ERROR_LINE.search(output):
-        raise TesterError(f"ngspice failed on {path.name}, see {name}.log")
-    return output
+    return tester.run_deck(run, path, name)
 
 
 def model_band(run, osdi, card):
@@ -73,7 +67,7 @@ wrdata model_band.dat s_1_1 s_2_1 s_1_2 s_2_2
 
 
 def model_noise(run, osdi, card):
-    source_offset = 16.85 - float(run["temp"])
+    source_offset = tester.source_dtemp(run)
     body = f"""Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 dtemp={source_offset:g}
 Rload rfout 0 50 noisy=0
@@ -88,7 +82,7 @@ wrdata model_noise.dat inoise_spectrum
 
 
 def model_two_tone(run, osdi, card, pin_dbm, tones=MODEL_HZ):
-    emf = (8 * 50 * 10 ** ((pin_dbm - 30) / 10)) ** 0.5
+    emf = tester.emf_for(pin_dbm)
     f1, f2 = tones
     stop = MODEL_WINDOWS / abs(f2 - f1)
     name = f"model_twotone_{int(abs(f2 - f1) / 1e6)}mhz_m{abs(pin_dbm):.0f}"

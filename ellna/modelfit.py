@@ -7,7 +7,6 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares, nnls
 
 from ellna import iip3, noise
@@ -105,6 +104,10 @@ def with_pad(z, s, pad):
     return 1 / (1 / z + s * pad)
 
 
+def reflection(z):
+    return (z - Z0) / (z + Z0)
+
+
 def gate_transfer(p, s, pad=PAD_FARADS):
     """Gate voltage over source EMF, with 50 ohm and the pad at RFIN."""
     zin, gate = input_network(p, s)
@@ -125,8 +128,8 @@ def sparameters(p, freq, pad=PAD_FARADS):
     z_in = with_pad(zin, s, pad)
     z_out = with_pad(output_impedance(p, s), s, pad)
     matrix = np.zeros((s.size, 2, 2), dtype=complex)
-    matrix[:, 0, 0] = (z_in - Z0) / (z_in + Z0)
-    matrix[:, 1, 1] = (z_out - Z0) / (z_out + Z0)
+    matrix[:, 0, 0] = reflection(z_in)
+    matrix[:, 1, 1] = reflection(z_out)
     matrix[:, 1, 0] = 2 * gate_transfer(p, s, pad) * forward(p, s) * output_transfer(p, s, pad)
     return matrix
 
@@ -152,8 +155,7 @@ def fit_input(freq, s11, pad=PAD_FARADS):
 
     def misfit(q):
         p = dict(zip(names, np.exp(q)))
-        z = with_pad(input_network(p, s)[0], s, pad)
-        error = (z - Z0) / (z + Z0) - s11
+        error = reflection(with_pad(input_network(p, s)[0], s, pad)) - s11
         return np.r_[error.real, error.imag]
 
     best = None
@@ -165,8 +167,7 @@ def fit_input(freq, s11, pad=PAD_FARADS):
             if best is None or result.cost < best.cost:
                 best = result
     p = dict(zip(names, np.exp(best.x)))
-    z = with_pad(input_network(p, s)[0], s, pad)
-    worst = float(np.max(np.abs((z - Z0) / (z + Z0) - s11)))
+    worst = float(np.max(np.abs(reflection(with_pad(input_network(p, s)[0], s, pad)) - s11)))
     if worst > S11_MISFIT:
         raise FitError(f"input network misses S11 by {worst:.3f}, more than {S11_MISFIT}")
     return p, worst
@@ -181,14 +182,12 @@ def fit_output(freq, s22, pad=PAD_FARADS):
 
     def misfit(q):
         p = dict(zip(names, np.exp(q)))
-        z = with_pad(output_impedance(p, s), s, pad)
-        error = (z - Z0) / (z + Z0) - s22
+        error = reflection(with_pad(output_impedance(p, s), s, pad)) - s22
         return np.r_[error.real, error.imag]
 
     result = least_squares(misfit, np.log([12, 20, 1e-12, 40e-12]), bounds=(low, high))
     p = dict(zip(names, np.exp(result.x)))
-    z = with_pad(output_impedance(p, s), s, pad)
-    worst = float(np.max(np.abs((z - Z0) / (z + Z0) - s22)))
+    worst = float(np.max(np.abs(reflection(with_pad(output_impedance(p, s), s, pad)) - s22)))
     if worst > S22_MISFIT:
         raise FitError(f"output network misses S22 by {worst:.3f}, more than {S22_MISFIT}")
     return p, worst
@@ -341,22 +340,6 @@ def fit_noise(freq, inoise, p, pad=PAD_FARADS, rs=Z0):
     return {"vn2": float(vn2), "in2": float(in2), "in2s": float(in2s)}, worst
 
 
-def phasors(t, v, frequencies, start, stop):
-    """Complex amplitudes a - jb of a cos + b sin at each frequency, over start..stop."""
-    first = max(int(np.searchsorted(t, start, side="right")) - 2, 0)
-    last = min(int(np.searchsorted(t, stop, side="left")) + 2, t.size)
-    count = int(math.ceil((stop - start) * max(frequencies) * iip3.POINTS_PER_PERIOD))
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = CubicSpline(t[first:last], v[first:last])(grid)
-    columns = [np.ones_like(grid), (grid - 0.5 * (start + stop)) / (stop - start)]
-    for frequency in frequencies:
-        angle = 2 * np.pi * frequency * grid
-        columns += [np.cos(angle), np.sin(angle)]
-    weights, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    cosine, sine = weights[2:].reshape(-1, 2).T
-    return cosine - 1j * sine
-
-
 def fit_cubic(t, source, output, f1, f2, p, pad=PAD_FARADS, periods=1):
     """Cubic coefficient at the gate, in 1/V^2, from the IM3 products of a two-tone record.
 
@@ -373,10 +356,9 @@ def fit_cubic(t, source, output, f1, f2, p, pad=PAD_FARADS, periods=1):
     if t[-1] - window < t[0]:
         raise FitError(f"two-tone record of {t[-1] - t[0]:g} s is shorter than its window of {window:g} s")
     frequencies = iip3.fit_frequencies(f1, f2, window)
-    low, high = sorted((f1, f2))
     start, stop = t[-1] - window, t[-1]
-    emf = phasors(t, source, frequencies, start, stop)
-    measured = phasors(t, output, frequencies, start, stop)
+    emf, _ = iip3.phasors(t, source, frequencies, start, stop)
+    measured, _ = iip3.phasors(t, output, frequencies, start, stop)
 
     s = 2j * np.pi * np.array(frequencies[:4])
     gate = emf[:2] * gate_transfer(p, s[:2], pad)

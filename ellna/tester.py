@@ -70,7 +70,11 @@ def write_deck(run, name, title, body):
 
 
 def simulate(run, name, title, body):
-    deck = write_deck(run, name, title, body)
+    return run_deck(run, write_deck(run, name, title, body), name)
+
+
+def run_deck(run, deck, name):
+    """Run a deck in the run folder, keep its log as NAME.log, and fail on any ngspice error."""
     log(f"tester: {run['corner']}: ngspice {deck.name}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["dir"], capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -78,6 +82,16 @@ def simulate(run, name, title, body):
     if done.returncode != 0 or ERROR_LINE.search(output):
         raise TesterError(f"ngspice failed on {deck.name}, see {name}.log")
     return output
+
+
+def emf_for(pin_dbm):
+    """Source EMF amplitude for pin_dbm available from 50 ohm."""
+    return (8 * 50 * 10 ** ((pin_dbm - 30) / 10)) ** 0.5
+
+
+def source_dtemp(run):
+    # The source is held at 290 K through dtemp, since temp= is offset by tnom in .noise.
+    return 16.85 - float(run["temp"])
 
 
 def supply_currents(output, expected):
@@ -183,8 +197,7 @@ def supply_drift(run, code, reference):
 
 
 def noise_figure(run, code):
-    # The source is held at 290 K through dtemp, since temp= is offset by tnom in .noise.
-    source_offset = 16.85 - float(run["temp"])
+    source_offset = source_dtemp(run)
     body = f"""Vsup vsup 0 {{vdd}}
 Vpd pdsrc 0 0
 Vsource source 0 dc 0 ac 1
@@ -212,8 +225,7 @@ wrdata noise.dat all
 
 
 def power_up_tone(run, code):
-    # -35 dBm available from 50 ohm is an EMF of this amplitude
-    emf = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
+    emf = emf_for(TONE_DBM)
     stop = TONE_START + TONE_PERIODS / TONE_HZ
     body = f"""Vsup vsup 0 pwl(0 0 1u {{vdd}})
 Vpd pdsrc 0 0
@@ -243,7 +255,7 @@ wrdata tone.dat v(source) v(rfout)
 
 def two_tone(run, code, pin_dbm):
     # Each tone is a source of its own in series, so both see the one 50 ohm.
-    emf = (8 * 50 * 10 ** ((pin_dbm - 30) / 10)) ** 0.5
+    emf = emf_for(pin_dbm)
     f1, f2 = TWO_TONE_HZ
     window = 1 / abs(f2 - f1)
     stop = TWO_TONE_WINDOWS * window
