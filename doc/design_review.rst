@@ -33,8 +33,8 @@ is still missed, it is listed in the pending list.
      - Stage 2 at L=0.18 so the gain keeps rising with current, typical placed near
        code 4 to 5, core pair from the 0.15 um unit finger.
      - The trim bench prints the picked code, held from 1 to 14 by the project row
-       ``trim_reach`` with the 8 mismatch samples. Runs in CI. One sample at
-       ss_1v62_m40 needs code 15 (see the pending list).
+       ``trim_reach`` with the 8 mismatch samples. Runs in CI. The samples pick
+       codes 3 to 13 over the five corners (``make datasheet`` on 3bfe1c6). Met.
    * - DR3 buffer gain and gate bias
      - Body effect gives a 50 ohm follower -7.6 to -8.1 dB, and a PMOS-fed replica for
        G3 leaves the mirror no headroom at 1.62 V.
@@ -79,7 +79,8 @@ is still missed, it is listed in the pending list.
        core run on the schematic.
      - Blocks S21, flatness and S11 as specified
      - Layout key once ellna_lna1 is drawn, pending row until then.
-     - Not built yet. The four rows are listed as judged on the schematic.
+     - ellna_lna1 carries its layout key in the sign-off configuration, so every row
+       runs on its extraction. Runs in CI. Met.
    * - DR9 oscillation unseen
      - An AC sweep cannot show a circuit that rings, and a 1.5 GHz sine fit can pass on
        one that does.
@@ -128,7 +129,8 @@ is still missed, it is listed in the pending list.
      - Trim bench at the crossing through ``make crossings``. Open: RL1 carries
        0.70 V at typical, not 0.5 V, because the bleed follows VDD/R while M1 follows
        the bias and a larger bleed starves M2 at ff_1v98_m40. At the crossing the
-       trim still picks code 15 for 10.2 dB; in the pending list.
+       trim still picks code 15 for 10.29 dB; in the pending list with three
+       attempts in Design failures, section Low-resistor crossings at 1.62 V.
    * - DR12 supply sensitivity of the bias
      - The unit current rose 28% from 1.62 to 1.98 V, and S21 at 1.5 GHz moved 2.5 dB
        at one code.
@@ -181,10 +183,11 @@ is still missed, it is listed in the pending list.
      - Blocks trim_reach at the crossings
      - Stage 2 at 40 fingers near moderate inversion for a steeper trim, base leg
        sized last at 13 units with M3 at 8 times IB2.
-     - Trim bench: code 8 spreads 12.5 to 14.2 dB over the locked corners, and the
-       first step is 0.51 dB or less. Over the crossings the spread is more than
-       3 dB (Results, section Crossings), and the low-R crossings at 85 C and 1.62 V
-       miss the window; in the pending list.
+     - Trim bench: code 8 spreads 12.55 to 14.17 dB over the locked corners, and
+       adjacent codes lie at most 0.49 dB apart (``make datasheet`` on 3bfe1c6).
+       Over the corners and four crossings the spread is 5.6 dB, and the low-R
+       crossings at 85 C and 1.62 V miss the window; in the pending list with three
+       attempts.
    * - DR18 mirrors that follow VDD
      - M3's and M6's drains move with the supply while their diodes do not.
      - Blocks supply_drift
