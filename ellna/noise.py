@@ -59,10 +59,10 @@ GROUPS = {
 
 # Input-stage devices known by their kind and nets, since an extracted netlist renumbers them
 STAGE1_NETS = {
-    "m1": ("nfet", "g1", {"s2"}),
-    "rf": ("res", None, {"fb", "g1"}),
-    "rl1": ("res", None, {"vdd", "d1"}),
-    "bleed": ("res", None, {"vdd", "s2"}),
+    "m1": (("nfet", "g1", {"s2"}),),
+    "rf": (("res", None, {"fb", "g1"}),),
+    "rl1": (("res", None, {"vdd", "d1"}),),
+    "bleed": (("res", None, {"vdd", "bs"}), ("pfet", "pg", {"s2", "bs"})),
 }
 STAGE1_PATH = "xdut.xlna1."
 
@@ -73,14 +73,15 @@ def classify(fields):
     if model is None:
         return None
     nets = [net.lower() for net in fields[1:fields.index(model)]]
-    kind = "nfet" if "nfet" in model.lower() else "res" if "res_" in model.lower() else None
-    for name, (wanted, gate, pins) in STAGE1_NETS.items():
-        if kind != wanted:
-            continue
-        if kind == "nfet" and len(nets) == 4 and nets[1] == gate and pins <= {nets[0], nets[2]}:
-            return name
-        if kind == "res" and len(nets) >= 2 and set(nets[:2]) == pins:
-            return name
+    kind = next((kind for kind in ("nfet", "pfet", "res") if f"{kind}_" in model.lower()), None)
+    for name, devices in STAGE1_NETS.items():
+        for wanted, gate, pins in devices:
+            if kind != wanted:
+                continue
+            if kind in ("nfet", "pfet") and len(nets) == 4 and nets[1] == gate and pins <= {nets[0], nets[2]}:
+                return name
+            if kind == "res" and len(nets) >= 2 and set(nets[:2]) == pins:
+                return name
     return None
 
 

@@ -1,5 +1,5 @@
 * Ellna bias generator
-.subckt ellna_bias PD TRIM3 TRIM2 TRIM1 TRIM0 IB1 IB2 IB3 VCAS VDD VSS
+.subckt ellna_bias PD TRIM3 TRIM2 TRIM1 TRIM0 IB1 IB2 IB3 IBL VCAS VDD VSS
 
 * control inverters
 * minimum-length inverters, static loads only
@@ -167,6 +167,11 @@ XP3_7 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 p
 XP3_8 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP3_9 IB3 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
+* bleed loop tail, 2 units
+* uncascoded, since the tail of the pmos pair in the input stage sits near 1.1 V
+XPL_1 IBL VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XPL_2 IBL VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+
 * cascode gate reference
 * 6 units feed a unit finger at I_unit, so VCAS sits one unit VGS above VL. No cascode fits above VCAS.
 XPC1 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
@@ -226,6 +231,7 @@ CWVCAS VCAS VSS 20f
 CWIB1 IB1 VSS 30f
 CWIB2 IB2 VSS 30f
 CWIB3 IB3 VSS 30f
+CWIBL IBL VSS 30f
 CWVL VL VSS 5f
 CWVX VX VSS 5f
 CWST ST VSS 2f

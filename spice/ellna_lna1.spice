@@ -1,5 +1,5 @@
 * Ellna input stage
-.subckt ellna_lna1 IN D1 IB1 VCAS VDD VSS
+.subckt ellna_lna1 IN D1 IB1 IBL VCAS VDD VSS
 
 * input coupling
 * 29 pF (16 units of 30 x 30 um), corner near 55 MHz against 100 ohm. More would add bottom-plate
@@ -15,12 +15,32 @@ XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=
 * 60 fingers carry the unit current each, like the replica M2R, once the bleed takes its share
 XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=60
 
-* bleed
-* About 160 ohm from VDD carries about 9 mA of M1's current past RL1 at typical.
-* A resistor adds 4kT/R at S2, a twentieth of M1's drain noise, and almost no capacitance.
-* It follows VDD and 1/R rather than the bias, so M2 runs short of current at 1.98 V, -40 C
-* and low R, and RL1 keeps its full share at slow, hot and low R. That leaves RL1 0.70 V at typical.
-XRB VDD S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.9
+* regulated bleed
+* A pmos source from VDD into S2 takes what RL1 does not of M1's current. Rdeg takes most of
+* its headroom, so the bleed adds little more than 4kT/Rdeg at S2.
+XRdeg VDD BS VSS sky130_fd_pr__res_high_po w=5.73 l=1.9 m=4
+XMB S2 PG BS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58 m=120
+* gate held to VDD, so the bleed starts off and a supply step leaves VSG alone
+XCpg PG VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* bleed loop
+* The loop holds S2 at the replica's R1, so M2 runs at the density of M2R and M1 at the VDS of
+* M1R. RL1 then carries 60 units of IB1 and the bleed the other 80, whatever the supply.
+* Holding D1 against S2 instead let M2 take the current and left M1 0.1 V over VDSAT at tt.
+XRs2 S2 S2F VSS sky130_fd_pr__res_high_po w=0.35 l=36
+XCs2 S2F VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* loop bias from IBL
+XMLN IBL IBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMLF PB IBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMLP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMLT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* pmos pair, since both inputs sit near 0.4 V
+XMLA NL S2F TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XMLB PG R1 TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XMLD NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMLO PG NL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* weak pull-up, so the bleed turns off when IBL collapses in power-down
+XMPU PG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * load
 * four 495 ohm legs in parallel, about 124 ohm, for the loop gain that holds S11 at 2.5 GHz
