@@ -16,11 +16,20 @@ SIZES = {
     "rf": {"w": 5.73, "l": 5.2, "legs": 1},
     "rg1": {"w": 0.35, "l": 4.5, "legs": 1},
     "rcas": {"w": 0.35, "l": 5.0, "legs": 1},
-    "rbleed": {"w": 5.73, "l": 1.9, "legs": 1},
+    "rdeg": {"w": 5.73, "l": 1.9, "legs": 4},
+    "rs2": {"w": 0.35, "l": 36.0, "legs": 1},
+    "mb": {"w": 5.0, "l": 0.15, "fingers": 120, "rows": 2},
+    "loop_bias_n": {"w": 4.0, "l": 2.0},
+    "loop_bias_p": {"w": 4.0, "l": 1.0},
+    "loop_pair": {"w": 8.0, "l": 1.0, "fingers": 2},
+    "loop_mirror": {"w": 4.0, "l": 4.0, "fingers": 2},
+    "pullup": {"w": 0.42, "l": 20.0},
     "mim_side": 30.0,
     "cin_units": 16,
     "cf_units": 4,
     "ccas_units": 3,
+    "cpg_side": 22.0,
+    "cs2_side": 7.0,
 }
 
 LAYERS = {
@@ -28,7 +37,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "nwell": (64, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -204,10 +213,8 @@ for r in range(rows):
     rect("diff", left, y0, right, y0 + W)
     rect("nsdm", left - 0.125, y0 - 0.125, right + 0.125, y0 + W + 0.125)
 
-    # Contact every strip but the replica's inner node
+    # Contact every strip
     for i, net in enumerate(strips):
-        if net == "R1":
-            continue
         x = strip_x(i)
         cuts("licon", x - 0.085, y0, x + 0.085, y0 + W, 0.17, 0.17, 0.0, 0.2)
         rect("li", x - 0.085, y0 + 0.135, x + 0.085, y0 + W - 0.135)
@@ -311,13 +318,8 @@ poly_head(gate_x(rep_gate), yc2, metal=True)
 yc1 = bar_center(1)
 extend_poly(cas_gate, yc1, row_y(1))
 x_bar1 = bar_ends[1][1]
-rect("poly", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
-rect("li", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
-rect("met1", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + HEAD, bar_y(1) + BAR_H)
-xc = gate_x(cas_gate)
-rect("licon", xc - 0.085, bar_y(1) + 0.08, xc + 0.085, bar_y(1) + 0.25)
-rect("mcon", xc - 0.085, bar_y(1) + 0.08, xc + 0.085, bar_y(1) + 0.25)
-rect("npc", x_bar1 - 0.1, bar_y(1) - 0.02, xc + 0.185, bar_y(1) + BAR_H + 0.02)
+# Join the M2R gate to the VCASL bar in poly only, so R1 can pass under it on li
+rect("poly", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + 0.075, bar_y(1) + BAR_H)
 extend_poly(rep_dummy, row_y(1) + W, yc2)
 poly_head(gate_x(rep_dummy), yc2)
 tie(rep_dummy, rep_dummy + 1, 1, 1, yc2)
@@ -463,15 +465,6 @@ for n in range(rl1["legs"]):
     rl1_heads.append(resistor(cx, rl1_bottom, rl1["w"], rl1["l"]))
 vdd_right = rl1_heads[-1][0][2]
 
-# Bleed from VDD to S2, under the S2 strap
-bleed = SIZES["rbleed"]
-if bleed:
-    rb_x = strap["S2"][1] - bleed["w"] / 2 - 0.2
-    rb_low, rb_high = resistor(rb_x, rl1_bottom, bleed["w"], bleed["l"])
-    vdd_right = rb_low[2]
-    via1(rb_low[0], rb_low[1] + 0.1, rb_low[2], rb_low[3] - 0.1)
-    stack("met1", "met3", strap["S2"][0], rb_high[1] + 0.1, rb_high[2], rb_high[3] - 0.1)
-    rect("met3", strap["S2"][0], rb_high[1] + 0.1, strap["S2"][1], row_y(0) + 1.0)
 vdd_box = (rl1_heads[0][0][0], rl1_heads[0][0][1] + 0.1, vdd_right, rl1_heads[0][0][3] - 0.1)
 d1_low = (rl1_heads[0][1][0], rl1_heads[0][1][1] + 0.1, strap["D1"][1], rl1_heads[0][1][3] - 0.1)
 rect("met2", *vdd_box)
@@ -537,26 +530,25 @@ label("met3", "D1", strap["D1"][0], bus_low, strap["D1"][1], bus_low + 1.0)
 
 
 # MIM capacitors, cap_mim_m3_1
-SIDE = SIZES["mim_side"]
 GAP = 2.0
-MIM_PITCH = SIDE + GAP
 
 
-def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0):
+def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0, side=SIZES["mim_side"]):
     """Units at (column, row) slots; one bottom plate and one top sheet."""
+    pitch = side + GAP
     plate = db.Region()
     sheet = db.Region()
     for col, row in slots:
-        x = origin_x + col * MIM_PITCH
-        y = origin_y + row * MIM_PITCH
-        rect("capm", x, y, x + SIDE, y + SIDE)
-        cuts("via3", x + 0.3, y + 0.3, x + SIDE - 0.3, y + SIDE - 0.3, 0.2, 0.2, 0.0)
-        plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad), nm(x + SIDE + plate_net_pad), nm(y + SIDE + plate_net_pad)))
-        sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + SIDE - 0.195), nm(y + SIDE - 0.195)))
+        x = origin_x + col * pitch
+        y = origin_y + row * pitch
+        rect("capm", x, y, x + side, y + side)
+        cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2, 0.0)
+        plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad), nm(x + side + plate_net_pad), nm(y + side + plate_net_pad)))
+        sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + side - 0.195)))
         if (col + 1, row) in slots:
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + MIM_PITCH + SIDE - 0.195), nm(y + SIDE - 0.195)))
+            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + pitch + side - 0.195), nm(y + side - 0.195)))
         if (col, row + 1) in slots:
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + SIDE - 0.195), nm(y + MIM_PITCH + SIDE - 0.195)))
+            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
     top.shapes(index["met3"]).insert(plate.merged())
     top.shapes(index["met4"]).insert(sheet.merged())
 
@@ -576,6 +568,7 @@ field_bottom = rl1_bottom - 0.6
 
 # Cin left of the array, bottom plate on G1 joined to the strap
 cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_units"], 4)]
+SIDE = SIZES["mim_side"]
 cin_x = g1_strap[0] - 1.0 + 0.8 - SIDE
 mim_field(cin_x, field_bottom, cin_slots)
 rect("met3", g1_strap[0] - 1.0, bar_center(0) - 0.3, g1_strap[1], g1_top)
@@ -598,6 +591,398 @@ rect("met3", ccas_x + SIDE, ccas_y, strap["VSS"][1], ccas_y + 2.0)
 via3(strap["VCASL"][0], vcasl_top - 1.0, strap["VCASL"][1], vcasl_top)
 rect("met4", ccas_x + SIDE - 1.0, vcasl_top - 1.0, strap["VCASL"][1], ccas_y + 1.0)
 label("met1", "VSS", ring[0][0] + 1.0, ring[0][1], ring[0][0] + 2.0, ring[0][3])
+
+def note(layer, text, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def guard(x1, y1, x2, y2, implant, width=0.41):
+    """Tap ring with li and first metal whose inner edge is the given box."""
+    sides = [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
+    for a, b, c, d in sides:
+        rect("tap", a, b, c, d)
+        rect("li", a, b, c, d)
+        rect("met1", a, b, c, d)
+        cuts("licon", a, b, c, d, 0.17, 0.17, 0.12)
+        cuts("mcon", a, b, c, d, 0.17, 0.19, 0.12)
+        rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+    return sides
+
+
+def strip_contact(x, y1, y2):
+    """Contacts up one source or drain strip; returns the li extent."""
+    ys = cut_positions(y1, y2, 0.17, 0.17, 0.06)
+    low, high = ys[0] - 0.08, ys[-1] + 0.17 + 0.08
+    for y in ys:
+        rect("licon", x - 0.085, y, x + 0.085, y + 0.17)
+    rect("li", x - 0.085, low, x + 0.085, high)
+    cuts("mcon", x - 0.085, low, x + 0.085, high, 0.17, 0.19, 0.0, 0.03)
+    return low, high
+
+
+def resistor_across(x_left, cy, w, l):
+    """One horizontal res_high_po leg; returns the met1 heads (left, right)."""
+    half = l / 2 + 2.08
+    cx = x_left + half
+    rect("poly", cx - half, cy - w / 2, cx + half, cy + w / 2)
+    rect("polyres", cx - l / 2, cy - w / 2, cx + l / 2, cy + w / 2)
+    rpm_half = max(w / 2 + 0.2, 0.635)
+    rect("rpm", cx - half - 0.2, cy - rpm_half, cx + half + 0.2, cy + rpm_half)
+    rect("npc", cx - half - 0.095, cy - w / 2 - 0.095, cx + half + 0.095, cy + w / 2 + 0.095)
+    rect("psdm", cx - half - 0.4, cy - rpm_half - 0.2, cx + half + 0.4, cy + rpm_half + 0.2)
+    heads = []
+    for sign in (-1, 1):
+        inner = cx + sign * l / 2
+        outer = cx + sign * half
+        rect("licon", inner, cy - 0.095, inner + sign * 2.0, cy + 0.095)
+        rect("li", inner - sign * 0.08, cy - max(w / 2, 0.085), outer, cy + max(w / 2, 0.085))
+        cuts("mcon", min(inner, outer), cy - 0.085, max(inner, outer), cy + 0.085, 0.17, 0.19, 0.09, 0.0)
+        box = (min(inner, outer) + 0.025, cy - 0.155, max(inner, outer) - 0.06, cy + 0.155)
+        rect("met1", *box)
+        heads.append(box)
+    return heads
+
+
+# Bleed and loop amplifier below the load, away from G1 and D1
+band_top = field_bottom - 2.5
+
+# Draw Rs2 across the band, its S2 end beside the S2 strap
+rs2 = SIZES["rs2"]
+rs2_y = band_top - 1.0
+s2f_head, s2_head = resistor_across(-1.0, rs2_y, rs2["w"], rs2["l"])
+rect("met2", strap["S2"][0], rs2_y - 0.3, s2_head[2], rs2_y + 0.3)
+via1(*s2_head)
+via2(strap["S2"][0], rs2_y - 0.3, strap["S2"][1], rs2_y + 0.3)
+
+# Bleed pmos XMB, rows in pairs around shared PG bars
+mb = SIZES["mb"]
+mb_rows = mb["rows"]
+mb_counts = split(mb["fingers"], mb_rows)
+if mb_rows % 2 or sum(mb_counts) != mb["fingers"]:
+    sys.exit(f"ellna_lna1: {mb['fingers']} bleed fingers do not fill {mb_rows} rows in pairs")
+MB_W = mb["w"]
+MB_PAIR_GAP = 1.8
+mb_left = strap["S2"][0] - 1.5
+mb_top = rs2_y - 3.4
+mb_rows_y = []
+y = mb_top
+for r in range(mb_rows):
+    if r % 2 == 0 and r:
+        y -= MB_PAIR_GAP
+    elif r % 2 == 1:
+        y -= ROW_GAP
+    mb_rows_y.append(y - MB_W)
+    y -= MB_W
+mb_rows_y = mb_rows_y[::-1]
+
+
+def mb_x(i):
+    return mb_left + i * PITCH
+
+
+mb_strips = []
+for r in range(mb_rows):
+    inner = ["BS" if i % 2 == 0 else "S2" for i in range(mb_counts[r] + 1)]
+    mb_strips.append([inner[0]] + inner + [inner[-1]])
+mb_right = max(mb_x(len(s) - 1) for s in mb_strips)
+
+# Strips, gates and dummy ties of each row
+mb_bar_x = {}
+for r, strips in enumerate(mb_strips):
+    y0 = mb_rows_y[r]
+    right = mb_x(len(strips) - 1)
+    rect("diff", mb_left - OUTER, y0, right + OUTER, y0 + MB_W)
+    for i in range(len(strips)):
+        x = mb_x(i)
+        low, high = strip_contact(x, y0, y0 + MB_W)
+        rect("met1", x - 0.13, y0, x + 0.13, y0 + MB_W)
+    below = r % 2 == 1
+    bar = y0 - BAR_NEAR - BAR_H if below else y0 + MB_W + BAR_NEAR
+    for j in range(1, len(strips) - 2):
+        x = mb_x(j) + PITCH / 2
+        if below:
+            rect("poly", x - 0.075, bar, x + 0.075, y0 + MB_W + 0.13)
+        else:
+            rect("poly", x - 0.075, y0 - 0.13, x + 0.075, bar + BAR_H)
+        mb_bar_x.setdefault(r // 2, []).append(x)
+    head_y = y0 - 0.5 if not below else y0 + MB_W + 0.5
+    for j, outer in ((0, 0), (len(strips) - 2, len(strips) - 1)):
+        x = mb_x(j) + PITCH / 2
+        rect("poly", x - 0.075, min(head_y, y0 - 0.13), x + 0.075, max(head_y, y0 + MB_W + 0.13))
+        poly_head(x, head_y)
+        xo = mb_x(outer)
+        rect("li", min(x, xo) - 0.085, head_y - HEAD, max(x, xo) + 0.085, head_y + HEAD)
+        rect("li", xo - 0.085, min(head_y - HEAD, y0 + 0.2), xo + 0.085, max(head_y + HEAD, y0 + MB_W - 0.2))
+
+# PG bars between the rows of each pair
+mb_bars = []
+for pair, xlist in mb_bar_x.items():
+    yb = mb_rows_y[2 * pair] + MB_W + BAR_NEAR
+    x1, x2 = min(xlist) - HEAD, max(xlist) + HEAD
+    rect("poly", x1, yb, x2, yb + BAR_H)
+    rect("li", x1, yb, x2, yb + BAR_H)
+    rect("met1", mb_left - 1.0, yb, x2, yb + BAR_H)
+    for x in sorted(set(xlist)):
+        rect("licon", x - 0.085, yb + 0.08, x + 0.085, yb + 0.25)
+        rect("mcon", x - 0.085, yb + 0.08, x + 0.085, yb + 0.25)
+    rect("npc", x1 - 0.02, yb - 0.02, x2 + 0.02, yb + BAR_H + 0.02)
+    mb_bars.append(yb)
+
+# Source and drain bands, second metal
+mb_bands = {"BS": [], "S2": []}
+for r, strips in enumerate(mb_strips):
+    y0 = mb_rows_y[r]
+    for net, (b1, b2) in (("BS", (0.3, 2.2)), ("S2", (2.8, 4.7))):
+        ya, yb = y0 + b1, y0 + b2
+        rect("met2", mb_left - 0.13, ya, mb_x(len(strips) - 1) + 0.13, yb)
+        for i, strip_net in enumerate(strips):
+            if strip_net == net:
+                via1(mb_x(i) - 0.13, ya, mb_x(i) + 0.13, yb)
+        mb_bands[net].append((ya, yb))
+
+# Implant, n-well tap ring on VDD and the well
+mb_low = mb_rows_y[0] - 0.5 - HEAD
+mb_high = mb_rows_y[-1] + MB_W + 0.5 + HEAD
+rect("psdm", mb_left - OUTER - 0.125, mb_rows_y[0] - 0.125, mb_right + OUTER + 0.125, mb_rows_y[-1] + MB_W + 0.125)
+mb_ring = (mb_left - 1.7, mb_low - 0.8, mb_right + 1.2, mb_high + 0.8)
+guard(*mb_ring, "nsdm")
+rect("nwell", mb_ring[0] - 0.41 - 0.3, mb_ring[1] - 0.41 - 0.3, mb_ring[2] + 0.41 + 0.3, mb_ring[3] + 0.41 + 0.3)
+
+# S2 strap down to the bleed drains
+low_s2 = min(a for a, b in mb_bands["S2"])
+rect("met3", strap["S2"][0], low_s2, strap["S2"][1], bus_low)
+for ya, yb in mb_bands["S2"]:
+    via2(strap["S2"][0], ya, strap["S2"][1], yb)
+note("met3", "S2", (strap["S2"][0] + strap["S2"][1]) / 2, rs2_y + 1.5)
+
+# Rdeg below the bleed, wide and short, BS on top and VDD below
+rdeg = SIZES["rdeg"]
+rdeg_top = mb_ring[1] - 0.41 - 1.6
+rdeg_bottom = rdeg_top - resistor_height(rdeg)
+rdeg_heads = []
+for n in range(rdeg["legs"]):
+    cx = mb_left + rdeg["w"] / 2 + n * (rdeg["w"] + 1.6)
+    rdeg_heads.append(resistor(cx, rdeg_bottom, rdeg["w"], rdeg["l"]))
+for bottom, top_head in rdeg_heads:
+    via1(bottom[0], bottom[1] + 0.1, bottom[2], bottom[3] - 0.1)
+    via1(top_head[0], top_head[1] + 0.1, top_head[2], top_head[3] - 0.1)
+bs_bar = (rdeg_heads[0][1][0], rdeg_heads[0][1][1] + 0.1, rdeg_heads[-1][1][2], rdeg_heads[0][1][3] - 0.1)
+vdd_bar = (rdeg_heads[0][0][0], rdeg_heads[0][0][1] + 0.1, rdeg_heads[-1][0][2], rdeg_heads[0][0][3] - 0.1)
+rect("met2", *bs_bar)
+rect("met2", *vdd_bar)
+
+# BS strap from the source bands to the top of Rdeg
+bs_x = bs_bar[2] - 1.2
+rect("met3", bs_x, bs_bar[1], bs_x + 1.0, max(b for a, b in mb_bands["BS"]))
+via2(bs_x, bs_bar[1], bs_x + 1.0, bs_bar[3])
+for ya, yb in mb_bands["BS"]:
+    via2(bs_x, ya, bs_x + 1.0, yb)
+note("met3", "BS", bs_x + 0.5, bs_bar[3] + 1.0)
+
+
+# Loop amplifier: pmos row over a channel of second-metal tracks, nmos row under it
+TRACKS = ["TAIL", "S2F", "R1", "VDD", "PB", "NL", "PG", "VSS", "IBL"]
+TRACK_PITCH = 0.9
+terminals = []
+
+
+def mos_group(x_left, edge, w, l, strips, gates, pmos):
+    """Fingers in one diffusion; terminals leave on first metal toward the channel."""
+    pitch = l + 0.5
+    xs_ = [x_left + OUTER + i * pitch for i in range(len(strips))]
+    y1, y2 = (edge, edge + w) if pmos else (edge - w, edge)
+    rect("diff", x_left, y1, xs_[-1] + OUTER, y2)
+    for x, net in zip(xs_, strips):
+        low, high = strip_contact(x, y1, y2)
+        terminals.append((x, net, high + 0.06 if pmos else low - 0.06, 0.13))
+    head = y1 - 0.5 if pmos else y2 + 0.5
+    for n, net in enumerate(gates):
+        x = (xs_[n] + xs_[n + 1]) / 2
+        half = max(l / 2, HEAD)
+        rect("poly", x - l / 2, y1 - 0.13, x + l / 2, y2 + 0.13)
+        rect("poly", x - half, min(head - HEAD, y1), x + half, max(head + HEAD, y2))
+        rect("licon", x - 0.085, head - 0.085, x + 0.085, head + 0.085)
+        rect("li", x - HEAD, head - HEAD, x + HEAD, head + HEAD)
+        rect("mcon", x - 0.085, head - 0.085, x + 0.085, head + 0.085)
+        rect("npc", x - 0.185, head - 0.185, x + 0.185, head + 0.185)
+        terminals.append((x, net, head + 0.15 if pmos else head - 0.15, 0.13))
+    return x_left, y1, xs_[-1] + OUTER, y2
+
+
+la_left = -1.5
+p_top = rs2_y - 3.2
+bias_p = SIZES["loop_bias_p"]
+pair = SIZES["loop_pair"]
+mirror = SIZES["loop_mirror"]
+bias_n = SIZES["loop_bias_n"]
+pullup = SIZES["pullup"]
+
+
+
+def centroid(fingers, first, second, drains, source):
+    """Devices in ABBA order; returns the device of each finger and the strip nets."""
+    order = [first, second, second, first] * (fingers // 2)
+    strips = [drains[order[0]]]
+    for a, b in zip(order, order[1:]):
+        strips.append(drains[a] if a == b else source)
+    strips.append(drains[order[-1]])
+    return order, strips
+
+
+# Pmos: bias mirror, then the input pair in common centroid with a dummy at each end
+p_edge = p_top - max(bias_p["w"], pair["w"] / pair["fingers"])
+group_p1 = mos_group(la_left, p_edge, bias_p["w"], bias_p["l"], ["PB", "VDD", "TAIL"], ["PB", "PB"], True)
+order, strips = centroid(pair["fingers"], "XMLA", "XMLB", {"XMLA": "NL", "XMLB": "PG"}, "TAIL")
+gates = ["NL"] + [{"XMLA": "S2F", "XMLB": "R1"}[d] for d in order] + ["NL"]
+group_p2 = mos_group(group_p1[2] + 1.0, p_edge, pair["w"] / pair["fingers"], pair["l"], ["NL"] + strips + ["NL"], gates, True)
+
+# Nmos: loop bias, then the load mirror in common centroid
+channel_top = p_edge - 0.5 - HEAD - 0.5
+track_y = {net: channel_top - 0.25 - n * TRACK_PITCH for n, net in enumerate(TRACKS)}
+channel_bottom = track_y[TRACKS[-1]] - 0.25
+n_edge = channel_bottom - 0.5 - 0.5 - HEAD
+group_n1 = mos_group(la_left + 1.9, n_edge, bias_n["w"], bias_n["l"], ["IBL", "VSS", "PB"], ["IBL", "IBL"], False)
+order, strips = centroid(mirror["fingers"], "XMLD", "XMLO", {"XMLD": "NL", "XMLO": "PG"}, "VSS")
+group_n2 = mos_group(group_n1[2] + 1.0, n_edge, mirror["w"] / mirror["fingers"], mirror["l"], strips, ["NL"] * len(order), False)
+n_bottom = min(group_n1[1], group_n2[1])
+
+# Pull-up standing on end, so its long gate runs down beside the channel
+pu_x = max(group_p2[2], group_n2[2]) + 1.2
+pu_top = p_top
+pu_bottom = pu_top - pullup["l"] - 1.0
+rect("diff", pu_x - pullup["w"] / 2, pu_bottom, pu_x + pullup["w"] / 2, pu_top)
+rect("poly", pu_x - pullup["w"] / 2 - 0.13, pu_top - 0.5 - pullup["l"], pu_x + pullup["w"] / 2 + 0.13, pu_top - 0.5)
+for y1, y2, net in ((pu_top - 0.43, pu_top, "VDD"), (pu_bottom, pu_bottom + 0.43, "PG")):
+    cuts("licon", pu_x - 0.085, y1, pu_x + 0.085, y2, 0.17, 0.17, 0.0)
+    rect("li", pu_x - 0.085, y1 - 0.03, pu_x + 0.085, y2 + 0.03)
+    rect("mcon", pu_x - 0.085, (y1 + y2) / 2 - 0.085, pu_x + 0.085, (y1 + y2) / 2 + 0.085)
+    terminals.append((pu_x, net, y2 if net == "VDD" else y1, 0.13))
+pu_head = pu_x + 0.85
+rect("poly", pu_x, track_y["VSS"] - HEAD, pu_head + HEAD, track_y["VSS"] + HEAD)
+poly_head(pu_head, track_y["VSS"], metal=True)
+
+# Tap the foot of the pull-up well, which lies too far from the VDD strip
+foot = (pu_x - 0.3, pu_bottom - 0.85, pu_x + 0.3, pu_bottom - 0.44)
+rect("tap", *foot)
+rect("li", *foot)
+rect("nsdm", foot[0] - 0.125, foot[1] - 0.125, foot[2] + 0.125, foot[3] + 0.125)
+cuts("licon", *foot, 0.17, 0.17, 0.12)
+terminals.append((pu_head, "VSS", track_y["VSS"], 0.13))
+rect("psdm", group_p1[0] - 0.125, p_edge - 0.125, group_p2[2] + 0.125, p_top + 0.125)
+rect("psdm", pu_x - 0.4, pu_bottom - 0.125, pu_x + 0.4, pu_top + 0.125)
+rect("nsdm", group_n1[0] - 0.125, n_bottom - 0.125, group_n2[2] + 0.125, n_edge + 0.125)
+
+# Well taps: VDD strip over the pmos row, VSS strip under the nmos row
+la_right = pu_x + 1.6
+ntap = (la_left - 1.2, p_top + 0.6, pu_x + 0.8, p_top + 1.01)
+ptap = (la_left - 1.2, n_bottom - 1.01, group_n2[2], n_bottom - 0.6)
+for box, implant, net in ((ntap, "nsdm", "VDD"), (ptap, "psdm", "VSS")):
+    rect("tap", *box)
+    rect("li", *box)
+    rect("met1", *box)
+    cuts("licon", *box, 0.17, 0.17, 0.12)
+    cuts("mcon", *box, 0.17, 0.19, 0.12)
+    rect(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+    x = box[0] + 0.3
+    terminals.append((x, net, box[1] if net == "VDD" else box[3], 0.13))
+rect("nwell", pu_x - 0.6, pu_bottom - 1.1, pu_x + 1.3, ntap[3] + 0.3)
+rect("nwell", ntap[0] - 0.3, p_edge - 0.5 - HEAD - 0.2, pu_x + 1.3, ntap[3] + 0.3)
+
+# Channel tracks and each terminal down or up to its own track
+spans = []
+for x, net, y_from, half in terminals:
+    y_to = track_y[net]
+    low, high = min(y_from, y_to - 0.25), max(y_from, y_to + 0.25)
+    for other_x, other_low, other_high in spans:
+        if abs(other_x - x) < half + 0.27 and low < other_high + 0.14 and other_low < high + 0.14:
+            sys.exit(f"ellna_lna1: loop amplifier wiring collides at x = {x:.2f} on {net}")
+    spans.append((x, low, high))
+    rect("met1", x - 0.13, low, x + 0.13, high)
+    via1(x - 0.13, y_to - 0.25, x + 0.13, y_to + 0.25)
+
+# Lines that reach the channel from outside, third metal
+vss_line = (ring[0][0], ring[0][1] - 0.0, ring[0][0] + 0.41)
+vdd_line = (26.2, 27.0)
+r1_line = (28.15, 28.55)
+pg_line = (mb_ring[0] - 0.41 - 0.9, mb_ring[0] - 0.41 - 0.4)
+s2f_line = (s2f_head[0] + 0.3, s2f_head[0] + 0.8)
+reach = {"VSS": vss_line[0], "VDD": vdd_line[1], "R1": r1_line[1], "PG": pg_line[1], "S2F": s2f_line[0]}
+for net in TRACKS:
+    xlist = [x for x, n, y, h in terminals if n == net]
+    if net in reach:
+        xlist.append(reach[net])
+    yt = track_y[net]
+    rect("met2", min(xlist) - 0.2, yt - 0.25, max(xlist) + 0.2, yt + 0.25)
+    if net in ("TAIL", "NL", "PB"):
+        note("met2", net, (min(xlist) + max(xlist)) / 2, yt)
+yt = track_y["IBL"]
+label("met2", "IBL", group_n1[0], yt - 0.25, group_n1[0] + 1.0, yt + 0.25)
+
+# VSS from the main guard ring down to the loop amplifier and Cs2
+cs2_side = SIZES["cs2_side"]
+cs2_x = s2f_line[0] - 0.5
+cs2_y = ptap[1] - 2.5 - cs2_side
+stack("met1", "met3", ring[0][0], ring[0][1], ring[0][0] + 0.41, ring[0][1] + 0.41)
+rect("met3", vss_line[0], cs2_y, vss_line[2], ring[0][1] + 0.41)
+via2(vss_line[0], track_y["VSS"] - 0.25, vss_line[2], track_y["VSS"] + 0.25)
+mim_field(cs2_x, cs2_y, [(0, 0)], side=cs2_side)
+rect("met3", vss_line[0], cs2_y - 1.0, cs2_x, cs2_y + cs2_side + 1.0)
+
+# S2F from the Rs2 head down to its track and the top plate of Cs2
+via1(*s2f_head)
+rect("met2", s2f_head[0], rs2_y - 0.3, s2f_head[2], rs2_y + 0.3)
+via2(s2f_line[0], rs2_y - 0.3, s2f_line[1], rs2_y + 0.3)
+s2f_bottom = cs2_y + cs2_side + 1.0 + 0.4
+rect("met3", s2f_line[0], s2f_bottom, s2f_line[1], rs2_y + 0.3)
+via2(s2f_line[0], track_y["S2F"] - 0.25, s2f_line[1], track_y["S2F"] + 0.25)
+via3(s2f_line[0], s2f_bottom, s2f_line[1], s2f_bottom + 0.5)
+rect("met4", s2f_line[0], cs2_y + cs2_side - 1.0, s2f_line[1], s2f_bottom + 0.5)
+note("met3", "S2F", (s2f_line[0] + s2f_line[1]) / 2, track_y["TAIL"])
+
+# R1 from the replica strip, under the VCASL bar on li, then down on third metal
+x_r1 = strip_x(rows_strips[1].index("R1"))
+rect("li", x_r1 - 0.085, y_low - HEAD, x_r1 + 0.085, row_y(1) + 0.3)
+rect("li", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+rect("mcon", x_r1 - 0.085, y_low - 0.085, x_r1 + 0.085, y_low + 0.085)
+rect("met1", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+via1(x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+rect("met2", x_r1 - HEAD, y_low - 0.3, r1_line[1], y_low + 0.3)
+via2(r1_line[0], y_low - 0.3, r1_line[1], y_low + 0.3)
+rect("met3", r1_line[0], track_y["R1"] - 0.25, r1_line[1], y_low + 0.3)
+via2(r1_line[0], track_y["R1"] - 0.25, r1_line[1], track_y["R1"] + 0.25)
+note("met3", "R1", (r1_line[0] + r1_line[1]) / 2, track_y["R1"] + 3.0)
+
+# PG from the bleed bars to its track, and on fourth metal to Cpg
+for yb in mb_bars:
+    via1(mb_left - 1.0, yb, mb_left - 0.6, yb + BAR_H)
+    rect("met2", pg_line[0], yb - 0.1, mb_left - 0.6, yb + BAR_H + 0.1)
+    via2(pg_line[0], yb - 0.1, pg_line[1], yb + BAR_H + 0.1)
+pg_top = max(mb_bars) + BAR_H + 0.1
+rect("met3", pg_line[0], track_y["PG"] - 0.25, pg_line[1], pg_top)
+via2(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
+note("met3", "PG", (pg_line[0] + pg_line[1]) / 2, pg_top - 0.5)
+cpg_side = SIZES["cpg_side"]
+cpg_x = mb_left
+cpg_y = vdd_bar[1] - 1.0 - cpg_side
+mim_field(cpg_x, cpg_y, [(0, 0)], side=cpg_side)
+via3(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
+rect("met4", pg_line[0], cpg_y + cpg_side - 2.0, pg_line[1], track_y["PG"] + 0.25)
+rect("met4", pg_line[0], cpg_y + cpg_side - 2.0, cpg_x + 1.0, cpg_y + cpg_side - 1.0)
+
+# VDD from the load heads down to the loop amplifier, the bleed well, Rdeg and Cpg
+rect("met3", vdd_line[0], vdd_bar[1], vdd_line[1], vdd_box[3])
+via2(vdd_line[0], vdd_box[1], vdd_line[1], vdd_box[3])
+via2(vdd_line[0], track_y["VDD"] - 0.25, vdd_line[1], track_y["VDD"] + 0.25)
+rect("met3", vdd_line[0], vdd_bar[1], vdd_bar[2], vdd_bar[3])
+via2(vdd_bar[0], vdd_bar[1], vdd_bar[2], vdd_bar[3])
+corner = (mb_ring[0] - 0.41, mb_ring[1] - 0.41, mb_ring[0], mb_ring[1])
+stack("met1", "met3", *corner)
+rect("met3", corner[0], vdd_bar[1], corner[2], corner[3])
 
 # Write the cell
 target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ellna_lna1.gds"
