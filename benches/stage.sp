@@ -17,6 +17,9 @@ else
   ac lin 1 1.5e9 1.5e9
   let gain_db = db(v(xdut.d1)/v(rfin))
   print gain_db
+  ac lin 1 2.5e9 2.5e9
+  let gain_2g5_db = db(v(xdut.d1)/v(rfin))
+  print gain_2g5_db
 end
 .endc
 .end
