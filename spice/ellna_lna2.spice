@@ -65,8 +65,10 @@ XM3_39 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 
 XM3_40 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * cascode
-* holds the M3 drain off VDD, so I(M3) keeps to its mirror ratio over the supply range
-XM4 D2 VCASL S4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=26
+* holds the M3 drain off VDD, so I(M3) keeps to its mirror ratio over the supply range.
+* L=0.3 halves the drain-induced shift of S4 as D2 follows VDD, and twice the fingers of
+* the L=0.15 cascode keep VGS4 and the M3 margin.
+XM4 D2 VCASL S4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=52
 * about 5 kohm and 3.6 pF keep RF off the shared VCAS line
 XRcas VCAS VCASL VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XCcas VCASL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
