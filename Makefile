@@ -10,7 +10,7 @@ GDS := build/gds/ellna_lna1.gds
 
 CROSSINGS := ss_lowrc_1v62_85 ss_lowrc_1v62_m40 ss_highrc_1v98_m40 ss_lowrc_1v98_m40 \
   ff_highrc_1v98_m40 ff_highrc_1v62_85 ff_lowrc_1v62_85 fs_1v62_m40 sf_1v62_85
-CROSSING_BENCHES := trim current function stability startup headroom
+CROSSING_BENCHES := trim current function stability startup headroom loopgain
 JOBS ?= 1
 
 MODEL_RUNS := build/signoff/ellna.sim.model/spec/model

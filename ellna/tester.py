@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ellna import iip3, noise, sparams, trim
+from ellna import iip3, loopgain, noise, sparams, trim
 from ellna.reader import MeasurementError, read_wrdata
 from ellna.sinefit import tone_gain
 
@@ -348,13 +348,54 @@ def run_trim(run):
     return figures
 
 
+def run_loop_gain(run):
+    """Loop gain of the regulated bleed at mid code, broken at the gates of the bleed pfet."""
+    netlist = Path(run["netlist"])
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise TesterError(f"{netlist}: cannot read ({error.strerror})") from None
+    probed, devices = loopgain.probe_netlist(text)
+    log(f"tester: {run['corner']}: probe between {loopgain.BLEED_GATE.upper()} and the gates of {', '.join(devices)}")
+    copy = Path(run["dir"]) / "loop_cells.spice"
+    copy.write_text(probed)
+
+    driver = f"{loopgain.LNA1_PATH}.{loopgain.BLEED_GATE}"
+    probe = f"{loopgain.LNA1_PATH}.{loopgain.PROBE_NET}"
+    nodes = [driver, f"{loopgain.LNA1_PATH}.s2", f"{loopgain.LNA1_PATH}.r1"]
+    echoes = "\n".join(f'let node = v({node})\necho "node {node} $&node"' for node in nodes)
+    body = f"""Vsup vsup 0 {{vdd}}
+Vpd pdsrc 0 0
+Rsource rfin 0 50
+Rload rfout 0 50
+{loopgain.probe_elements(driver, probe)}
+.param code={MID_CODE}
+.control
+{STARTED_OP}
+op
+let supply = -i(Vsup)
+echo "supply $&supply"
+{echoes}
+{loopgain.probe_control(driver, probe)}
+.endc"""
+    output = simulate(run | {"netlist": str(copy)}, "loopgain", "Ellna bleed loop gain", body)
+    check_alive(supply_currents(output, 1), "loop gain")
+    for node, volts in re.findall(r"^node (\S+) (\S+)$", output, re.M):
+        log(f"tester: {run['corner']}: V({node}) = {float(volts):.4f} V")
+
+    folder = Path(run["dir"])
+    freq, gain = loopgain.read_runs(folder / "loop_voltage.dat", folder / "loop_current.dat")
+    return loopgain.figures(freq, gain)
+
+
 def run_function(run):
     code, _ = pick_code(run)
     gain = power_up_tone(run, code)
     return {"code": code} if gain is None else {"code": code, "gain_db": gain}
 
 
-PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone, "part": run_trimmed_part}
+PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone, "part": run_trimmed_part,
+              "loopgain": run_loop_gain}
 
 
 def run_procedure(procedure, label):
