@@ -9,19 +9,23 @@ Rin rfin 0 50
 Rout rfout 0 50
 
 * forced starts
-* Each switch holds a loop node at a rail through the supply ramp and lets go at 20 us.
+* Each switch holds a loop node (VP, VNC or the bleed gate PG) at a rail through the supply ramp and lets go at 20 us.
 .param hold=0
 .model hold sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 Vhold1 hold1 0 pwl(0 {hold==1} 20u {hold==1} 20.01u 0)
 Vhold2 hold2 0 pwl(0 {hold==2} 20u {hold==2} 20.01u 0)
 Vhold3 hold3 0 pwl(0 {hold==3} 20u {hold==3} 20.01u 0)
 Vhold4 hold4 0 pwl(0 {hold==4} 20u {hold==4} 20.01u 0)
+Vhold5 hold5 0 pwl(0 {hold==5} 20u {hold==5} 20.01u 0)
+Vhold6 hold6 0 pwl(0 {hold==6} 20u {hold==6} 20.01u 0)
 Svp_high xdut.xbias.vp vdd hold1 0 hold
 Svp_low xdut.xbias.vp 0 hold2 0 hold
 Svnc_high xdut.xbias.vnc vdd hold3 0 hold
 Svnc_low xdut.xbias.vnc 0 hold4 0 hold
+Spg_high xdut.xlna1.pg vdd hold5 0 hold
+Spg_low xdut.xlna1.pg 0 hold6 0 hold
 
-.save i(Vsup) v(xdut.xlna1.g1) v(xdut.d1) v(xdut.xbias.vp) v(xdut.xbias.vnc)
+.save i(Vsup) v(xdut.xlna1.g1) v(xdut.d1) v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
 .save @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -69,5 +73,20 @@ tran 10n 40u 0 10n
 let idd = -i(Vsup)
 let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
 wrdata forced_vnc_low.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+
+* starts from the bleed gate held at each rail
+alterparam hold=5
+reset
+tran 10n 40u 0 10n
+let idd = -i(Vsup)
+let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_pg_high.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
+
+alterparam hold=6
+reset
+tran 10n 40u 0 10n
+let idd = -i(Vsup)
+let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_pg_low.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
 .endc
 .end

@@ -17,7 +17,7 @@ SUPPLY = "idd"
 NODES = ("v(xdut.xlna1.g1)", "v(xdut.d1)")
 BRANCH = "branch"
 GATES = ("v(xdut.xbias.vp)", "v(xdut.xbias.vnc)")
-FORCED = ("vp_high", "vp_low", "vnc_high", "vnc_low")
+FORCED = ("vp_high", "vp_low", "vnc_high", "vnc_low", "pg_high", "pg_low")
 
 
 @dataclass

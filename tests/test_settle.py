@@ -168,3 +168,29 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
                  {"branch": [1e-4, 1e-4], "vp": [0.5, 0.5], "vnc": [1.1, 1.1]})
     assert run_cli("ellna.settle", folder).returncode != 0
     assert run_cli("ellna.settle", tmp_path / "missing").returncode != 0
+
+
+def test_bleed_gate_starts_are_judged(tmp_path):
+    print("PG held at each rail: a slow release sets settle_us, a wrong end state voids it")
+    assert {"pg_high", "pg_low"} <= set(FORCED)
+    for slow, fast in (("pg_high", "pg_low"), ("pg_low", "pg_high")):
+        normal, forced, schedule = runs(0.5e-6, 0.5e-6, 0.5e-6)
+        forced[slow] = record(forced[slow]["time"], [(schedule.release, schedule.forced_stop)], 1.5e-6)
+        figures = measure(normal, forced, INTENDED, schedule, 10e-6)
+        assert figures[f"settle_{slow}_us"] == pytest.approx(node_settling(1.5), abs=0.01)
+        assert figures[f"settle_{fast}_us"] == pytest.approx(node_settling(0.5), abs=0.01)
+        assert figures["settle_us"] == pytest.approx(node_settling(1.5), abs=0.01)
+
+    for name in ("pg_high", "pg_low"):
+        normal, forced, schedule = runs(forced_scale=(name, 0.8))
+        with pytest.raises(WrongState, match=name):
+            measure(normal, forced, INTENDED, schedule, 10e-6)
+
+    # a folder without the PG runs is refused
+    normal, forced, _ = runs()
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    write_folder(folder, thin(normal), {name: thin(signals) for name, signals in forced.items()})
+    (folder / "forced_pg_low.dat").unlink()
+    result = run_cli("ellna.settle", folder)
+    assert result.returncode != 0 and "settle_us" not in result.stdout
