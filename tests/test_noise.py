@@ -117,32 +117,42 @@ def test_noise_shares_by_group(tmp_path):
 
 def test_stage1_groups_from_extracted_names():
     print("grouping the input stage of an extracted-style netlist by its nets")
-    groups = stage1_groups(CASES / "extracted_lna1.spice")
+    groups = stage1_groups(CASES / "extracted_bleed_lna1.spice")
     assert groups["m1"] == ("xdut.xlna1.x1.", "xdut.xlna1.x7.")
     assert groups["rl1"] == ("xdut.xlna1.x34.", "xdut.xlna1.x58.")
-    assert groups["bleed"] == ("xdut.xlna1.x102.",)
+    assert groups["bleed"] == ("xdut.xlna1.x61.", "xdut.xlna1.x62.", "xdut.xlna1.x80.", "xdut.xlna1.x81.")
     assert groups["rf"] == ("xdut.xlna1.x177.",)
     assert list(groups)[:5] == ["m1", "rf", "rl1", "bleed", "stage1_other"]
 
-    # the replica, the cascode and Rg1 stay in the rest of stage 1
+    # the replica, the loop amplifier, its pull-up and Rg1 stay in the rest of stage 1
     freq = np.array([1.0e9, 2.0e9])
     densities = {"xdut.xlna1.x12.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x85.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x91.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x80.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xlna1.x62.rbody": np.full(2, np.sqrt(2) * 1e-9),
                  "xdut.xlna1.x1.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
                  "xdut.xlna1.x234.x0.rbody": np.full(2, 1e-9)}
-    parts = shares(freq, np.full(2, 2e-9), densities, 1.5e9, groups)
-    assert parts["m1"] == pytest.approx(25.0)
-    assert parts["stage1_other"] == pytest.approx(50.0)
+    parts = shares(freq, np.full(2, 3e-9), densities, 1.5e9, groups)
+    print(parts)
+    assert parts["m1"] == pytest.approx(100 / 9)
+    assert parts["bleed"] == pytest.approx(300 / 9)
+    assert parts["stage1_other"] == pytest.approx(400 / 9)
 
 
 def test_stage1_groups_from_schematic():
-    groups = stage1_groups(REPO / "spice" / "ellna_lna1.spice")
-    assert groups["m1"] == ("xdut.xlna1.xm1.",)
-    assert groups["rf"] == ("xdut.xlna1.xrf.",)
-    assert groups["rl1"] == ("xdut.xlna1.xrl1.",)
-    assert groups["bleed"] == ("xdut.xlna1.xrb.",)
+    for path in (CASES / "schematic_bleed_lna1.spice", REPO / "spice" / "ellna_lna1.spice"):
+        groups = stage1_groups(path)
+        print(f"{path.name}: bleed {groups['bleed']}")
+        assert groups["m1"] == ("xdut.xlna1.xm1.",)
+        assert groups["rf"] == ("xdut.xlna1.xrf.",)
+        assert groups["rl1"] == ("xdut.xlna1.xrl1.",)
+        assert groups["bleed"] == ("xdut.xlna1.xrdeg.", "xdut.xlna1.xmb.")
 
 
+# extracted_lna1.spice holds the earlier resistor bleed from S2 to VDD, which is no longer the bleed
 @pytest.mark.parametrize("name, message", [("no_bleed_lna1.spice", "no bleed"),
+                                           ("extracted_lna1.spice", "no bleed"),
                                            ("empty.txt", "no subcircuit"),
                                            ("does_not_exist.spice", "cannot read")])
 def test_stage1_groups_refuse(name, message):
