@@ -8,15 +8,21 @@ from pathlib import Path
 NFETS = ["xdut.xlna2.xm3_1", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
 PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xpca", "xdut.xbias.xpb1",
          "xdut.xbias.xp1_1", "xdut.xbias.xc1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1", "xdut.xbias.xc2",
-         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1"]
+         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1",
+         "xdut.xbias.xpl_1"]
 # The drawn input stage is simulated from its extraction, whose fingers carry Magic's names.
 # A probe finger of the same size copies each device's terminal voltages through unit-gain
 # VCVS, so it loads nothing and its VDSAT is that of one finger of the array.
+# Each probe is (kind, drain, gate, source, size) and its body is the rail of its kind.
+NMOS_SIZE = "w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58"
 PROBES = {
-    "m1": ("xdut.xlna1.s2", "xdut.xlna1.g1", "0"),
-    "m2": ("xdut.d1", "xdut.xlna1.vcasl", "xdut.xlna1.s2"),
+    "m1": ("n", "xdut.xlna1.s2", "xdut.xlna1.g1", "0", NMOS_SIZE),
+    "m2": ("n", "xdut.d1", "xdut.xlna1.vcasl", "xdut.xlna1.s2", NMOS_SIZE),
 }
-PROBE_SIZE = "w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58"
+# The bleed pfet is judged alone, at the conditions of largest bleed. Where the loop rests with
+# the bleed off (fast, high R, cold) it is cut off and its VSD - VDSAT means nothing.
+BLEED = ("p", "xdut.xlna1.s2", "xdut.xlna1.pg", "xdut.xlna1.bs", "w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58")
+BODY = {"n": "0", "p": "vdd"}
 MODEL = {"n": "msky130_fd_pr__nfet_01v8", "p": "msky130_fd_pr__pfet_01v8"}
 
 # G1 settles through Rg1 against Cin and the gain-multiplied Cf, so read late and prove it.
@@ -28,14 +34,19 @@ def device(path, kind):
     return f"@m.{path}.{MODEL[kind]}"
 
 
-def deck():
-    fets = [(f"xprobe_{name}", "n") for name in PROBES]
-    fets += [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
-    probes = "\n".join(f"""E{name}d {name}d 0 {drain} 0 1
+def probe(name, kind, drain, gate, source, size):
+    return f"""E{name}d {name}d 0 {drain} 0 1
 E{name}g {name}g 0 {gate} 0 1
 E{name}s {name}s 0 {source} 0 1
-Xprobe_{name} {name}d {name}g {name}s 0 sky130_fd_pr__nfet_01v8 {PROBE_SIZE}""" for name, (drain, gate, source) in PROBES.items())
-    saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in fets)
+Xprobe_{name} {name}d {name}g {name}s {BODY[kind]} sky130_fd_pr__{kind}fet_01v8 {size}"""
+
+
+def deck():
+    fets = [(f"xprobe_{name}", kind) for name, (kind, *_) in PROBES.items()]
+    fets += [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
+    probes = "\n".join(probe(name, *terminals) for name, terminals in [*PROBES.items(), ("mb", BLEED)])
+    bleed = device("xprobe_mb", BLEED[0])
+    saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in [*fets, ("xprobe_mb", "p")])
     checks = "".join(f"""  let vds = {device(path, kind)}[vds]
   let vdsat = {device(path, kind)}[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
@@ -51,17 +62,19 @@ Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
 
-* probe fingers of M1 and M2
+* probe fingers of M1, M2 and the bleed pfet
 {probes}
 
 * stack devices and mirror outputs
 {saves}
-.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) i(Vsup)
+.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) v(xdut.xlna1.pg) i(Vsup)
 
 .control
 let margin_min_v = 10
 let v_d1 = 10
 let v_d2 = 10
+let bleed_gate_v = 10
+let bleed_margin_v = 10
 let started = 1
 let settled = 1
 
@@ -95,10 +108,20 @@ foreach code 8 15
   let v_d2 = min(v_d2, node[last])
 
   * least VDS - VDSAT
-{checks}end
+{checks}
+  * bleed gate and bleed pfet
+  let node = v(xdut.xlna1.pg)
+  let gate = node[last]
+  let bleed_gate_v = min(bleed_gate_v, gate)
+  let vds = {bleed}[vds]
+  let vdsat = {bleed}[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code bleed gate $&gate V, margin $&margin"
+  let bleed_margin_v = min(bleed_margin_v, margin)
+end
 
 if started * settled
-  print margin_min_v v_d1 v_d2
+  print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v
 end
 .endc
 .end
