@@ -20,6 +20,9 @@ ALIVE_AMPS = 2e-3
 
 TONE_HZ = 1.5e9
 SUPPLIES = (1.62, 1.80, 1.98)
+# A part is trimmed once, on the tester at 27 C and 1.8 V.
+TEST_TEMP = 27
+TEST_VDD = 1.80
 # The bias is a self-biased loop with a starter. Newton's method from zero can land on a second,
 # unstarted solution (seen at ff, -40 C and 1.62 V with 8 uA in the 1x branch), so every
 # operating point comes from a 20 us transient from power-up instead, as the chip starts.
@@ -48,7 +51,7 @@ def log(message):
 
 
 def environment():
-    names = ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    names = ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise TesterError(f"not run by signoff: {', '.join(missing)} unset")
@@ -132,15 +135,19 @@ def s21_at_each(param, values, tag, after_reset=""):
 end"""
 
 
-def sweep_codes(run):
-    """Read S21 at 1.5 GHz at every code in one session, as the tester does."""
+def sweep_codes(run, name="sweep", tester_log="tester.log", setup="", after_reset=""):
+    """Read S21 at 1.5 GHz at every code in one session, as the tester does.
+
+    setup is run once before the sweep and after_reset after each reset, to sweep at other conditions.
+    """
     body = PORTS + f"""
 .control
-{s21_at_each("code", [str(code) for code in CODES], "reading")}
+{setup}
+{s21_at_each("code", [str(code) for code in CODES], "reading", after_reset)}
 .endc"""
-    output = simulate(run, "sweep", "Ellna tester code sweep", body)
+    output = simulate(run, name, "Ellna tester code sweep", body)
     check_alive(supply_currents(output, len(CODES)), "code sweep")
-    return log_readings(output, Path(run["dir"]) / "tester.log")
+    return log_readings(output, Path(run["dir"]) / tester_log)
 
 
 def log_readings(output, path):
@@ -156,14 +163,14 @@ def log_readings(output, path):
     return trim.parse_log(path)
 
 
-def pick_code(run):
-    readings = sweep_codes(run)
+def pick_code(run, **sweep):
+    readings = sweep_codes(run, **sweep)
     code = trim.pick(readings)
     log(f"tester: {run['corner']}: picked code {code} at {readings[code]:.3f} dB")
     return code, readings
 
 
-def band(run, code):
+def band(run, code, name="band"):
     body = PORTS + f"""
 .param code={code}
 .control
@@ -172,11 +179,11 @@ op
 let supply = -i(Vsup)
 echo "supply $&supply"
 sp lin 99 0.1e9 5e9
-wrdata band.dat s_1_1 s_2_1 s_1_2 s_2_2
+wrdata {name}.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc"""
-    output = simulate(run, "band", "Ellna band at the picked code", body)
+    output = simulate(run, name, "Ellna band at the picked code", body)
     check_alive(supply_currents(output, 1), "band")
-    return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / "band.dat"))
+    return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / f"{name}.dat"))
 
 
 def supply_drift(run, code, reference):
@@ -339,12 +346,62 @@ end
     return figures
 
 
+def condition_moves(run, code):
+    """S21 at 1.5 GHz at a fixed code at 27 C and the corner's supply, then at the corner's temperature and 1.8 V."""
+    body = PORTS + f"""
+.param code={code}
+.control
+{s21_at_each("vdd", [f"{float(run['vdd']):.2f}"], "supply_move", f"option temp={TEST_TEMP}")}
+{s21_at_each("vdd", [f"{TEST_VDD:.2f}"], "temp_move", f"option temp={float(run['temp']):g}")}
+.endc"""
+    output = simulate(run, "moves", "Ellna S21 at the test code against supply and temperature", body)
+    check_alive(supply_currents(output, 2), "supply and temperature moves")
+    found = {}
+    for tag in ("supply_move", "temp_move"):
+        values = re.findall(rf"^{tag} \S+ (\S+)$", output, re.M)
+        if len(values) != 1:
+            raise TesterError(f"expected one {tag} reading, found {len(values)}")
+        found[tag] = float(values[0])
+    return found["supply_move"], found["temp_move"]
+
+
+def tester_trim_figures(code, readings, band_at_corner, supply_reading, temp_reading):
+    """Figures of a part trimmed on the tester and read at the corner.
+
+    readings is the tester sweep at 27 C and 1.8 V. Half a step is half the larger of the two steps
+    beside the code, and each move is taken from the tester's own reading at that code.
+    """
+    steps = [abs(readings[code + side] - readings[code]) for side in (-1, 1) if code + side in readings]
+    if not steps:
+        raise TesterError(f"no code beside {code} in the tester sweep")
+    return {
+        "test_code": code,
+        "s21_1g5_test_trim_db": band_at_corner["s21_1g5_db"],
+        "s21_min_test_trim_db": band_at_corner["s21_min_db"],
+        "test_half_step_db": max(steps) / 2,
+        "test_supply_move_db": abs(supply_reading - readings[code]),
+        "test_temp_move_db": abs(temp_reading - readings[code]),
+    }
+
+
+def trim_on_tester(run):
+    """Pick the code at 27 C and 1.8 V on the same sample, then read the band at the corner at that code."""
+    code, readings = pick_code(run, name="test_sweep", tester_log="test_tester.log",
+                               setup=f"alterparam vdd={TEST_VDD:.2f}", after_reset=f"option temp={TEST_TEMP}")
+    at_corner = band(run, code, name="test_band")
+    supply_reading, temp_reading = condition_moves(run, code)
+    log(f"tester: {run['corner']}: test code {code} reads {supply_reading:.3f} dB at 27 C and the corner's supply, "
+        f"{temp_reading:.3f} dB at the corner's temperature and 1.8 V")
+    return tester_trim_figures(code, readings, at_corner, supply_reading, temp_reading)
+
+
 def run_trim(run):
     code, readings = pick_code(run)
     figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
     figures |= band(run, code)
     figures |= supply_drift(run, code, readings[code])
     figures |= noise_figure(run, code)
+    figures |= trim_on_tester(run)
     return figures
 
 

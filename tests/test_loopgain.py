@@ -164,6 +164,7 @@ def test_bench_without_bleed_prints_nothing(tmp_path, monkeypatch, capsys):
     # The netlist is refused before any simulation, so the bench exits non-zero with no figure.
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v80_27")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "no_bleed_lna1.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -43,7 +43,7 @@ def test_dead_bias_is_refused():
 
 
 def test_needs_signoff_environment(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(tester.TesterError, match="not run by signoff"):
         tester.environment()
@@ -83,3 +83,63 @@ def test_plot_of_a_pad(tmp_path):
     assert (tmp_path / "pad.png").stat().st_size > 1000
     (tmp_path / "noise.dat").unlink()
     assert plots.main([str(tmp_path), str(tmp_path / "none.png")]) == 1
+
+
+BAND = {"s21_1g5_db": 12.9, "s21_min_db": 11.6, "flatness_db": 0.7}
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.2), (0.2, 0.3)])
+def test_test_trim_half_step_takes_the_larger_side(before, after):
+    readings = {code: 11.0 + 0.25 * code for code in range(16)}
+    readings[7] = readings[8] - before
+    readings[9] = readings[8] + after
+    figures = tester.tester_trim_figures(8, readings, BAND, readings[8], readings[8])
+    print(f"steps {before} and {after} dB beside code 8: {figures}")
+    assert figures["test_half_step_db"] == pytest.approx(0.15)
+    assert figures["test_code"] == 8
+
+
+def test_test_trim_moves_are_magnitudes():
+    print("falling sweep, supply move up 0.1 dB, temperature move down 0.3 dB")
+    readings = {code: 15.0 - 0.4 * code for code in range(16)}
+    figures = tester.tester_trim_figures(5, readings, BAND, readings[5] + 0.1, readings[5] - 0.3)
+    assert figures["test_supply_move_db"] == pytest.approx(0.1)
+    assert figures["test_temp_move_db"] == pytest.approx(0.3)
+    assert figures["test_half_step_db"] == pytest.approx(0.2)
+    assert figures["s21_1g5_test_trim_db"] == pytest.approx(12.9)
+    assert figures["s21_min_test_trim_db"] == pytest.approx(11.6)
+
+
+@pytest.mark.parametrize("code, expected", [(0, 0.05), (15, 0.4)])
+def test_test_trim_at_the_ends_has_one_step(code, expected):
+    readings = {index: 11.0 + 0.1 * index for index in range(15)}
+    readings[15] = readings[14] + 0.8
+    figures = tester.tester_trim_figures(code, readings, BAND, readings[code], readings[code])
+    assert figures["test_half_step_db"] == pytest.approx(expected)
+    with pytest.raises(tester.TesterError):
+        tester.tester_trim_figures(3, {3: 13.0}, BAND, 13.0, 13.0)
+
+
+MOVES_OUTPUT = "supply 0.0183\nsupply_move 1.62 1.2905e+01\nsupply 0.0183\ntemp_move 1.80 1.3210e+01\n"
+
+
+@pytest.mark.parametrize("output, message", [
+    (MOVES_OUTPUT, None),
+    (MOVES_OUTPUT.replace("temp_move 1.80 1.3210e+01\n", ""), "one temp_move"),
+    (MOVES_OUTPUT + "supply_move 1.62 1.2e+01\n", "one supply_move"),
+    (MOVES_OUTPUT.replace("supply 0.0183\n", "", 1), "supply readings"),
+    (MOVES_OUTPUT.replace("supply 0.0183", "supply 1e-6"), "never started"),
+])
+def test_condition_moves_read_both_readings(monkeypatch, output, message):
+    decks = []
+    monkeypatch.setattr(tester, "simulate", lambda run, name, title, body: decks.append(body) or output)
+    run = {"corner": "ss_1v62_85", "temp": "85", "vdd": "1.62"}
+    if message is None:
+        assert tester.condition_moves(run, 6) == (pytest.approx(12.905), pytest.approx(13.21))
+        print(decks[0])
+        assert "alterparam vdd=$value" in decks[0]
+        assert "foreach value 1.62\n" in decks[0] and "option temp=27\n" in decks[0]
+        assert "foreach value 1.80\n" in decks[0] and "option temp=85\n" in decks[0]
+    else:
+        with pytest.raises(tester.TesterError, match=message):
+            tester.condition_moves(run, 6)

@@ -114,6 +114,18 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 
 The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4, and the 8 mismatch samples at each corner pick codes 3 to 13. The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
 
+A part is trimmed once, on the tester at 27 C and 1.8 V, and then used over the whole range. The trim bench therefore repeats the code sweep on the same sample at 27 C and 1.8 V (`test_sweep.sp`, logged to `test_tester.log`), picks the test code with the same picker and reads the band at that code at the corner's own temperature and supply. The rows s21_1g5_test_trim and s21_min_test_trim judge that band. Three figures split the window at the test code:
+
+| Figure | Meaning |
+|---|---|
+| test_half_step_db | Half the larger of the two steps beside the test code in the tester sweep |
+| test_supply_move_db | Move of S21 at 1.5 GHz from 1.8 V to the corner's supply, at 27 C |
+| test_temp_move_db | Move of S21 at 1.5 GHz from 27 C to the corner's temperature, at 1.8 V |
+
+## Bleed loop gain
+
+The loopgain bench breaks the loop of the regulated bleed at the gate of its pfet and measures the loop gain from 1 kHz to 100 MHz at mid code with a Tian probe (a series voltage source and a shunt current source, run one after the other). ngspice cannot break a loop inside a subcircuit, so the bench writes a copy of the netlist in which every pfet of ellna_lna1 whose gate is PG and whose drain or source is S2 or BS has its gate moved onto a net of its own, and places the probe between PG and that net at the top level. This works on the schematic and on an extraction alike, as long as the drawn stage labels PG, S2 and BS. The bench prints pm_deg, the least phase margin over every place where the loop gain falls through unity, and ugf_mhz, the highest such crossing. It exits with an error and prints no figure when it finds no bleed pfet, when the bias did not start, or when the loop gain never crosses unity in the sweep, which happens when the loop amplifier rests at its output floor.
+
 ## Runs outside CI
 
 The crossings of the specification's ranges that no locked corner holds (slow transistors with low resistors, fast with high resistors, the skewed processes) are corners of `runs/crossings.toml`, which includes the sign-off configuration. `make crossings` runs every bench of the amplifier once at each of them, one bench after another with `JOBS=1`, or up to four benches at once with `JOBS=4`, and collects each run's `spec/values.csv` into one table per bench. `CROSSINGS=NAME` limits it to one crossing. It fails when a run misses a row or gives no values, so read the tables for the figures.
