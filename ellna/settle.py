@@ -73,6 +73,17 @@ def check_state(record, end, intended, average, label):
             raise WrongState(f"{label}: {name} ends at {final:.4g}, intended {target:.4g}")
 
 
+def check_nodes(record, end, reference, average, label):
+    """Raise WrongState unless G1 and D1 end near where the ramp left them.
+
+    The bias gates alone cannot show a bleed loop that latched, since PG does not reach the bias block.
+    """
+    for name in NODES:
+        final = mean_between(record["time"], record[name], end - average, end)
+        if abs(final - reference[name]) > TOLERANCE * abs(reference[name]):
+            raise WrongState(f"{label}: {name} ends at {final:.4g} V, {reference[name]:.4g} V after the ramp")
+
+
 def measure(normal, forced, intended, schedule, pd_limit):
     """Settling times after the ramp, after PD falls and after each forced start."""
     if abs(intended[BRANCH]) <= 0:
@@ -88,6 +99,13 @@ def measure(normal, forced, intended, schedule, pd_limit):
     check_state(normal, schedule.stop, intended, schedule.average, "PD release")
     for name, record in forced.items():
         check_state(record, schedule.forced_stop, intended, schedule.average, name)
+
+    # check the stage-1 nodes against the ramp
+    t = normal["time"]
+    reference = {name: mean_between(t, normal[name], schedule.pd_high - schedule.average, schedule.pd_high) for name in NODES}
+    check_nodes(normal, schedule.stop, reference, schedule.average, "PD release")
+    for name, record in forced.items():
+        check_nodes(record, schedule.forced_stop, reference, schedule.average, name)
 
     # settle after each event
     t = normal["time"]

@@ -194,3 +194,20 @@ def test_bleed_gate_starts_are_judged(tmp_path):
     (folder / "forced_pg_low.dat").unlink()
     result = run_cli("ellna.settle", folder)
     assert result.returncode != 0 and "settle_us" not in result.stdout
+
+
+@pytest.mark.parametrize("name", ["pg_high", "pg_low", "vp_high"])
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_stage1_left_elsewhere_gives_no_settling(name, scale):
+    # A bleed loop latched at a rail leaves the bias alone and moves D1.
+    normal, forced, schedule = runs()
+    forced[name][NODES[1]] = forced[name][NODES[1]] * scale
+    print(f"D1 ends at {scale:g} of its value after the ramp in {name}")
+    with pytest.raises(WrongState, match=name):
+        measure(normal, forced, INTENDED, schedule, 10e-6)
+
+    normal, forced, schedule = runs()
+    late = normal["time"] >= schedule.pd_low
+    normal[NODES[0]][late] = normal[NODES[0]][late] * scale
+    with pytest.raises(WrongState, match="PD release"):
+        measure(normal, forced, INTENDED, schedule, 10e-6)
