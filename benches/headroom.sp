@@ -7,7 +7,7 @@ Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
 
-* probe fingers of M1, M2 and the bleed pfet
+* probe fingers of M1, M2, the loop tail source and the bleed pfet
 Em1d m1d 0 xdut.xlna1.s2 0 1
 Em1g m1g 0 xdut.xlna1.g1 0 1
 Em1s m1s 0 0 0 1
@@ -16,6 +16,10 @@ Em2d m2d 0 xdut.d1 0 1
 Em2g m2g 0 xdut.xlna1.vcasl 0 1
 Em2s m2s 0 xdut.xlna1.s2 0 1
 Xprobe_m2 m2d m2g m2s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+Emltd mltd 0 xdut.xlna1.tail 0 1
+Emltg mltg 0 xdut.xlna1.pb 0 1
+Emlts mlts 0 vdd 0 1
+Xprobe_mlt mltd mltg mlts vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Embd mbd 0 xdut.xlna1.s2 0 1
 Embg mbg 0 xdut.xlna1.pg 0 1
 Embs mbs 0 xdut.xlna1.bs 0 1
@@ -24,6 +28,7 @@ Xprobe_mb mbd mbg mbs vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 * stack devices and mirror outputs
 .save @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds] @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -51,6 +56,7 @@ let v_d1 = 10
 let v_d2 = 10
 let bleed_gate_v = 10
 let bleed_margin_v = 10
+let loop_tail_margin_v = 10
 let started = 1
 let settled = 1
 
@@ -93,6 +99,11 @@ foreach code 8 15
   let vdsat = @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xprobe_m2 margin $&margin"
+  let margin_min_v = min(margin_min_v, margin)
+  let vds = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  echo "code $code xprobe_mlt margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -194,10 +205,16 @@ foreach code 8 15
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code bleed gate $&gate V, margin $&margin"
   let bleed_margin_v = min(bleed_margin_v, margin)
+
+  * loop tail source, also in margin_min_v
+  let vds = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds]
+  let vdsat = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  let loop_tail_margin_v = min(loop_tail_margin_v, margin)
 end
 
 if started * settled
-  print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v
+  print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v loop_tail_margin_v
 end
 .endc
 .end

@@ -18,6 +18,7 @@ NMOS_SIZE = "w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58"
 PROBES = {
     "m1": ("n", "xdut.xlna1.s2", "xdut.xlna1.g1", "0", NMOS_SIZE),
     "m2": ("n", "xdut.d1", "xdut.xlna1.vcasl", "xdut.xlna1.s2", NMOS_SIZE),
+    "mlt": ("p", "xdut.xlna1.tail", "xdut.xlna1.pb", "vdd", "w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58"),
 }
 # The bleed pfet is judged alone, at the conditions of largest bleed. Where the loop rests with
 # the bleed off (fast, high R, cold) it is cut off and its VSD - VDSAT means nothing.
@@ -46,6 +47,7 @@ def deck():
     fets += [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
     probes = "\n".join(probe(name, *terminals) for name, terminals in [*PROBES.items(), ("mb", BLEED)])
     bleed = device("xprobe_mb", BLEED[0])
+    tail = device("xprobe_mlt", PROBES["mlt"][0])
     saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in [*fets, ("xprobe_mb", "p")])
     checks = "".join(f"""  let vds = {device(path, kind)}[vds]
   let vdsat = {device(path, kind)}[vdsat]
@@ -62,7 +64,7 @@ Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
 
-* probe fingers of M1, M2 and the bleed pfet
+* probe fingers of M1, M2, the loop tail source and the bleed pfet
 {probes}
 
 * stack devices and mirror outputs
@@ -75,6 +77,7 @@ let v_d1 = 10
 let v_d2 = 10
 let bleed_gate_v = 10
 let bleed_margin_v = 10
+let loop_tail_margin_v = 10
 let started = 1
 let settled = 1
 
@@ -118,10 +121,16 @@ foreach code 8 15
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code bleed gate $&gate V, margin $&margin"
   let bleed_margin_v = min(bleed_margin_v, margin)
+
+  * loop tail source, also in margin_min_v
+  let vds = {tail}[vds]
+  let vdsat = {tail}[vdsat]
+  let margin = abs(vds[last]) - abs(vdsat[last])
+  let loop_tail_margin_v = min(loop_tail_margin_v, margin)
 end
 
 if started * settled
-  print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v
+  print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v loop_tail_margin_v
 end
 .endc
 .end
