@@ -469,7 +469,7 @@ def run_procedure(procedure, label):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim, power-up and two-tone tests of Ellna under signoff.")
+    parser = argparse.ArgumentParser(prog="python -m ellna.tester", description="Production trim, power-up, two-tone and bleed loop-gain tests of Ellna under signoff.")
     parser.add_argument("procedure", choices=PROCEDURES)
     args = parser.parse_args(argv)
     return run_procedure(PROCEDURES[args.procedure], "tester")
