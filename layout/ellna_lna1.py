@@ -19,7 +19,8 @@ SIZES = {
     "rdeg": {"w": 5.73, "l": 1.9, "legs": 4},
     "rs2": {"w": 0.35, "l": 36.0, "legs": 1},
     "mb": {"w": 5.0, "l": 0.15, "fingers": 120, "rows": 2},
-    "loop_bias_n": {"w": 4.0, "l": 2.0},
+    "loop_diode": {"w": 4.0, "l": 2.0},
+    "loop_feed": {"w": 1.0, "l": 2.0},
     "loop_bias_p": {"w": 4.0, "l": 1.0},
     "loop_pair": {"w": 8.0, "l": 1.0, "fingers": 2},
     "loop_mirror": {"w": 4.0, "l": 4.0, "fingers": 2},
@@ -28,7 +29,7 @@ SIZES = {
     "cin_units": 16,
     "cf_units": 4,
     "ccas_units": 3,
-    "cpg_side": 22.0,
+    "cpg_units": 2,
     "cs2_side": 7.0,
 }
 
@@ -69,6 +70,10 @@ def label(layer, text, x1, y1, x2, y2):
     top.shapes(pin).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
     note = layout.layer(*LABELS[layer])
     top.shapes(note).insert(db.Text(text, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+
+def note(layer, text, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
 def cut_positions(low, high, size, space, margin):
@@ -496,6 +501,7 @@ rb = rg1_heads[0]
 via1(rb[0], rb[1] + 0.1, rb[2], rb[3] - 0.1)
 via2(g1_strap[0], low[1] + 0.1, g1_strap[1], low[3] - 0.1)
 rect("met3", g1_strap[0], bar_center(0) - 0.3, g1_strap[1], g1_top)
+note("met3", "G1", (g1_strap[0] + g1_strap[1]) / 2, bar_center(2))
 
 # IB1: Rg1 upper head to the IB1 strap
 rt = rg1_heads[1]
@@ -526,6 +532,7 @@ bus_high = max(b for a, b in all_bus)
 rect("met3", strap["S2"][0], bus_low, strap["S2"][1], bus_high)
 vcasl_top = ft[3] + 2.4
 rect("met3", strap["VCASL"][0], bar_y(1), strap["VCASL"][1], vcasl_top)
+note("met3", "VCASL", (strap["VCASL"][0] + strap["VCASL"][1]) / 2, bar_center(3))
 label("met3", "D1", strap["D1"][0], bus_low, strap["D1"][1], bus_low + 1.0)
 
 
@@ -591,9 +598,6 @@ rect("met3", ccas_x + SIDE, ccas_y, strap["VSS"][1], ccas_y + 2.0)
 via3(strap["VCASL"][0], vcasl_top - 1.0, strap["VCASL"][1], vcasl_top)
 rect("met4", ccas_x + SIDE - 1.0, vcasl_top - 1.0, strap["VCASL"][1], ccas_y + 1.0)
 label("met1", "VSS", ring[0][0] + 1.0, ring[0][1], ring[0][0] + 2.0, ring[0][3])
-
-def note(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
 def guard(x1, y1, x2, y2, implant, width=0.41):
@@ -666,6 +670,7 @@ mb_counts = split(mb["fingers"], mb_rows)
 if mb_rows % 2 or sum(mb_counts) != mb["fingers"]:
     sys.exit(f"ellna_lna1: {mb['fingers']} bleed fingers do not fill {mb_rows} rows in pairs")
 MB_W = mb["w"]
+MB_PITCH = mb["l"] + 0.33
 MB_PAIR_GAP = 1.8
 mb_left = strap["S2"][0] - 1.5
 mb_top = rs2_y - 3.4
@@ -682,7 +687,7 @@ mb_rows_y = mb_rows_y[::-1]
 
 
 def mb_x(i):
-    return mb_left + i * PITCH
+    return mb_left + i * MB_PITCH
 
 
 mb_strips = []
@@ -704,16 +709,16 @@ for r, strips in enumerate(mb_strips):
     below = r % 2 == 1
     bar = y0 - BAR_NEAR - BAR_H if below else y0 + MB_W + BAR_NEAR
     for j in range(1, len(strips) - 2):
-        x = mb_x(j) + PITCH / 2
+        x = mb_x(j) + MB_PITCH / 2
         if below:
-            rect("poly", x - 0.075, bar, x + 0.075, y0 + MB_W + 0.13)
+            rect("poly", x - mb["l"] / 2, bar, x + mb["l"] / 2, y0 + MB_W + 0.13)
         else:
-            rect("poly", x - 0.075, y0 - 0.13, x + 0.075, bar + BAR_H)
+            rect("poly", x - mb["l"] / 2, y0 - 0.13, x + mb["l"] / 2, bar + BAR_H)
         mb_bar_x.setdefault(r // 2, []).append(x)
     head_y = y0 - 0.5 if not below else y0 + MB_W + 0.5
     for j, outer in ((0, 0), (len(strips) - 2, len(strips) - 1)):
-        x = mb_x(j) + PITCH / 2
-        rect("poly", x - 0.075, min(head_y, y0 - 0.13), x + 0.075, max(head_y, y0 + MB_W + 0.13))
+        x = mb_x(j) + MB_PITCH / 2
+        rect("poly", x - mb["l"] / 2, min(head_y, y0 - 0.13), x + mb["l"] / 2, max(head_y, y0 + MB_W + 0.13))
         poly_head(x, head_y)
         xo = mb_x(outer)
         rect("li", min(x, xo) - 0.085, head_y - HEAD, max(x, xo) + 0.085, head_y + HEAD)
@@ -777,7 +782,7 @@ rect("met2", *bs_bar)
 rect("met2", *vdd_bar)
 
 # BS strap from the source bands to the top of Rdeg
-bs_x = bs_bar[2] - 1.2
+bs_x = min(min(mb_x(len(s) - 1) for s in mb_strips) + 0.13, bs_bar[2]) - 1.2
 rect("met3", bs_x, bs_bar[1], bs_x + 1.0, max(b for a, b in mb_bands["BS"]))
 via2(bs_x, bs_bar[1], bs_x + 1.0, bs_bar[3])
 for ya, yb in mb_bands["BS"]:
@@ -819,7 +824,8 @@ p_top = rs2_y - 3.2
 bias_p = SIZES["loop_bias_p"]
 pair = SIZES["loop_pair"]
 mirror = SIZES["loop_mirror"]
-bias_n = SIZES["loop_bias_n"]
+diode = SIZES["loop_diode"]
+feed = SIZES["loop_feed"]
 pullup = SIZES["pullup"]
 
 
@@ -846,7 +852,8 @@ channel_top = p_edge - 0.5 - HEAD - 0.5
 track_y = {net: channel_top - 0.25 - n * TRACK_PITCH for n, net in enumerate(TRACKS)}
 channel_bottom = track_y[TRACKS[-1]] - 0.25
 n_edge = channel_bottom - 0.5 - 0.5 - HEAD
-group_n1 = mos_group(la_left + 1.9, n_edge, bias_n["w"], bias_n["l"], ["IBL", "VSS", "PB"], ["IBL", "IBL"], False)
+group_n0 = mos_group(la_left + 0.8, n_edge, feed["w"], feed["l"], ["VSS", "PB"], ["IBL"], False)
+group_n1 = mos_group(group_n0[2] + 0.6, n_edge, diode["w"], diode["l"], ["VSS", "IBL"], ["IBL"], False)
 order, strips = centroid(mirror["fingers"], "XMLD", "XMLO", {"XMLD": "NL", "XMLO": "PG"}, "VSS")
 group_n2 = mos_group(group_n1[2] + 1.0, n_edge, mirror["w"] / mirror["fingers"], mirror["l"], strips, ["NL"] * len(order), False)
 n_bottom = min(group_n1[1], group_n2[1])
@@ -875,7 +882,7 @@ cuts("licon", *foot, 0.17, 0.17, 0.12)
 terminals.append((pu_head, "VSS", track_y["VSS"], 0.13))
 rect("psdm", group_p1[0] - 0.125, p_edge - 0.125, group_p2[2] + 0.125, p_top + 0.125)
 rect("psdm", pu_x - 0.4, pu_bottom - 0.125, pu_x + 0.4, pu_top + 0.125)
-rect("nsdm", group_n1[0] - 0.125, n_bottom - 0.125, group_n2[2] + 0.125, n_edge + 0.125)
+rect("nsdm", group_n0[0] - 0.125, n_bottom - 0.125, group_n2[2] + 0.125, n_edge + 0.125)
 
 # Well taps: VDD strip over the pmos row, VSS strip under the nmos row
 la_right = pu_x + 1.6
@@ -963,18 +970,22 @@ for yb in mb_bars:
     rect("met2", pg_line[0], yb - 0.1, mb_left - 0.6, yb + BAR_H + 0.1)
     via2(pg_line[0], yb - 0.1, pg_line[1], yb + BAR_H + 0.1)
 pg_top = max(mb_bars) + BAR_H + 0.1
-rect("met3", pg_line[0], track_y["PG"] - 0.25, pg_line[1], pg_top)
+pg_bottom = min(min(mb_bars) - 0.1, track_y["PG"] - 0.25)
+rect("met3", pg_line[0], pg_bottom, pg_line[1], pg_top)
 via2(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
 note("met3", "PG", (pg_line[0] + pg_line[1]) / 2, pg_top - 0.5)
-cpg_side = SIZES["cpg_side"]
-cpg_x = mb_left
-cpg_y = vdd_bar[1] - 1.0 - cpg_side
-mim_field(cpg_x, cpg_y, [(0, 0)], side=cpg_side)
-via3(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
-rect("met4", pg_line[0], cpg_y + cpg_side - 2.0, pg_line[1], track_y["PG"] + 0.25)
-rect("met4", pg_line[0], cpg_y + cpg_side - 2.0, cpg_x + 1.0, cpg_y + cpg_side - 1.0)
 
-# VDD from the load heads down to the loop amplifier, the bleed well, Rdeg and Cpg
+# Cpg under Cin, top plate on PG and bottom plate on VDD
+cpg_right = vss_line[0] - 0.8
+cpg_x = cpg_right - 1.0 - SIZES["cpg_units"] * (SIDE + GAP) + GAP
+cpg_y = field_bottom - 4.0 - SIDE
+mim_field(cpg_x, cpg_y, [(n, 0) for n in range(SIZES["cpg_units"])])
+via3(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
+rect("met4", cpg_right - 3.0, track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
+via2(cpg_right - 0.85, track_y["VDD"] - 0.25, cpg_right - 0.15, track_y["VDD"] + 0.25)
+rect("met2", cpg_right - 0.85, track_y["VDD"] - 0.25, ntap[0] + 0.5, track_y["VDD"] + 0.25)
+
+# VDD from the load heads down to the loop amplifier, the bleed well and Rdeg
 rect("met3", vdd_line[0], vdd_bar[1], vdd_line[1], vdd_box[3])
 via2(vdd_line[0], vdd_box[1], vdd_line[1], vdd_box[3])
 via2(vdd_line[0], track_y["VDD"] - 0.25, vdd_line[1], track_y["VDD"] + 0.25)
