@@ -31,7 +31,7 @@ Xprobe_mb mbd mbg mbs vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 .save @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds] @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vdsat]
@@ -115,8 +115,8 @@ foreach code 8 15
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xlna2.xm4 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
-  let vds = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let margin = abs(vds[last]) - abs(vdsat[last])
   echo "code $code xdut.xbuf.xm5 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)

@@ -5,7 +5,8 @@ from pathlib import Path
 # Stack devices of the signal path and every mirror output of the bias block
 # The beta multiplier's own nmos pair is no mirror output: its cascode holds NA and NB near
 # 0.28 V on purpose, like the drain of M1, and it is left out.
-NFETS = ["xdut.xlna2.xm3_1", "xdut.xlna2.xm4", "xdut.xbuf.xm5", "xdut.xbuf.xm6"]
+# The follower M5 is a low-threshold device, whose model name differs.
+NFETS = [("xdut.xlna2.xm3_1", "n"), ("xdut.xlna2.xm4", "n"), ("xdut.xbuf.xm5", "nlvt"), ("xdut.xbuf.xm6", "n")]
 PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xpca", "xdut.xbias.xpb1",
          "xdut.xbias.xp1_1", "xdut.xbias.xc1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1", "xdut.xbias.xc2",
          "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1",
@@ -24,7 +25,7 @@ PROBES = {
 # the bleed off (fast, high R, cold) it is cut off and its VSD - VDSAT means nothing.
 BLEED = ("p", "xdut.xlna1.s2", "xdut.xlna1.pg", "xdut.xlna1.bs", "w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58")
 BODY = {"n": "0", "p": "vdd"}
-MODEL = {"n": "msky130_fd_pr__nfet_01v8", "p": "msky130_fd_pr__pfet_01v8"}
+MODEL = {"n": "msky130_fd_pr__nfet_01v8", "nlvt": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8"}
 
 # G1 settles through Rg1 against Cin and the gain-multiplied Cf, so read late and prove it.
 STOP_US = 15
@@ -44,7 +45,7 @@ Xprobe_{name} {name}d {name}g {name}s {BODY[kind]} sky130_fd_pr__{kind}fet_01v8 
 
 def deck():
     fets = [(f"xprobe_{name}", kind) for name, (kind, *_) in PROBES.items()]
-    fets += [(path, "n") for path in NFETS] + [(path, "p") for path in PFETS]
+    fets += NFETS + [(path, "p") for path in PFETS]
     probes = "\n".join(probe(name, *terminals) for name, terminals in [*PROBES.items(), ("mb", BLEED)])
     bleed = device("xprobe_mb", BLEED[0])
     tail = device("xprobe_mlt", PROBES["mlt"][0])

@@ -182,9 +182,10 @@ XPC5 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 p
 XPC6 VCAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XNC VCAS VCAS VL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * VL is I_unit*Rc plus a share of a diode voltage through R1. The diode share rises at ss and
-* cold while I_unit*Rc falls, which holds VCAS - VGS nearly flat over the corners. 12.5 um
-* shares the room between M1 and M2 at ff, 85 C and 1.62 V; 14.5 um left M2 0.07 V over VDSAT.
-XRC VL VSS VSS sky130_fd_pr__res_high_po w=1.41 l=12.5
+* cold while I_unit*Rc falls, which holds VCAS - VGS nearly flat over the corners. 11.5 um
+* leaves M1 0.14 V over VDSAT at every corner and crossing and keeps the VCAS feed out of
+* triode at ss, low R, 85 C and 1.62 V, where 12.5 um left it 0.086 V over VDSAT.
+XRC VL VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.5
 XR1 VX VL VSS sky130_fd_pr__res_high_po w=0.69 l=28.0
 * 3 units into two unit fingers keep VX near one VGS with about half the feed left in the diode at ss -40 C
 XPX1 A5 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58

@@ -8,9 +8,11 @@ XCc23 IN G3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRg3 VDD G3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * follower
-* 16 unit fingers, 1/(gm + gmb) near 40 ohm at 5.5 mA. Fewer fingers raise VGS at hot
-* corners until M6 leaves saturation at 1.62 V, and the gain then follows the supply.
-XM5 VDD G3 S3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=16
+* 18 low-threshold fingers, 1/(gm + gmb) near 40 ohm at 5.5 mA. The low threshold lowers VGS
+* by about 0.13 V, so M6 stays 0.1 V over VDSAT at ss, low R, 85 C and 1.62 V, where 16
+* standard fingers left it 6 mV under. Tying the body to S3 in an isolated p-well gained
+* only 0.05 V there and raised NF by 0.15 dB.
+XM5 VDD G3 S3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=18
 
 * sink mirror
 * one finger at IB3, L=0.7 for output resistance and a lower gm in the sink

@@ -16,11 +16,12 @@ XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=
 XM2 D1 VCASL S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=60
 
 * regulated bleed
-* A pmos source from VDD into S2 takes what RL1 does not of M1's current. Rdeg (about 40 ohm)
-* degenerates it, so the bleed adds little more than 4kT/Rdeg at S2. The largest bleed, 10.3 mA
-* at ss, low R, 85 C and 1.62 V, leaves the gate 0.15 V above VSS with Rdeg at 40 ohm and 600 um
-* of pfet, whose threshold is near 0.75 V there.
-XRdeg VDD BS VSS sky130_fd_pr__res_high_po w=5.73 l=1.9 m=4
+* A pmos source from VDD into S2 takes what RL1 does not of M1's current. Rdeg (about 20 ohm,
+* eight legs) degenerates it, so the bleed adds little more than 4kT/Rdeg at S2. The largest
+* bleed, 11.1 mA at ss, low R, 85 C and 1.62 V, leaves the gate 0.37 V above VSS with the loop
+* still in control. At 40 ohm the gate reached the floor of the loop's output (0.15 V) there and
+* S2 fell 21 mV below R1.
+XRdeg VDD BS VSS sky130_fd_pr__res_high_po w=5.73 l=1.9 m=8
 XMB S2 PG BS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58 m=120
 * Gate held to VDD, so the bleed starts off and a supply step leaves VSG alone. With the
 * tail below, 3.6 pF keeps the loop's crossover under 1 MHz; 1 pF with a 28 uA tail left
@@ -30,22 +31,27 @@ XCpg PG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * bleed loop
 * The loop holds S2 at the replica's R1, so M1 runs at the VDS of M1R and M2 near the density
 * of M2R. RL1 then carries about 60 units of IB1 and the bleed the rest, whatever the supply.
-* The pull-up's current offsets S2 about 15 mV below R1. Holding D1 against S2 instead let M2
+* The pull-up's current offsets S2 7 to 17 mV below R1. Holding D1 against S2 instead let M2
 * take the current and left M1 0.1 V over VDSAT at tt.
 XRs2 S2 S2F VSS sky130_fd_pr__res_high_po w=0.35 l=36
 XCs2 S2F VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * loop bias from IBL, a quarter of it in the tail
 XMLN IBL IBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMLF PB IBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMLP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMLT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Eight fingers each, and the pair's bodies on TAIL in their own well, hold the tail out of
+* triode at ss, 1.62 V and -40 C, where the pair needs most VSG. One finger each with the
+* bodies on VDD left the tail 0.06 V under VDSAT at ss, low R, 85 C and 1.62 V.
+XMLP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=8
+XMLT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=8
 * pmos pair, since both inputs sit near 0.4 V
-XMLA NL S2F TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XMLB PG R1 TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XMLA NL S2F TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=8
+XMLB PG R1 TAIL TAIL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=8
 XMLD NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMLO PG NL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * weak pull-up, so the bleed turns off when IBL collapses in power-down
-XMPU PG VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1 ps=1
+* Two L=10 devices in series, because the ss model of a single L=20 pfet has a negative PCLM.
+XMPU1 PG VSS PU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
+XMPU2 PU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * load
 * four 495 ohm legs in parallel, about 124 ohm, for the loop gain that holds S11 at 2.5 GHz

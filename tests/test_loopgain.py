@@ -136,7 +136,7 @@ def test_probe_on_schematic():
     assert line.split()[:5] == ["XMB", "S2", "loop_probe", "BS", "VDD"]
     # the loop amplifier and the pull-up keep PG
     assert "XMLB PG R1 TAIL VDD" in text
-    assert "XMPU PG VSS VDD VDD" in text
+    assert "XMPU1 PG VSS PU VDD" in text
 
 
 def test_probe_on_extraction():
