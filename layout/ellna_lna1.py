@@ -16,15 +16,15 @@ SIZES = {
     "rf": {"w": 5.73, "l": 5.2, "legs": 1},
     "rg1": {"w": 0.35, "l": 4.5, "legs": 1},
     "rcas": {"w": 0.35, "l": 5.0, "legs": 1},
-    "rdeg": {"w": 5.73, "l": 1.9, "legs": 4},
+    "rdeg": {"w": 5.73, "l": 1.9, "legs": 8},
     "rs2": {"w": 0.35, "l": 36.0, "legs": 1},
     "mb": {"w": 5.0, "l": 0.15, "fingers": 120, "rows": 2},
     "loop_diode": {"w": 4.0, "l": 2.0},
     "loop_feed": {"w": 1.0, "l": 2.0},
-    "loop_bias_p": {"w": 4.0, "l": 1.0},
-    "loop_pair": {"w": 8.0, "l": 1.0, "fingers": 2},
-    "loop_mirror": {"w": 4.0, "l": 4.0, "fingers": 2},
-    "pullup": {"w": 0.42, "l": 20.0},
+    "loop_bias_p": {"w": 4.0, "l": 1.0, "fingers": 8},
+    "loop_pair": {"w": 8.0, "l": 1.0, "fingers": 8},
+    "loop_mirror": {"w": 4.0, "l": 4.0},
+    "pullup": {"w": 0.42, "l": 10.0, "series": 2},
     "mim_side": 30.0,
     "cin_units": 16,
     "cf_units": 4,
@@ -765,29 +765,35 @@ for ya, yb in mb_bands["S2"]:
     via2(strap["S2"][0], ya, strap["S2"][1], yb)
 note("met3", "S2", (strap["S2"][0] + strap["S2"][1]) / 2, rs2_y + 1.5)
 
-# Rdeg below the bleed, wide and short, BS on top and VDD below
+# Lay Rdeg below the bleed in rows as wide as XMB, BS on top and VDD below
 rdeg = SIZES["rdeg"]
+rdeg_pitch = rdeg["w"] + 1.6
+rdeg_per_row = int((mb_right - mb_left + 1.6) // rdeg_pitch)
 rdeg_top = mb_ring[1] - 0.41 - 1.6
-rdeg_bottom = rdeg_top - resistor_height(rdeg)
-rdeg_heads = []
-for n in range(rdeg["legs"]):
-    cx = mb_left + rdeg["w"] / 2 + n * (rdeg["w"] + 1.6)
-    rdeg_heads.append(resistor(cx, rdeg_bottom, rdeg["w"], rdeg["l"]))
-for bottom, top_head in rdeg_heads:
-    via1(bottom[0], bottom[1] + 0.1, bottom[2], bottom[3] - 0.1)
-    via1(top_head[0], top_head[1] + 0.1, top_head[2], top_head[3] - 0.1)
-bs_bar = (rdeg_heads[0][1][0], rdeg_heads[0][1][1] + 0.1, rdeg_heads[-1][1][2], rdeg_heads[0][1][3] - 0.1)
-vdd_bar = (rdeg_heads[0][0][0], rdeg_heads[0][0][1] + 0.1, rdeg_heads[-1][0][2], rdeg_heads[0][0][3] - 0.1)
-rect("met2", *bs_bar)
-rect("met2", *vdd_bar)
+rdeg_rows = []
+for first in range(0, rdeg["legs"], rdeg_per_row):
+    rdeg_bottom = rdeg_top - resistor_height(rdeg)
+    heads = []
+    for n in range(min(rdeg_per_row, rdeg["legs"] - first)):
+        heads.append(resistor(mb_left + rdeg["w"] / 2 + n * rdeg_pitch, rdeg_bottom, rdeg["w"], rdeg["l"]))
+    for bottom, top_head in heads:
+        via1(bottom[0], bottom[1] + 0.1, bottom[2], bottom[3] - 0.1)
+        via1(top_head[0], top_head[1] + 0.1, top_head[2], top_head[3] - 0.1)
+    bs_bar = (heads[0][1][0], heads[0][1][1] + 0.1, heads[-1][1][2], heads[0][1][3] - 0.1)
+    vdd_bar = (heads[0][0][0], heads[0][0][1] + 0.1, heads[-1][0][2], heads[0][0][3] - 0.1)
+    rect("met2", *vdd_bar)
+    rdeg_rows.append((bs_bar, vdd_bar))
+    rdeg_top = rdeg_bottom - 1.6
 
-# BS strap from the source bands to the top of Rdeg
-bs_x = min(min(mb_x(len(s) - 1) for s in mb_strips) + 0.13, bs_bar[2]) - 1.2
-rect("met3", bs_x, bs_bar[1], bs_x + 1.0, max(b for a, b in mb_bands["BS"]))
-via2(bs_x, bs_bar[1], bs_x + 1.0, bs_bar[3])
+# Run the BS strap right of Rdeg, from the lowest BS bar up to the source bands
+bs_x = max(bs_bar[2] for bs_bar, vdd_bar in rdeg_rows) + 0.8
+for bs_bar, vdd_bar in rdeg_rows:
+    rect("met2", bs_bar[0], bs_bar[1], bs_x + 1.0, bs_bar[3])
+    via2(bs_x, bs_bar[1], bs_x + 1.0, bs_bar[3])
+rect("met3", bs_x, rdeg_rows[-1][0][1], bs_x + 1.0, max(b for a, b in mb_bands["BS"]))
 for ya, yb in mb_bands["BS"]:
     via2(bs_x, ya, bs_x + 1.0, yb)
-note("met3", "BS", bs_x + 0.5, bs_bar[3] + 1.0)
+note("met3", "BS", bs_x + 0.5, rdeg_rows[0][0][3] + 1.0)
 
 
 # Loop amplifier: pmos row over a channel of second-metal tracks, nmos row under it
@@ -819,15 +825,15 @@ def mos_group(x_left, edge, w, l, strips, gates, pmos):
     return x_left, y1, xs_[-1] + OUTER, y2
 
 
-la_left = -1.5
-p_top = rs2_y - 3.2
-bias_p = SIZES["loop_bias_p"]
-pair = SIZES["loop_pair"]
-mirror = SIZES["loop_mirror"]
-diode = SIZES["loop_diode"]
-feed = SIZES["loop_feed"]
-pullup = SIZES["pullup"]
-
+def tap_strip(box, implant, net, above):
+    """Tap strip whose terminal leaves its left end toward the channel."""
+    rect("tap", *box)
+    rect("li", *box)
+    rect("met1", *box)
+    cuts("licon", *box, 0.17, 0.17, 0.12)
+    cuts("mcon", *box, 0.17, 0.19, 0.12)
+    rect(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+    terminals.append((box[0] + 0.3, net, box[1] if above else box[3], 0.13))
 
 
 def centroid(fingers, first, second, drains, source):
@@ -840,38 +846,67 @@ def centroid(fingers, first, second, drains, source):
     return order, strips
 
 
-# Pmos: bias mirror, then the input pair in common centroid with a dummy at each end
-p_edge = p_top - max(bias_p["w"], pair["w"] / pair["fingers"])
-group_p1 = mos_group(la_left, p_edge, bias_p["w"], bias_p["l"], ["PB", "VDD", "TAIL"], ["PB", "PB"], True)
-order, strips = centroid(pair["fingers"], "XMLA", "XMLB", {"XMLA": "NL", "XMLB": "PG"}, "TAIL")
-gates = ["NL"] + [{"XMLA": "S2F", "XMLB": "R1"}[d] for d in order] + ["NL"]
-group_p2 = mos_group(group_p1[2] + 1.0, p_edge, pair["w"] / pair["fingers"], pair["l"], ["NL"] + strips + ["NL"], gates, True)
-
-# Nmos: loop bias, then the load mirror in common centroid
+bias_p = SIZES["loop_bias_p"]
+pair = SIZES["loop_pair"]
+mirror = SIZES["loop_mirror"]
+diode = SIZES["loop_diode"]
+feed = SIZES["loop_feed"]
+pullup = SIZES["pullup"]
+# Start far enough left that the pull-up's well ends about 2 um short of the bleed's
+la_left = -45.2
+p_top = rs2_y - 3.2
+p_edge = p_top - max(bias_p["w"], pair["w"])
 channel_top = p_edge - 0.5 - HEAD - 0.5
 track_y = {net: channel_top - 0.25 - n * TRACK_PITCH for n, net in enumerate(TRACKS)}
 channel_bottom = track_y[TRACKS[-1]] - 0.25
-n_edge = channel_bottom - 0.5 - 0.5 - HEAD
-group_n0 = mos_group(la_left + 0.8, n_edge, feed["w"], feed["l"], ["VSS", "PB"], ["IBL"], False)
-group_n1 = mos_group(group_n0[2] + 0.6, n_edge, diode["w"], diode["l"], ["VSS", "IBL"], ["IBL"], False)
-order, strips = centroid(mirror["fingers"], "XMLD", "XMLO", {"XMLD": "NL", "XMLO": "PG"}, "VSS")
-group_n2 = mos_group(group_n1[2] + 1.0, n_edge, mirror["w"] / mirror["fingers"], mirror["l"], strips, ["NL"] * len(order), False)
-n_bottom = min(group_n1[1], group_n2[1])
 
-# Pull-up standing on end, so its long gate runs down beside the channel
-pu_x = max(group_p2[2], group_n2[2]) + 1.2
-pu_top = p_top
-pu_bottom = pu_top - pullup["l"] - 1.0
+# Place the nmos left of the pair, under the channel: loop bias, then the load mirror on one VSS strip
+n_edge = channel_bottom - 0.5 - 0.5 - HEAD
+group_n0 = mos_group(la_left, n_edge, feed["w"], feed["l"], ["VSS", "PB"], ["IBL"], False)
+group_n1 = mos_group(group_n0[2] + 0.6, n_edge, diode["w"], diode["l"], ["VSS", "IBL"], ["IBL"], False)
+group_n2 = mos_group(group_n1[2] + 1.0, n_edge, mirror["w"], mirror["l"], ["NL", "VSS", "PG"], ["NL", "NL"], False)
+n_bottom = min(group_n1[1], group_n2[1])
+rect("nsdm", group_n0[0] - 0.125, n_bottom - 0.125, group_n2[2] + 0.125, n_edge + 0.125)
+ptap = (la_left - 1.2, n_bottom - 1.01, group_n2[2], n_bottom - 0.6)
+tap_strip(ptap, "psdm", "VSS", False)
+
+# Interleave the input pair ABBA with no dummies, in its own well tied to TAIL
+order, strips = centroid(pair["fingers"], "XMLA", "XMLB", {"XMLA": "NL", "XMLB": "PG"}, "TAIL")
+gates = [{"XMLA": "S2F", "XMLB": "R1"}[device] for device in order]
+pair_left = group_n2[2] + 1.0
+group_pair = mos_group(pair_left, p_edge, pair["w"], pair["l"], strips, gates, True)
+tail_tap = (pair_left - 1.2, group_pair[3] + 0.6, group_pair[2], group_pair[3] + 1.01)
+tap_strip(tail_tap, "nsdm", "TAIL", True)
+rect("psdm", group_pair[0] - 0.125, p_edge - 0.125, group_pair[2] + 0.125, group_pair[3] + 0.125)
+tail_well = (tail_tap[0] - 0.3, p_edge - 0.5 - HEAD - 0.2, group_pair[2] + 0.5, tail_tap[3] + 0.3)
+rect("nwell", *tail_well)
+
+# Place XMLP then XMLT on shared VDD strips, in the VDD well 1.5 um from the pair's
+bias_left = tail_well[2] + 3.0
+strips = ["VDD"] + ["PB", "VDD"] * (bias_p["fingers"] // 2) + ["TAIL", "VDD"] * (bias_p["fingers"] // 2)
+group_bias = mos_group(bias_left, p_edge, bias_p["w"], bias_p["l"], strips, ["PB"] * (len(strips) - 1), True)
+rect("psdm", group_bias[0] - 0.125, p_edge - 0.125, group_bias[2] + 0.125, group_bias[3] + 0.125)
+
+# Stand the pull-up on end, XMPU2 from VDD above XMPU1 to PG, gates joined beside the diffusion
+pu_x = group_bias[2] + 1.2
+pu_top = group_bias[3]
+pu_bottom = pu_top - pullup["series"] * (pullup["l"] + 0.5) - 0.5
 rect("diff", pu_x - pullup["w"] / 2, pu_bottom, pu_x + pullup["w"] / 2, pu_top)
-rect("poly", pu_x - pullup["w"] / 2 - 0.13, pu_top - 0.5 - pullup["l"], pu_x + pullup["w"] / 2 + 0.13, pu_top - 0.5)
+pu_side = pu_x + pullup["w"] / 2 + 0.13
+for n in range(pullup["series"]):
+    high = pu_top - 0.5 - n * (pullup["l"] + 0.5)
+    rect("poly", pu_x - pullup["w"] / 2 - 0.13, high - pullup["l"], pu_side, high)
+rect("poly", pu_side, pu_bottom + 0.5, pu_side + 0.3, pu_top - 0.5)
 for y1, y2, net in ((pu_top - 0.43, pu_top, "VDD"), (pu_bottom, pu_bottom + 0.43, "PG")):
     cuts("licon", pu_x - 0.085, y1, pu_x + 0.085, y2, 0.17, 0.17, 0.0)
     rect("li", pu_x - 0.085, y1 - 0.03, pu_x + 0.085, y2 + 0.03)
     rect("mcon", pu_x - 0.085, (y1 + y2) / 2 - 0.085, pu_x + 0.085, (y1 + y2) / 2 + 0.085)
     terminals.append((pu_x, net, y2 if net == "VDD" else y1, 0.13))
 pu_head = pu_x + 0.85
-rect("poly", pu_x, track_y["VSS"] - HEAD, pu_head + HEAD, track_y["VSS"] + HEAD)
+rect("poly", pu_side, track_y["VSS"] - HEAD, pu_head + HEAD, track_y["VSS"] + HEAD)
 poly_head(pu_head, track_y["VSS"], metal=True)
+terminals.append((pu_head, "VSS", track_y["VSS"], 0.13))
+rect("psdm", pu_x - 0.4, pu_bottom - 0.125, pu_x + 0.4, pu_top + 0.125)
 
 # Tap the foot of the pull-up well, which lies too far from the VDD strip
 foot = (pu_x - 0.3, pu_bottom - 0.85, pu_x + 0.3, pu_bottom - 0.44)
@@ -879,26 +914,12 @@ rect("tap", *foot)
 rect("li", *foot)
 rect("nsdm", foot[0] - 0.125, foot[1] - 0.125, foot[2] + 0.125, foot[3] + 0.125)
 cuts("licon", *foot, 0.17, 0.17, 0.12)
-terminals.append((pu_head, "VSS", track_y["VSS"], 0.13))
-rect("psdm", group_p1[0] - 0.125, p_edge - 0.125, group_p2[2] + 0.125, p_top + 0.125)
-rect("psdm", pu_x - 0.4, pu_bottom - 0.125, pu_x + 0.4, pu_top + 0.125)
-rect("nsdm", group_n0[0] - 0.125, n_bottom - 0.125, group_n2[2] + 0.125, n_edge + 0.125)
 
-# Well taps: VDD strip over the pmos row, VSS strip under the nmos row
-la_right = pu_x + 1.6
-ntap = (la_left - 1.2, p_top + 0.6, pu_x + 0.8, p_top + 1.01)
-ptap = (la_left - 1.2, n_bottom - 1.01, group_n2[2], n_bottom - 0.6)
-for box, implant, net in ((ntap, "nsdm", "VDD"), (ptap, "psdm", "VSS")):
-    rect("tap", *box)
-    rect("li", *box)
-    rect("met1", *box)
-    cuts("licon", *box, 0.17, 0.17, 0.12)
-    cuts("mcon", *box, 0.17, 0.19, 0.12)
-    rect(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
-    x = box[0] + 0.3
-    terminals.append((x, net, box[1] if net == "VDD" else box[3], 0.13))
-rect("nwell", pu_x - 0.6, pu_bottom - 1.1, pu_x + 1.3, ntap[3] + 0.3)
-rect("nwell", ntap[0] - 0.3, p_edge - 0.5 - HEAD - 0.2, pu_x + 1.3, ntap[3] + 0.3)
+# Tap the VDD well over the bias pfets and the pull-up
+vdd_tap = (bias_left - 1.2, pu_top + 0.6, pu_x + 0.8, pu_top + 1.01)
+tap_strip(vdd_tap, "nsdm", "VDD", True)
+rect("nwell", pu_x - 0.6, pu_bottom - 1.1, pu_x + 1.3, vdd_tap[3] + 0.3)
+rect("nwell", vdd_tap[0] - 0.3, tail_well[1], pu_x + 1.3, vdd_tap[3] + 0.3)
 
 # Channel tracks and each terminal down or up to its own track
 spans = []
@@ -918,11 +939,10 @@ vdd_line = (26.2, 27.0)
 r1_line = (28.15, 28.55)
 pg_line = (mb_ring[0] - 0.41 - 0.9, mb_ring[0] - 0.41 - 0.4)
 s2f_line = (s2f_head[0] + 0.3, s2f_head[0] + 0.8)
-reach = {"VSS": vss_line[0], "VDD": vdd_line[1], "R1": r1_line[1], "PG": pg_line[1], "S2F": s2f_line[0]}
+cpg_right = la_left - 2.0
+reach = {"VSS": [vss_line[0]], "VDD": [vdd_line[1], cpg_right - 0.85], "R1": [r1_line[1]], "PG": [pg_line[1]], "S2F": [s2f_line[1]]}
 for net in TRACKS:
-    xlist = [x for x, n, y, h in terminals if n == net]
-    if net in reach:
-        xlist.append(reach[net])
+    xlist = [x for x, n, y, h in terminals if n == net] + reach.get(net, [])
     yt = track_y[net]
     rect("met2", min(xlist) - 0.2, yt - 0.25, max(xlist) + 0.2, yt + 0.25)
     if net in ("TAIL", "NL", "PB"):
@@ -933,7 +953,7 @@ label("met2", "IBL", group_n1[0], yt - 0.25, group_n1[0] + 1.0, yt + 0.25)
 # VSS from the main guard ring down to the loop amplifier and Cs2
 cs2_side = SIZES["cs2_side"]
 cs2_x = s2f_line[0] - 0.5
-cs2_y = ptap[1] - 2.5 - cs2_side
+cs2_y = channel_bottom - 2.0 - cs2_side
 stack("met1", "met3", ring[0][0], ring[0][1], ring[0][0] + 0.41, ring[0][1] + 0.41)
 rect("met3", vss_line[0], cs2_y, vss_line[2], ring[0][1] + 0.41)
 via2(vss_line[0], track_y["VSS"] - 0.25, vss_line[2], track_y["VSS"] + 0.25)
@@ -975,25 +995,24 @@ rect("met3", pg_line[0], pg_bottom, pg_line[1], pg_top)
 via2(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
 note("met3", "PG", (pg_line[0] + pg_line[1]) / 2, pg_top - 0.5)
 
-# Cpg under Cin, top plate on PG and bottom plate on VDD
-cpg_right = vss_line[0] - 0.8
+# Place Cpg under Cin, left of the loop amplifier, top plate on PG and bottom plate on VDD
 cpg_x = cpg_right - 1.0 - SIZES["cpg_units"] * (SIDE + GAP) + GAP
 cpg_y = field_bottom - 4.0 - SIDE
 mim_field(cpg_x, cpg_y, [(n, 0) for n in range(SIZES["cpg_units"])])
 via3(pg_line[0], track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
 rect("met4", cpg_right - 3.0, track_y["PG"] - 0.25, pg_line[1], track_y["PG"] + 0.25)
 via2(cpg_right - 0.85, track_y["VDD"] - 0.25, cpg_right - 0.15, track_y["VDD"] + 0.25)
-rect("met2", cpg_right - 0.85, track_y["VDD"] - 0.25, ntap[0] + 0.5, track_y["VDD"] + 0.25)
 
-# VDD from the load heads down to the loop amplifier, the bleed well and Rdeg
-rect("met3", vdd_line[0], vdd_bar[1], vdd_line[1], vdd_box[3])
+# Bring VDD from the load heads down to the loop amplifier, the bleed well and each row of Rdeg
+rect("met3", vdd_line[0], rdeg_rows[-1][1][1], vdd_line[1], vdd_box[3])
 via2(vdd_line[0], vdd_box[1], vdd_line[1], vdd_box[3])
 via2(vdd_line[0], track_y["VDD"] - 0.25, vdd_line[1], track_y["VDD"] + 0.25)
-rect("met3", vdd_line[0], vdd_bar[1], vdd_bar[2], vdd_bar[3])
-via2(vdd_bar[0], vdd_bar[1], vdd_bar[2], vdd_bar[3])
+for bs_bar, vdd_bar in rdeg_rows:
+    rect("met3", vdd_line[0], vdd_bar[1], vdd_bar[2], vdd_bar[3])
+    via2(*vdd_bar)
 corner = (mb_ring[0] - 0.41, mb_ring[1] - 0.41, mb_ring[0], mb_ring[1])
 stack("met1", "met3", *corner)
-rect("met3", corner[0], vdd_bar[1], corner[2], corner[3])
+rect("met3", corner[0], rdeg_rows[0][1][1], corner[2], corner[3])
 
 # Write the cell
 target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ellna_lna1.gds"
