@@ -187,7 +187,49 @@ schematic, from 4.07 and 4.29 dB. The tie removes gmb5 from the output conductan
 so the sink's noise reaches RFOUT through 1/gm5 alone. The sink at 45 fingers gave
 4.22 and 4.33 dB, and M5 at 20 fingers 4.27 and 4.35 dB with code 0 at ss_1v62_85.
 The NF limit is binding and the drift row is the project's, so the follower keeps its
-substrate body, and M6's margin at that crossing stays open.
+substrate body.
+
+M6's margin came instead from a low-threshold follower. With M5 as 18 fingers of
+nfet_01v8_lvt, VGS5 is about 0.13 V lower and M6 keeps 0.12 V over VDSAT at ss, low R,
+85 C and 1.62 V, where 16 standard fingers left it 6 mV under (op runs of the schematic).
+The buffer is not drawn yet, so the low-threshold implant has not been through DRC,
+LVS and extraction.
+
+Bleed loop at the largest-bleed crossing
+----------------------------------------
+
+The loop-gain bench at the nine crossings, on the schematic, read 0.3 dB of loop gain at
+ss, low R, 85 C and 1.62 V. The bleed gate sat at 0.15 V, the floor of the loop's
+output, with 10.3 mA through the bleed, and S2 was 21 mV below R1, so the loop had let
+go. The headroom bench there also put the loop's tail source 0.06 V under VDSAT, since
+one pair finger at 3.5 uA needs 1.06 V of VSG. The op runs of the schematic at thirteen
+corners and crossings gave these steps:
+
+#. Rdeg from 40 to 20 ohm (eight legs instead of four). The gate sits at 0.37 V at the
+   largest bleed (11.1 mA) and S2 is held 7 mV below R1. The bleed's share of the
+   noise rose from 1.5 to 2.3% at tt_1v80_27. Kept.
+#. The tail and its diode at four fingers, the pair at four. The tail kept 0.07 V at
+   ss, low R, -40 C and 1.62 V. Not enough.
+#. The tail, its diode and the pair at eight fingers each, with the pair's bodies on
+   TAIL in their own well. The tail keeps 0.16 V or more at every case run. Kept.
+#. A low-threshold pair, tried on the way, lowered VSG so far that the tail sat below
+   the bleed gate at ff and 1.98 V, and the loop could no longer raise the gate there.
+   S2 rose 32 to 57 mV above R1. Rejected.
+
+Pull-up on a bad model bin
+--------------------------
+
+The single pull-up pfet at W=0.42 and L=20 falls in a bin whose ss parameters give a
+negative PCLM. ngspice stops on it when its model check is on. The runs of signoff
+went on past it, so the device was simulated with that parameter at every ss corner. The pull-up is now two L=10 devices in series, which no corner flags.
+
+VCAS feed at low R
+------------------
+
+At ss, low R, 85 C and 1.62 V the unit current is 40% above typical, VCAS rises to
+1.33 V and the six-unit VCAS feed kept 0.086 V over VDSAT. Rc at 11.5 um rather than
+12.5 um lowers VCAS by about 20 mV, so the feed keeps 0.11 V and M1 0.14 V or more at
+every case run.
 
 Supply drift with the regulated bleed
 -------------------------------------
