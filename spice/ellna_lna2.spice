@@ -66,14 +66,16 @@ XM3_40 S4 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=4.58 
 
 * cascode
 * holds the M3 drain off VDD, so I(M3) keeps to its mirror ratio over the supply range.
-* L=0.3 halves the drain-induced shift of S4 as D2 follows VDD, and twice the fingers of
-* the L=0.15 cascode keep VGS4 and the M3 margin.
-XM4 D2 VCASL S4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=52
+* L=0.3 with 52 fingers moved S21 0.08 dB less over the supply, but its capacitance at S4
+* let M4's noise in at 2.5 GHz, and NF at ss_1v62_85 was 0.11 dB higher.
+XM4 D2 VCASL S4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=26
 * about 5 kohm and 3.6 pF keep RF off the shared VCAS line
 XRcas VCAS VCASL VSS sky130_fd_pr__res_high_po w=0.35 l=5
 XCcas VCASL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* about 68 ohm, two wide strips in parallel for up to 5 mA at ff and code 15
-XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=1.15 m=2
+* about 59 ohm, two wide strips in parallel for up to 6 mA at ff and code 15. The low-threshold
+* follower gives 0.7 dB more than 16 standard fingers, and taking it from RL2 rather than from IB2 keeps
+* M3's current, and its gm, up at ss_1v62_85: NF there fell 0.11 dB against RL2 at 68 ohm.
+XRL2 D2 PK VSS sky130_fd_pr__res_high_po w=5.73 l=0.8 m=2
 
 * wire loads
 CwIB2 IB2 VSS 3f
