@@ -65,9 +65,17 @@ XRf FB G1 VSS sky130_fd_pr__res_high_po w=5.73 l=5.2
 XCf FB D1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * replica bias
-* one finger of M1 under one finger of M2, so the replica sees the VDS of the array and IB1 scales by 140
-XM2R IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XM1R R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* four fingers of M1 under four of M2, so the replica sees the VDS of the array and IB1 scales
+* by 35. The loop holds S2 at R1, so M2's current, and D1, follow the replica's mismatch: with
+* one finger each, V(D1) spread 69 mV (sigma) over 8 samples at ss_1v62_85.
+XM2R_1 IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM2R_2 IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM2R_3 IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM2R_4 IB1 VCASL R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM1R_1 R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM1R_2 R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM1R_3 R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM1R_4 R1 IB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * About 5 kohm, 1% of the noise of the 50 ohm source. Cf is multiplied by the stage gain while
 * the bias settles, so a larger Rg1 leaves G1 settling for tens of microseconds after power-up.
 XRg1 IB1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.5
