@@ -244,9 +244,46 @@ follows VDD, through drain-induced barrier lowering, while S2 is held. These wer
 #. The bias core's nmos cascodes at L=1, a cascode on the VNC feed and the VP sink at
    L=1: the unit current moved 1.5% rather than 1.8%. Not kept.
 #. The stage-2 cascode M4 at L=0.3 with 52 fingers: stage 2 moved 0.13 dB rather than
-   0.21 dB, with no loss of noise figure. Kept.
+   0.21 dB, with no loss of noise figure at tt_1v80_27. Kept at first, and later returned
+   to L=0.15 for the noise figure at ss_1v62_85 (see Noise figure with the regulated bleed).
+#. The low-threshold follower, kept for M6's margin, leaves the buffer's move over the
+   supply at 0.22 dB at ff_1v98_85.
 
+With the bleed regulated, S2 held and M2's current following D1, stage 1 still moves
+0.35 to 0.46 dB at the hot corners (stage-gain bench on the schematic at code 8, before
+RL2 and M4 last changed).
 The row stays in the pending list with the figures of the trim bench.
+
+Noise figure with the regulated bleed
+-------------------------------------
+
+With the loop sized for the crossings and the low-threshold follower, the trim bench on
+the extracted input stage read NF 4.68 dB at ss_1v62_85, against the specification's
+4.5 dB, at code 1. The worst point is 2.5 GHz. The follower's 0.7 dB of extra gain had
+moved the picked codes down, so stage 2 ran at less current, and the stage-2 cascode at
+L=0.3 let its noise in at 2.5 GHz through the capacitance at S4. These were run with
+the trim bench at ss_1v62_85 on the schematic, whose NF was 4.30 dB:
+
+#. The bleed pfet at 80 fingers rather than 120: 4.28 dB. Not kept.
+#. Rdeg back at 40 ohm: 4.24 dB, but the loop lets go at the largest bleed. Rejected.
+#. The follower back at 16 standard fingers: 4.21 dB, but M6 loses its margin. Rejected.
+#. RL2 from 68 to 59 ohm, so the trim picks three codes higher: 4.19 dB. Kept.
+#. With that, M4 back at L=0.15 and 26 fingers: 4.08 dB. Kept, and the supply drift at
+   ss_1v62_85 rose from 0.54 to 0.62 dB on the schematic.
+#. With those, Rdeg at 27 ohm (4.09 dB) and the sink M6 at L=1 (4.06 dB). Not kept.
+
+On the extracted stage NF is now 4.46 dB at ss_1v62_85. The design review's aim of
+4.3 dB is not met and stays in the pending list.
+
+Trim centre after the changes
+-----------------------------
+
+With RL2 at 59 ohm and the IB2 base leg at 13 units, the extracted stage picked code 14
+at ff_1v98_85 and 5 at ss_1v62_85, and ss, low R, 85 C and 1.62 V read 12.22 dB at
+code 15, outside the window. The base leg is now 15 units, which moves every pick down
+by about two codes at the same stage-2 current, and raises the top of the range. The
+picks without mismatch are then 3 at ss_1v62_85, 4 at tt_1v80_27, 10 at ff_1v98_m40 and
+12 at ff_1v98_85, and ss, low R, 85 C and 1.62 V reads 12.40 dB at code 15.
 
 Power-down left stage 1 drawing 8.5 mA
 --------------------------------------

@@ -135,7 +135,7 @@ def test_probe_on_schematic():
     line = next(line for line in text.splitlines() if line.startswith("XMB "))
     assert line.split()[:5] == ["XMB", "S2", "loop_probe", "BS", "VDD"]
     # the loop amplifier and the pull-up keep PG
-    assert "XMLB PG R1 TAIL VDD" in text
+    assert "XMLB PG R1 TAIL TAIL" in text
     assert "XMPU1 PG VSS PU VDD" in text
 
 

@@ -13,8 +13,9 @@ RFIN --Cin--+--M2/M1--D1--Cc12--M3--D2--Cc23---------G3     S3--Cout-- RFOUT
             |
            Rg1 <- M1R <- IB1     Rg2 <- M3R <- IB2 (trimmed)
 
-ellna_bias: cascoded beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, VCAS
-RB bleeds part of M1's current from VDD to the M1 drain, past RL1
+ellna_bias: cascoded beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, IBL, VCAS
+MB, a pmos source over Rdeg from VDD, bleeds part of M1's current into S2 past RL1;
+a slow loop fed from IBL sets its gate so that S2 sits at the replica node R1
 ```
 
 The input stage is a cascode matched to 50 ohm by Rf and Cf in shunt feedback, stage 2 is a common-source stage with a shunt-peaked load, and a source follower drives 50 ohm. Every stage current is a multiple of one constant-gm current whose resistor is res_high_po like the loads and Rf, so each stage gain is a ratio of like resistors and holds over process and temperature. The trim scales the stage-2 current alone.
