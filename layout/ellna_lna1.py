@@ -11,6 +11,7 @@ SIZES = {
     "finger_l": 0.15,
     "m1_fingers": 140,
     "m2_fingers": 60,
+    "replica_fingers": 4,
     "rows": 4,
     "rl1": {"w": 5.73, "l": 7.6, "legs": 4},
     "rf": {"w": 5.73, "l": 5.2, "legs": 1},
@@ -151,6 +152,9 @@ g2_rows = split(SIZES["m2_fingers"], rows)[::-1]
 sequences = [row_sequence(g1_rows[r], g2_rows[r]) for r in range(rows)]
 if len({len(s) for s in sequences}) != 1 or rows % 2:
     sys.exit(f"ellna_lna1: {g1_rows} and {g2_rows} fingers do not fill {rows} equal rows")
+replica = SIZES["replica_fingers"]
+if replica % 2:
+    sys.exit(f"ellna_lna1: {replica} replica fingers do not pair up")
 last = max(len(s) for s in sequences) - 1
 
 
@@ -187,9 +191,10 @@ for r in range(rows):
         pair = {strips[j + 1], strips[j + 2]}
         gates.append("G1" if "VSS" in pair else "VCASL")
     gates.append("dummy")
+    # Append the replica after the array's dummy in the array's finger order, then an end dummy
     if r == 1:
-        strips = strips[:-1] + ["VSS", "R1", "IB1", "IB1"]
-        gates = gates[:-1] + ["dummy", "IB1", "VCASL", "dummy"]
+        strips = strips + ["R1", "IB1", "R1", "VSS"] * (replica // 2) + ["VSS"]
+        gates = gates + ["IB1", "VCASL", "VCASL", "IB1"] * (replica // 2) + ["dummy"]
     rows_strips.append(strips)
     rows_gates.append(gates)
 
@@ -208,6 +213,7 @@ def gate_side(r, net):
     return below if bar_net(below) == net else above
 
 
+array_gates = len(rows_gates[0])
 contacted = {k: [] for k in range(rows + 1)}
 for r in range(rows):
     y0 = row_y(r)
@@ -230,7 +236,7 @@ for r in range(rows):
     for j, kind in enumerate(gates):
         x = gate_x(j)
         low, high = y0 - 0.13, y0 + W + 0.13
-        if kind in ("G1", "VCASL") and not (r == 1 and j >= len(gates) - 3):
+        if kind in ("G1", "VCASL") and j < array_gates:
             k = gate_side(r, kind)
             contacted[k].append(x)
             if k == r:
@@ -315,19 +321,29 @@ for r in range(4, rows, 2):
     poly_head(gate_x(end0), yc)
     tie(end0, end0 + 1, r, r + 1, yc)
 
-# Replica: M1R gate to its drain, M2R gate on the VCASL bar
-rep_gate, cas_gate, rep_dummy = end0 + 1, end0 + 2, end0 + 3
+# Replica: M1R gates on an IB1 bar above, M2R gates on the VCASL bar below
+rep_gates = [j for j, kind in enumerate(rows_gates[1]) if j > end0 and kind == "IB1"]
+cas_gates = [j for j, kind in enumerate(rows_gates[1]) if j > end0 and kind == "VCASL"]
+rep_dummy = len(rows_gates[1]) - 1
 yc2 = bar_center(2)
-extend_poly(rep_gate, row_y(1) + W, yc2)
-poly_head(gate_x(rep_gate), yc2, metal=True)
+for j in rep_gates:
+    extend_poly(j, row_y(1) + W, yc2)
+    poly_head(gate_x(j), yc2, metal=True)
+rep_x1, rep_x2 = gate_x(rep_gates[0]) - HEAD, gate_x(rep_gates[-1]) + HEAD
+rect("poly", rep_x1, bar_y(2), rep_x2, bar_y(2) + BAR_H)
+rect("li", rep_x1, bar_y(2), rep_x2, bar_y(2) + BAR_H)
+rect("npc", rep_x1 - 0.02, bar_y(2) - 0.02, rep_x2 + 0.02, bar_y(2) + BAR_H + 0.02)
 yc1 = bar_center(1)
-extend_poly(cas_gate, yc1, row_y(1))
+for j in cas_gates:
+    extend_poly(j, yc1, row_y(1))
 x_bar1 = bar_ends[1][1]
-# Join the M2R gate to the VCASL bar in poly only, so R1 can pass under it on li
-rect("poly", x_bar1 - 0.1, bar_y(1), gate_x(cas_gate) + 0.075, bar_y(1) + BAR_H)
-extend_poly(rep_dummy, row_y(1) + W, yc2)
-poly_head(gate_x(rep_dummy), yc2)
-tie(rep_dummy, rep_dummy + 1, 1, 1, yc2)
+# Join the M2R gates to the VCASL bar in poly only, so R1 can pass under it on li
+rect("poly", x_bar1 - 0.1, bar_y(1), gate_x(cas_gates[-1]) + 0.075, bar_y(1) + BAR_H)
+
+# Tie the replica's end dummy below the row, clear of the IB1 bar
+extend_poly(rep_dummy, yc1, row_y(1))
+poly_head(gate_x(rep_dummy), yc1)
+tie(rep_dummy, rep_dummy + 1, 1, 1, yc1)
 ib1_strips = [i for i, net in enumerate(rows_strips[1]) if net == "IB1"]
 for i in ib1_strips:
     rect("met1", strip_x(i) - 0.13, row_y(1) + W - 0.1, strip_x(i) + 0.13, bar_y(2) + BAR_H)
@@ -354,8 +370,8 @@ for k in range(rows + 1):
         rect("met1", array_right + 0.2, yc - 0.3, exit_right + 0.4, yc + 0.3)
         via1(exit_right - 0.2, yc - 0.3, exit_right + 0.4, yc + 0.3)
         side_runs[k] = ("VCASL", yc)
-# IB1 from the replica head to the right side
-rect("met1", gate_x(rep_gate) - HEAD, bar_y(2), exit_right + 0.4, bar_y(2) + BAR_H)
+# IB1 from the replica bar to the right side
+rect("met1", rep_x1, bar_y(2), exit_right + 0.4, bar_y(2) + BAR_H)
 rect("met1", array_right + 0.2, yc2 - 0.3, exit_right + 0.4, yc2 + 0.3)
 via1(exit_right - 0.2, yc2 - 0.3, exit_right + 0.4, yc2 + 0.3)
 
@@ -852,7 +868,7 @@ mirror = SIZES["loop_mirror"]
 diode = SIZES["loop_diode"]
 feed = SIZES["loop_feed"]
 pullup = SIZES["pullup"]
-# Start far enough left that the pull-up's well ends about 2 um short of the bleed's
+# Start far enough left that the pull-up's well ends about 5 um short of the bleed's
 la_left = -45.2
 p_top = rs2_y - 3.2
 p_edge = p_top - max(bias_p["w"], pair["w"])
@@ -936,7 +952,7 @@ for x, net, y_from, half in terminals:
 # Lines that reach the channel from outside, third metal
 vss_line = (ring[0][0], ring[0][1] - 0.0, ring[0][0] + 0.41)
 vdd_line = (26.2, 27.0)
-r1_line = (28.15, 28.55)
+r1_line = (x0 - 0.82, x0 - 0.42)
 pg_line = (mb_ring[0] - 0.41 - 0.9, mb_ring[0] - 0.41 - 0.4)
 s2f_line = (s2f_head[0] + 0.3, s2f_head[0] + 0.8)
 cpg_right = la_left - 2.0
@@ -971,14 +987,15 @@ via3(s2f_line[0], s2f_bottom, s2f_line[1], s2f_bottom + 0.5)
 rect("met4", s2f_line[0], cs2_y + cs2_side - 1.0, s2f_line[1], s2f_bottom + 0.5)
 note("met3", "S2F", (s2f_line[0] + s2f_line[1]) / 2, track_y["TAIL"])
 
-# R1 from the replica strip, under the VCASL bar on li, then down on third metal
-x_r1 = strip_x(rows_strips[1].index("R1"))
-rect("li", x_r1 - 0.085, y_low - HEAD, x_r1 + 0.085, row_y(1) + 0.3)
-rect("li", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
-rect("mcon", x_r1 - 0.085, y_low - 0.085, x_r1 + 0.085, y_low + 0.085)
-rect("met1", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
-via1(x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
-rect("met2", x_r1 - HEAD, y_low - 0.3, r1_line[1], y_low + 0.3)
+# R1 from the replica strips, under the VCASL bar on li, then down on third metal
+r1_strips = [strip_x(i) for i, net in enumerate(rows_strips[1]) if net == "R1"]
+for x_r1 in r1_strips:
+    rect("li", x_r1 - 0.085, y_low - HEAD, x_r1 + 0.085, row_y(1) + 0.3)
+    rect("li", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+    rect("mcon", x_r1 - 0.085, y_low - 0.085, x_r1 + 0.085, y_low + 0.085)
+    rect("met1", x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+    via1(x_r1 - HEAD, y_low - HEAD, x_r1 + HEAD, y_low + HEAD)
+rect("met2", r1_strips[0] - HEAD, y_low - 0.3, r1_line[1], y_low + 0.3)
 via2(r1_line[0], y_low - 0.3, r1_line[1], y_low + 0.3)
 rect("met3", r1_line[0], track_y["R1"] - 0.25, r1_line[1], y_low + 0.3)
 via2(r1_line[0], track_y["R1"] - 0.25, r1_line[1], track_y["R1"] + 0.25)

@@ -51,7 +51,7 @@ The supply drift, a project row, is met only at typical, and some crossings miss
 
 ## Drawn input stage
 
-The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db script whose size table sits at its top. M1 and M2 share one diffusion in four rows of interleaved fingers, with the replica M1R and M2R at the end of the second row and dummies at every row end, inside a substrate guard ring. Cin lies to the left on the G1 side and Cf to the right on the D1 side, so both gate and drain wiring stay short. The bleed pfet XMB lies under Cf with the eight legs of Rdeg in two rows under it, and the loop amplifier lies to its left along a channel of second-metal tracks, with Cpg under Cin. The input pair XMLA and XMLB is interleaved in an n-well of its own, tied to TAIL and kept apart from the VDD well of the other pfets. `signoff/ellna_lna1.toml` signs the stage off alone (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds its stage-gain row, and every row of `signoff/ellna.toml` runs on the extracted stage.
+The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db script whose size table sits at its top. M1 and M2 share one diffusion in four rows of interleaved fingers, with the replica, four fingers of M1R under four of M2R, at the end of the second row and dummies at every row end, inside a substrate guard ring. Cin lies to the left on the G1 side and Cf to the right on the D1 side, so both gate and drain wiring stay short. The bleed pfet XMB lies under Cf with the eight legs of Rdeg in two rows under it, and the loop amplifier lies to its left along a channel of second-metal tracks, with Cpg under Cin. The input pair XMLA and XMLB is interleaved in an n-well of its own, tied to TAIL and kept apart from the VDD well of the other pfets. `signoff/ellna_lna1.toml` signs the stage off alone (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds its stage-gain row, and every row of `signoff/ellna.toml` runs on the extracted stage.
 
 ![Drawn input stage](doc/ellna_lna1_layout.png)
 
