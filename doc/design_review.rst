@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below names its failing case, the fix taken into the plan and the bench or run
 that shows it. The second group came from a later reading of the plan and the
-specification. DR10 to DR16 came from a review of the first circuit, and DR17 to DR21
-from a review of the plan as it was changed after them; their status below is from
+specification. DR10 to DR16 came from a review of the first circuit, DR17 to DR21
+from a review of the plan as it was changed after them, and DR22 to DR26 from a review
+of the plan for the crossings and the drawn macro; their status below is from
 ``signoff sim`` runs of today's netlist, with ellna_lna1 simulated from its extraction
 unless the row says otherwise. Where a finding needs a part that is not built yet, or
 is still missed, it is listed in the pending list.
@@ -220,3 +221,44 @@ is still missed, it is listed in the pending list.
        unstarted solution at ff, -40 C and 1.62 V (8 uA in the 1x branch), which no
        transient start reached, so the tester and stability benches take their
        operating point from a 20 us transient start (optran).
+   * - DR22 bleed loop inside the Cf pole-zero pair
+     - From the bleed current to D1, Rg1 and Cf put a pole near 0.3 MHz and a zero
+       near 4 MHz, so a loop aimed at 2 MHz keeps little phase, and the stability and
+       startup benches would not see it ring.
+     - A ringing bleed loop that passes the benches
+     - The loop crosses near 0.2 to 0.5 MHz, under the zero, with a 7 uA tail and
+       3.6 pF on the bleed gate. The loopgain bench breaks the loop at the bleed
+       gate with a Tian probe from 1 kHz to 100 MHz, held to the project row
+       ``loop_phase_margin`` (45 degrees), and the startup bench also starts with
+       the bleed gate held at either rail.
+     - PM_LINE
+   * - DR23 bleed range against its noise
+     - A set point that tracks M1's current asks the bleed for most of it at ss, low
+       R, 85 C and 1.62 V, where a large Rdeg saturates the loop.
+     - Blocks NF and the low-R crossings
+     - S2 held at the replica node R1, the least bleed that keeps M1 and M2 at their
+       replica densities. Rdeg at 20 ohm, so the bleed gate keeps 0.37 V at the
+       largest bleed (11.1 mA). Headroom bench prints the bleed gate and the bleed
+       pfet's margin, held to ``bleed_gate`` and ``bleed_headroom`` at ss_1v62_85 and
+       ff_1v98_85 at 1.62 V.
+     - BLEED_LINE
+   * - DR24 test-trim window against the drift budgets
+     - Half a step, the supply move and the temperature move from 27 C can sum past
+       the 0.75 dB half window.
+     - Risks the test-trim row
+     - The trim bench trims each part on the tester at 27 C and 1.8 V and reads the
+       band at the corner at that code, printing the three parts of the window, held
+       to ``s21_1g5_test_trim`` and ``s21_min_test_trim`` with 8 samples.
+     - TEST_LINE
+   * - DR25 planted layout fault masked by the loop
+     - A resized bleed resistor is corrected by the loop, so the fault goes uncaught.
+     - The drawn stage's fault check
+     - The planted fault is a shield well under Cf tapped to D1, which LVS does not
+       compare and the loop cannot correct, caught by ``stage_gain_2g5`` on the
+       extracted stage.
+     - FAULT_LINE
+   * - DR26 binding rows without the wiring between blocks
+     - Once every block is drawn, the straps between blocks are in no netlist.
+     - Band rows on an incomplete netlist
+     - A configuration of the assembled macro with the band rows at the five corners.
+     - Not built: only ellna_lna1 is drawn. In the pending list.

@@ -123,10 +123,11 @@ XP1_27 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 p
 XP1_28 A1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XC1 IB1 VP A1 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58 m=56
 
-* IB2 base leg, 15 units, so a trim unit moves S21 by 0.3 dB or less near the codes picked,
+* IB2 base leg, 14 units, so a trim unit moves S21 by 0.3 dB or less near the codes picked,
 * and the codes picked over the corners and 8 mismatch samples keep a code to spare at each end.
 * With 13 units and RL2 at 59 ohm, ff_1v98_85 picked code 14 and ss, low R, 85 C and 1.62 V
-* ran out of range at code 15.
+* ran out of range at code 15. With 15 units and the four-finger replica, the samples picked
+* codes 0 to 3 at ss_1v62_85 and 7 to 13 at ff_1v98_85.
 XP2B1 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B2 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B3 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
@@ -141,7 +142,6 @@ XP2B11 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 p
 XP2B12 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B13 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XP2B14 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
-XP2B15 A2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 0, 1 unit
 XP2T0_1 A2 VG0 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 * IB2 trim bit 1, 2 units
