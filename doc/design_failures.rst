@@ -285,6 +285,26 @@ by about two codes at the same stage-2 current, and raises the top of the range.
 picks without mismatch are then 3 at ss_1v62_85, 4 at tt_1v80_27, 10 at ff_1v98_m40 and
 12 at ff_1v98_85, and ss, low R, 85 C and 1.62 V reads 12.40 dB at code 15.
 
+The replica of stage 1 was then drawn as four fingers of M1R under four of M2R rather
+than one, which cut the spread of the stage-1 gain over the mismatch samples from
+0.35 to 0.25 dB and that of V(D1) from 74 to 50 mV (sigma, 8 samples). With the base
+leg at 15 units the 8 samples picked codes 0 to 3 at ss_1v62_85 and 7 to 13 at
+ff_1v98_85, against the project's reach of 1 to 14. The base leg is now 14 units.
+``signoff sim signoff/ellna.toml trim --corner ss_1v62_85,ff_1v98_85`` (8 samples,
+extracted input stage) then picks 4 at ss_1v62_85 and 13 at ff_1v98_85 without
+mismatch, and 0 to 4 and 8 to 14 over the samples. S21 at 1.5 GHz after trim reads
+12.89 to 13.15 dB over the samples, and after the test trim 12.67 to 13.15 dB, with
+S21 minimum 12.24 dB or more. One sample, the fourth, reads 1.25 dB above the
+others at code 0 at both corners, and at ss_1v62_85 it still needs code 0
+(12.97 dB). The codes of one corner's samples spread over five to seven codes, and
+the two hot corners together over fifteen, while the trim steps fall from 0.36 dB at
+code 0 to 0.11 dB at code 15 at ff_1v98_85, since the stage-2 gain follows the square
+root of a current that the code raises in equal units. This was the third attempt at
+the centre (13, 15 and 14 units). A fourth base leg cannot hold a code to spare at
+both ends, so the row ``trim_reach`` stays in the pending list with this run's figure;
+closing it needs a change of the trim law (steps equal in dB rather than in current)
+or a smaller spread of the untrimmed gain, not another base leg.
+
 Power-down left stage 1 drawing 8.5 mA
 --------------------------------------
 

@@ -241,7 +241,12 @@ is still missed, it is listed in the pending list.
        largest bleed (11.1 mA). Headroom bench prints the bleed gate and the bleed
        pfet's margin, held to ``bleed_gate`` and ``bleed_headroom`` at ss_1v62_85 and
        ff_1v98_85 at 1.62 V.
-     - BLEED_LINE
+     - Headroom bench on the schematic at ss, low R, 85 C and 1.62 V (op run): M1
+       keeps 0.157 V and M2 0.216 V over VDSAT, and the bleed gate 0.37 V above VSS at
+       the largest bleed (11.1 mA). Met. The noise of Rdeg is 2.3% of the output noise
+       at tt_1v80_27; NF reads 4.45 dB at ss_1v62_85 on the extracted stage (trim bench,
+       8 samples), under the specification's 4.5 dB but over the review's 4.3 dB aim,
+       which stays in the pending list.
    * - DR24 test-trim window against the drift budgets
      - Half a step, the supply move and the temperature move from 27 C can sum past
        the 0.75 dB half window.
@@ -249,14 +254,21 @@ is still missed, it is listed in the pending list.
      - The trim bench trims each part on the tester at 27 C and 1.8 V and reads the
        band at the corner at that code, printing the three parts of the window, held
        to ``s21_1g5_test_trim`` and ``s21_min_test_trim`` with 8 samples.
-     - TEST_LINE
+     - Trim bench at ss_1v62_85 and ff_1v98_85 with 8 samples, extracted input stage:
+       S21 at 1.5 GHz after the test trim 12.67 to 13.15 dB and S21 minimum 12.24 dB or
+       more, met. Without mismatch the window's parts read 0.19, 0.24 and 0.18 dB at
+       ss_1v62_85 and 0.07, 0.32 and 0.21 dB at ff_1v98_85 (half step, supply move,
+       temperature move). At ss, low R, 85 C and 1.62 V ``make crossings`` reads
+       12.23 dB after the test trim (code 14), missed, in the pending list.
    * - DR25 planted layout fault masked by the loop
      - A resized bleed resistor is corrected by the loop, so the fault goes uncaught.
      - The drawn stage's fault check
      - The planted fault is a shield well under Cf tapped to D1, which LVS does not
        compare and the loop cannot correct, caught by ``stage_gain_2g5`` on the
        extracted stage.
-     - FAULT_LINE
+     - ``signoff run signoff/ellna_lna1.toml``: SIGNOFF PASS, with the planted well
+       caught by ``stage_gain_2g5`` at 14.07 dB at ss_1v62_85 (also at ff_1v98_85,
+       14.42 dB, and ss_1v62_m40, 14.45 dB). Met.
    * - DR26 binding rows without the wiring between blocks
      - Once every block is drawn, the straps between blocks are in no netlist.
      - Band rows on an incomplete netlist
