@@ -201,8 +201,8 @@ Stage gains
 Gains at 1.5 GHz and code 8 from AC runs of the whole amplifier in the bench fixture,
 with ellna_lna1 extracted: stage 1 from RFIN to D1, stage 2 from D1 to D2, and the
 buffer from D2 to RFOUT into 50 ohm with 150 fF of pad. They come from
-``signoff sim runs/diagnostics.toml stage_gains --corner NAME`` on commit 2a99370's
-netlists, outside CI.
+``signoff sim runs/diagnostics.toml stage_gains`` on commit ced68bf's netlists, at the
+five corners, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -214,29 +214,35 @@ netlists, outside CI.
      - ff_1v98_m40
      - ff_1v98_85
    * - Stage 1 (dB)
-     - 18.5
-     - 18.7
-     - 18.4
-     - 18.0
-     - 17.3
+     - 18.59
+     - 18.97
+     - 18.85
+     - 17.70
+     - 17.36
    * - Stage 2 (dB)
-     - 2.7
-     - 2.1
-     - 2.7
-     - 2.2
-     - 2.7
+     - 1.61
+     - 1.05
+     - 1.63
+     - 1.29
+     - 1.64
    * - Buffer (dB)
-     - -6.4
-     - -6.5
-     - -7.1
-     - -5.6
-     - -6.4
+     - -5.76
+     - -5.76
+     - -6.35
+     - -5.26
+     - -5.80
    * - V(D1) (V)
-     - 1.10
-     - 1.15
-     - 0.68
-     - 1.52
-     - 1.01
+     - 0.94
+     - 0.94
+     - 0.77
+     - 1.07
+     - 0.94
+   * - V(S2) (V)
+     - 0.28
+     - 0.25
+     - 0.31
+     - 0.25
+     - 0.31
 
 Crossings
 ---------
