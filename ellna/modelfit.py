@@ -63,6 +63,9 @@ class Parameters:
     rx: float
     cx: float
     co: float
+    rz: float
+    lz: float
+    cz: float
     vn2: float
     in2: float
     in2s: float
@@ -84,7 +87,13 @@ def input_network(p, s):
 
 
 def output_impedance(p, s):
-    return p["rinf"] + p["rx"] / (1 + s * p["rx"] * p["cx"]) + 1 / (s * p["co"])
+    """rinf, rx || cx, the tank rz || lz || cz and the output coupling co in series.
+
+    The tank stands for the resonance near 0.6 GHz of the follower's gate network (RL2 with
+    the coil, Cc23 and Rg3) as the follower's output sees it.
+    """
+    tank = 1 / (1 / p["rz"] + 1 / (s * p["lz"]) + s * p["cz"])
+    return p["rinf"] + p["rx"] / (1 + s * p["rx"] * p["cx"]) + tank + 1 / (s * p["co"])
 
 
 def biquad(n1, n2, d1, d2, x):
@@ -176,17 +185,26 @@ def fit_input(freq, s11, pad=PAD_FARADS):
 def fit_output(freq, s22, pad=PAD_FARADS):
     """Output network from S22."""
     s = 2j * np.pi * freq
-    names = ("rinf", "rx", "cx", "co")
-    low = np.log([0.1, 0.1, 1e-15, 1e-12])
-    high = np.log([1e3, 1e3, 1e-9, 1e-8])
+    names = ("rinf", "rx", "cx", "co", "rz", "lz", "cz")
+    low = np.log([0.1, 0.1, 1e-15, 1e-12, 1e-3, 1e-12, 1e-15])
+    high = np.log([1e3, 1e3, 1e-9, 1e-8, 1e3, 1e-5, 1e-8])
 
     def misfit(q):
         p = dict(zip(names, np.exp(q)))
         error = reflection(with_pad(output_impedance(p, s), s, pad)) - s22
         return np.r_[error.real, error.imag]
 
-    result = least_squares(misfit, np.log([12, 20, 1e-12, 40e-12]), bounds=(low, high))
-    p = dict(zip(names, np.exp(result.x)))
+    best = None
+    # starts with the tank tuned low, mid and high in the band, weak and strong
+    for f_tank in (0.4e9, 0.6e9, 0.9e9, 1.5e9):
+        for rz in (0.1, 1.0, 4.0):
+            lz = 1e-9
+            cz = 1 / ((2 * np.pi * f_tank) ** 2 * lz)
+            start = np.log([12, 20, 1e-12, 40e-12, rz, lz, cz])
+            result = least_squares(misfit, start, bounds=(low, high))
+            if best is None or result.cost < best.cost:
+                best = result
+    p = dict(zip(names, np.exp(best.x)))
     worst = float(np.max(np.abs(reflection(with_pad(output_impedance(p, s), s, pad)) - s22)))
     if worst > S22_MISFIT:
         raise FitError(f"output network misses S22 by {worst:.3f}, more than {S22_MISFIT}")

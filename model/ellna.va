@@ -8,7 +8,7 @@ module ellna_model(rfin, rfout, vss);
     electrical rfin, rfout, vss;
     electrical gate, fb, drain, stage_pole, noise_in;
     electrical cubic, high_pass, band_in, state_a, slope_a, out_a, state_b, slope_b, out_b;
-    electrical source_node, coupling;
+    electrical source_node, tank, tank_current, coupling;
 
     // input network
     parameter real cc = 30e-12 from (0:inf);
@@ -34,6 +34,10 @@ module ellna_model(rfin, rfout, vss);
     parameter real rx = 10 from (0:inf);
     parameter real cx = 1e-12 from (0:inf);
     parameter real co = 50e-12 from (0:inf);
+    // tank rz || lz || cz in series, the resonance of the follower's gate network seen at its output
+    parameter real rz = 1e-3 from (0:inf);
+    parameter real lz = 1e-9 from (0:inf);
+    parameter real cz = 1e-12 from (0:inf);
 
     // input-referred noise, V^2/Hz and A^2/Hz, the last rising as f^2 from its value at f0
     parameter real vn2 = 0 from [0:inf);
@@ -80,9 +84,14 @@ module ellna_model(rfin, rfout, vss);
         I(out_b, vss) <+ V(out_b, vss) - (1 - nb2 / db2) * V(state_b, vss) - (nb1 - nb2 * db1 / db2) * V(slope_b, vss)
             - nb2 / db2 * V(out_a, vss);
 
-        // Thevenin source a0 out_b behind rinf, rx || cx and the output coupling co
+        // Thevenin source a0 out_b behind rinf, rx || cx, the tank and the output coupling co
         I(source_node, vss) <+ (V(source_node, vss) - a0 * V(out_b, vss)) / rinf;
-        I(source_node, coupling) <+ V(source_node, coupling) / rx + cx * ddt(V(source_node, coupling));
+        I(source_node, tank) <+ V(source_node, tank) / rx + cx * ddt(V(source_node, tank));
+        // tank: rz and cz as branches, lz as a state node whose voltage is its current in amperes,
+        // lz d(i)/dt = V(tank, coupling)
+        I(tank, coupling) <+ V(tank, coupling) / rz + cz * ddt(V(tank, coupling));
+        I(tank_current, vss) <+ lz * ddt(V(tank_current, vss)) - V(tank, coupling);
+        I(tank, coupling) <+ V(tank_current, vss);
         I(coupling, rfout) <+ co * ddt(V(coupling, rfout));
     end
 endmodule

@@ -208,7 +208,7 @@ def test_forward_fit_refuses_a_poor_match(known):
     freq, s = read_sparams(band)
     p = vars(fit.parameters)
     inp = {name: p[name] for name in ("cc", "cg", "rg", "rf", "cf", "av", "fav")}
-    out = {name: p[name] for name in ("rinf", "rx", "cx", "co")}
+    out = {name: p[name] for name in ("rinf", "rx", "cx", "co", "rz", "lz", "cz")}
     # a notch that five poles cannot follow
     notched = s[:, 1, 0] * (1 - 0.5 * np.exp(-((freq - 1.5e9) / 40e6) ** 2))
     with pytest.raises(modelfit.FitError, match="misses S21"):
@@ -217,3 +217,31 @@ def test_forward_fit_refuses_a_poor_match(known):
 
 def test_ngspice_present():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+
+def test_output_fit_recovers_a_tank():
+    # the output network of the fit at tt_1v80_27, with its tank at 0.62 GHz
+    known = {"rinf": 15.4, "rx": 13.5, "cx": 1.49e-12, "co": 39.2e-12, "rz": 4.06, "lz": 0.954e-9, "cz": 68.0e-12}
+    freq = np.linspace(0.1e9, 5e9, 99)
+    s = 2j * np.pi * freq
+    s22 = modelfit.reflection(modelfit.with_pad(modelfit.output_impedance(known, s), s, modelfit.PAD_FARADS))
+    p, worst = modelfit.fit_output(freq, s22)
+    tank = 1 / (2 * np.pi * math.sqrt(p["lz"] * p["cz"]))
+    print(f"tank at {tank / 1e9:.3f} GHz, rz {p['rz']:.3f} ohm, misfit {worst:.2e}")
+    assert worst < 1e-3
+    assert tank == pytest.approx(1 / (2 * np.pi * math.sqrt(known["lz"] * known["cz"])), rel=0.02)
+    assert p["rz"] == pytest.approx(known["rz"], rel=0.05)
+    # at the tank, the real part of the output impedance holds rinf, rx's share and rz
+    at = np.array([2j * np.pi * tank])
+    assert modelfit.output_impedance(p, at)[0].real == pytest.approx(
+        modelfit.output_impedance(known, at)[0].real, rel=0.01)
+
+
+def test_output_fit_refuses_a_notch():
+    known = {"rinf": 15.4, "rx": 13.5, "cx": 1.49e-12, "co": 39.2e-12, "rz": 4.06, "lz": 0.954e-9, "cz": 68.0e-12}
+    freq = np.linspace(0.1e9, 5e9, 99)
+    s = 2j * np.pi * freq
+    s22 = modelfit.reflection(modelfit.with_pad(modelfit.output_impedance(known, s), s, modelfit.PAD_FARADS))
+    notched = s22 * (1 - 0.3 * np.exp(-((freq - 2e9) / 50e6) ** 2))
+    with pytest.raises(modelfit.FitError, match="misses S22"):
+        modelfit.fit_output(freq, notched)
