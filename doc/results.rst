@@ -247,24 +247,22 @@ five corners, outside CI.
 Crossings
 ---------
 
-``make crossings JOBS=3`` ran every bench once at each of the nine crossings of
-``runs/crossings.toml`` on commit 3a770ea, with ellna_lna1 extracted. The IB2 base leg
-had 12 units then; with 13 units each picked code is about one lower, and the code-8
-figures are those of code 9 then. It exits 1,
-because at every crossing at least one row is missed, if only a row that the
-specification sets at typical alone (idd, nf_typical). Its startup run at ff, low R,
-85 C and 1.62 V gave no figure: the supply ramp left the bias core at 23 uA with VNC
-starved. The starter was mended (Design failures, section Bias loop details), and the
-startup bench was rerun at all nine crossings on commit 7fa7fff with
-``signoff sim runs/crossings.toml startup --corner NAME``; that row below comes from
-those runs. The sense change does not move the started operating point, so the other
-rows were not rerun. Figures in bold miss a limit of the specification or of the
-project.
+``make crossings JOBS=2`` ran the trim, current, function, stability, startup, headroom
+and loopgain benches once at each of the nine crossings of ``runs/crossings.toml`` on
+commit 967051f's netlists (the regulated bleed, the low-threshold follower and the IB2
+base leg at 14 units), with ellna_lna1 from its extraction and no mismatch samples. Its
+tables are in ``build/crossings/tables.md``; the figures below are copied from them, and
+the three figures of the tester's code from the trim runs' logs, since rows with samples
+are left out of a run without them. It exits 1, because at every crossing a row is
+missed. Rows that the specification sets at typical alone (nf_typical, function_tt) are
+not shown, and the supply current is shown without its typical-only limit. Figures in
+bold miss a limit of the specification or of the project.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - ss_lowrc_1v62_85
      - ss_lowrc_1v62_m40
      - ss_highrc_1v98_m40
@@ -274,152 +272,249 @@ project.
      - ff_lowrc_1v62_85
      - fs_1v62_m40
      - sf_1v62_85
+   * - S21 at 1.5 GHz after trim (dB)
+     - 12.25 to 13.75
+     - 12.33
+     - 12.95
+     - 12.87
+     - 12.90
+     - 12.90
+     - 13.14
+     - 12.45
+     - 12.95
+     - 13.07
    * - Picked code
+     - 1 to 14
      - **15**
      - 13
-     - 4
+     - 3
      - 10
      - 4
      - 6
      - **15**
+     - 6
      - 7
-     - 7
-   * - S21 at 1.5 GHz, code 8 (dB)
-     - 9.10
-     - 11.89
-     - 14.22
+   * - S21 minimum, 0.4 to 2.5 GHz (dB)
+     - 11 or more
+     - 11.62
+     - 12.18
+     - 12.34
+     - 12.13
      - 12.49
-     - 14.38
-     - 13.71
-     - 11.10
-     - 13.37
-     - 13.22
-   * - S21 at 1.5 GHz after trim (dB)
-     - **10.18**
-     - 12.96
-     - 12.85
-     - 12.96
-     - 12.92
-     - 13.12
-     - 12.30
-     - 13.07
-     - 12.97
-   * - S21 minimum (dB)
-     - **9.97**
-     - 12.28
-     - 12.44
-     - 12.28
-     - 12.55
-     - 12.95
-     - 11.88
-     - 12.57
-     - 12.56
-   * - Flatness (dB)
-     - 0.15
-     - 0.81
-     - 0.31
-     - 0.83
-     - 0.28
-     - 0.09
-     - 0.46
-     - 0.53
-     - 0.38
-   * - S11 maximum (dB)
-     - -9.2
-     - -9.7
-     - -10.4
-     - -9.5
-     - -9.8
-     - -8.6
-     - -10.4
-     - -11.6
-     - -11.5
-   * - NF maximum (dB)
-     - **4.80**
-     - 3.29
-     - 3.20
-     - 3.31
-     - 3.26
-     - **4.52**
-     - 4.41
-     - 3.18
-     - 4.28
-   * - S22 maximum (dB)
-     - -9.6
-     - -9.8
-     - -11.5
-     - -10.0
-     - -9.9
-     - -11.4
-     - -9.9
-     - -10.2
-     - -11.3
-   * - S21 drift over supply (dB)
-     - 3.20
-     - 0.60
-     - 0.42
-     - 0.60
+     - 12.89
+     - 11.87
+     - 12.36
+     - 12.54
+   * - Flatness, half of peak to peak (dB)
+     - 1.5 or less
+     - 0.87
+     - 1.00
+     - 0.55
+     - 1.00
+     - 0.40
+     - 0.17
      - 0.69
-     - 0.98
-     - 1.25
-     - 0.60
-     - 0.86
-   * - Tone gain from power-up (dB)
-     - 10.16
-     - 12.92
+     - 0.69
+     - 0.59
+   * - S11 maximum (dB)
+     - -8 or less
+     - -10.54
+     - -9.67
+     - -12.75
+     - -9.45
+     - -10.87
+     - -8.73
+     - -11.16
+     - -11.60
+     - -12.23
+   * - S22 maximum, stretch (dB)
+     - -10 or less
+     - **-9.93**
+     - **-8.91**
+     - -10.04
+     - **-9.01**
+     - **-9.29**
+     - -10.62
+     - **-9.53**
+     - **-9.11**
+     - -10.62
+   * - NF maximum (dB)
+     - 4.5 or less
+     - 4.29
+     - 3.21
+     - 3.17
+     - 3.23
+     - 3.21
+     - **4.58**
+     - 4.38
+     - 3.11
+     - 4.30
+   * - S21 drift over 1.62 to 1.98 V, project (dB)
+     - 0.4 or less
+     - **0.86**
+     - **0.45**
+     - **0.45**
+     - **0.46**
+     - **0.92**
+     - **0.87**
+     - **0.77**
+     - **0.68**
+     - **0.58**
+   * - S21 at 1.5 GHz, code 8 (dB)
+     - none
+     - 11.43
+     - 12.08
+     - 14.42
+     - 12.54
+     - 14.19
+     - 13.65
+     - 11.43
+     - 13.48
+     - 13.28
+   * - Code picked on the tester at 27 C and 1.8 V
+     - none
+     - 14
+     - 14
+     - 3
+     - 14
+     - 5
+     - 5
+     - 14
+     - 5
+     - 5
+   * - S21 at 1.5 GHz at the tester's code, project (dB)
+     - 12.25 to 13.75
+     - **12.23**
+     - 13.10
      - 12.87
-     - 12.93
-     - 12.99
+     - 13.67
+     - 13.28
+     - 12.86
+     - 12.34
+     - 12.63
+     - 12.58
+   * - S21 minimum at the tester's code, project (dB)
+     - 11 or more
+     - 11.53
+     - 12.32
+     - 12.34
+     - 12.89
+     - 12.88
+     - 12.61
+     - 11.76
+     - 12.04
+     - 12.06
+   * - Tone gain from power-up (dB)
+     - 11 or more
+     - 12.28
+     - 12.92
+     - 13.03
+     - 12.92
+     - 12.96
      - 13.11
-     - 12.27
-     - 13.06
-     - 12.94
-   * - mu minimum
+     - 12.41
+     - 12.89
+     - 13.02
+   * - mu factor minimum
+     - 1 or more
+     - 1.015
+     - 1.013
+     - 1.023
+     - 1.013
+     - 1.021
+     - 1.024
      - 1.014
-     - 1.014
-     - 1.026
-     - 1.014
-     - 1.022
-     - 1.025
-     - 1.014
-     - 1.018
-     - 1.020
-   * - Bias settling (us), after the starter fix
-     - 4.42
-     - 4.68
-     - 8.06
-     - 4.55
-     - 8.17
-     - 7.74
-     - 4.58
-     - 5.99
-     - 6.49
+     - 1.017
+     - 1.019
+   * - Bias settling (us)
+     - 10 or less
+     - 4.10
+     - 4.69
+     - 8.29
+     - 4.49
+     - 7.69
+     - 6.38
+     - 3.95
+     - 6.37
+     - 5.77
    * - Least VDS - VDSAT (V)
-     - **-0.007**
+     - 0.1 or more
+     - 0.111
      - 0.115
-     - 0.159
+     - 0.150
      - 0.142
-     - 0.242
-     - 0.152
-     - 0.125
-     - 0.188
-     - 0.147
+     - 0.142
+     - 0.140
+     - 0.141
+     - 0.156
+     - 0.143
+   * - Bleed gate above VSS, project (V)
+     - 0.15 or more
+     - 0.373
+     - 0.325
+     - 0.419
+     - 0.325
+     - 0.657
+     - 0.732
+     - 0.602
+     - 0.538
+     - 0.495
+   * - Bleed pfet VSD - VDSAT, project (V)
+     - 0.1 or more
+     - 0.742
+     - 0.978
+     - 1.074
+     - 0.978
+     - 1.124
+     - 0.895
+     - 0.785
+     - 1.033
+     - 0.866
+   * - Bleed loop phase margin, project (deg)
+     - 45 or more
+     - 58.7
+     - 57.9
+     - 57.8
+     - 57.5
+     - 65.0
+     - 59.6
+     - 60.3
+     - 57.6
+     - 57.7
    * - Supply current, code 8 (mA)
-     - 29.7
-     - 23.4
-     - 16.6
-     - 24.5
+     - 23 at typical only
+     - 31.6
+     - 23.9
      - 16.4
-     - 20.0
-     - 28.8
-     - 18.9
-     - 23.6
+     - 24.6
+     - 15.7
+     - 20.7
+     - 30.4
+     - 19.1
+     - 24.4
+   * - Supply current, PD high (uA)
+     - 10 or less
+     - 1.52
+     - 1.02
+     - 1.36
+     - 1.10
+     - 1.40
+     - 2.04
+     - 1.66
+     - 1.14
+     - 1.77
 
-At ss, low R and C, 85 C and 1.62 V, M1 carries 40% more current than at typical and
-RL1 takes all of the excess, since the bleed follows VDD/R; M2 runs in triode, stage 1
-loses 4 dB and the trim cannot reach the window. At ff, high R, 85 C and 1.62 V the
-noise figure is 0.02 dB over its limit. Both are in the pending list. Over the corners
-and crossings the untrimmed S21 at code 8 spans 9.10 to 14.38 dB.
+
+The regulated bleed holds S2 at the replica node, so at ss, low R and C, 85 C and 1.62 V
+V(D1) is 0.73 V rather than 0.50 V, every device keeps 0.11 V over VDSAT, and the trim
+reaches 12.33 dB at 1.5 GHz where it reached 10.29 dB, but at code 15, one past the
+project's reach, and a part trimmed on the tester reads 12.23 dB there. At ff, low R
+and C, 85 C and 1.62 V the trim also needs code 15. At ff, high R and C, 85 C and
+1.62 V the noise figure is 4.58 dB against 4.5 dB. The supply drift misses its project
+row at every crossing, and S22 its stretch goal at six. The bleed loop keeps 57.5
+degrees of phase margin or more, the bleed gate 0.32 V or more above VSS and the bleed
+pfet 0.74 V or more over VDSAT. Over the crossings the untrimmed S21 at code 8 spans
+11.43 to 14.42 dB. The open rows are in the pending list.
 
 Trial of the ringing checks
 ---------------------------

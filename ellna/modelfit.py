@@ -20,10 +20,13 @@ W0 = 2 * math.pi * F0
 F_MID = 1.5e9
 BAND = (0.4e9, 2.5e9)
 
-# Orders of the forward path: one high-pass pole and two biquads
+# Orders of the forward path's rational fit: one high-pass pole and two biquads; a third
+# biquad joins in the polish on S21
 NUMERATOR_ORDER = 5
 DENOMINATOR_ORDER = 5
 ITERATIONS = 30
+# Q of the third biquad's start at the output network's tank
+TANK_Q = 2.0
 
 # Worst misfits that a fit may leave, in the band unless said otherwise
 S11_MISFIT = 0.03
@@ -58,6 +61,10 @@ class Parameters:
     nb2: float
     db1: float
     db2: float
+    nc1: float
+    nc2: float
+    dc1: float
+    dc2: float
     c3: float
     rinf: float
     rx: float
@@ -106,7 +113,8 @@ def forward(p, s):
     corner = s / (2 * math.pi * p["fhp"])
     return (p["a0"] * corner / (1 + corner)
             * biquad(p["na1"], p["na2"], p["da1"], p["da2"], x)
-            * biquad(p["nb1"], p["nb2"], p["db1"], p["db2"], x))
+            * biquad(p["nb1"], p["nb2"], p["db1"], p["db2"], x)
+            * biquad(p["nc1"], p["nc2"], p["dc1"], p["dc2"], x))
 
 
 def with_pad(z, s, pad):
@@ -289,13 +297,17 @@ def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
     nb = quadratic(zero_groups[1])
     fhp = -corner * F0
     a0 = numerator[1] * (-corner)
+    # a third biquad starts neutral at the output network's tank, for the resonance of the
+    # follower's gate network that the forward path shares with the output
+    x_tank = 1 / (2 * np.pi * math.sqrt(p["lz"] * p["cz"]) * F0)
+    dc = (1 / (TANK_Q * x_tank), 1 / x_tank ** 2)
     p.update(a0=float(a0), fhp=float(fhp), na1=na[0], na2=na[1], da1=da[0], da2=da[1],
-             nb1=nb[0], nb2=nb[1], db1=db[0], db2=db[1])
+             nb1=nb[0], nb2=nb[1], db1=db[0], db2=db[1], nc1=dc[0], nc2=dc[1], dc1=dc[0], dc2=dc[1])
     if fhp <= 0 or min(da[1], db[1]) <= 0 or min(da[0], db[0]) < 0:
         raise FitError("the forward path fit has an unstable pole")
 
     # polish the sections on S21 itself, with the poles held in the left half-plane
-    names = ("a0", "fhp", "na1", "na2", "da1", "da2", "nb1", "nb2", "db1", "db2")
+    names = ("a0", "fhp", "na1", "na2", "da1", "da2", "nb1", "nb2", "db1", "db2", "nc1", "nc2", "dc1", "dc2")
     gates = 2 * gate_transfer(p, s, pad) * output_transfer(p, s, pad)
 
     def misfit(values):
@@ -304,7 +316,7 @@ def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
         return np.r_[error.real, error.imag]
 
     start = np.array([p[name] for name in names])
-    low = np.array([-np.inf, 1e3, -np.inf, -np.inf, 0, 1e-12, -np.inf, -np.inf, 0, 1e-12])
+    low = np.array([-np.inf, 1e3, -np.inf, -np.inf, 0, 1e-12, -np.inf, -np.inf, 0, 1e-12, -np.inf, -np.inf, 0, 1e-12])
     high = np.full(len(names), np.inf)
     result = least_squares(misfit, np.clip(start, low, high), bounds=(low, high), x_scale=np.maximum(np.abs(start), 1e-3))
     p.update(zip(names, map(float, result.x)))
@@ -314,7 +326,8 @@ def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
     worst = float(np.max(np.abs(error[band_mask(freq)])))
     if worst > S21_MISFIT_DB:
         raise FitError(f"forward path misses S21 by {worst:.3f} dB in the band, more than {S21_MISFIT_DB}")
-    return {key: p[key] for key in ("f0", "a0", "fhp", "na1", "na2", "da1", "da2", "nb1", "nb2", "db1", "db2")}, worst
+    return {key: p[key] for key in ("f0", "a0", "fhp", "na1", "na2", "da1", "da2", "nb1", "nb2", "db1", "db2",
+                                    "nc1", "nc2", "dc1", "dc2")}, worst
 
 
 # noise and cubic

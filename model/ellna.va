@@ -7,7 +7,7 @@ module ellna_model(rfin, rfout, vss);
     inout rfin, rfout, vss;
     electrical rfin, rfout, vss;
     electrical gate, fb, drain, stage_pole, noise_in;
-    electrical cubic, high_pass, band_in, state_a, slope_a, out_a, state_b, slope_b, out_b;
+    electrical cubic, high_pass, band_in, state_a, slope_a, out_a, state_b, slope_b, out_b, state_c, slope_c, out_c;
     electrical source_node, tank, tank_current, coupling;
 
     // input network
@@ -27,6 +27,8 @@ module ellna_model(rfin, rfout, vss);
     parameter real da1 = 0 from [0:inf), da2 = 1 from (0:inf);
     parameter real nb1 = 0, nb2 = 0;
     parameter real db1 = 0 from [0:inf), db2 = 1 from (0:inf);
+    parameter real nc1 = 0, nc2 = 0;
+    parameter real dc1 = 0 from [0:inf), dc2 = 1 from (0:inf);
     parameter real c3 = 0;
 
     // output network
@@ -73,7 +75,7 @@ module ellna_model(rfin, rfout, vss);
         I(high_pass, vss) <+ V(high_pass, vss) - V(cubic, vss) + ddt(V(high_pass, vss)) / (2 * `M_PI * fhp);
         I(band_in, vss) <+ V(band_in, vss) - V(cubic, vss) + V(high_pass, vss);
 
-        // two biquads N(s)/D(s), N = 1 + n1 s + n2 s^2 and D = 1 + d1 s + d2 s^2, with state x and slope s x
+        // three biquads N(s)/D(s), N = 1 + n1 s + n2 s^2 and D = 1 + d1 s + d2 s^2, with state x and slope s x
         I(state_a, vss) <+ ddt(V(state_a, vss)) / w0 - V(slope_a, vss);
         I(slope_a, vss) <+ da2 * ddt(V(slope_a, vss)) / w0 + da1 * V(slope_a, vss) + V(state_a, vss) - V(band_in, vss);
         I(out_a, vss) <+ V(out_a, vss) - (1 - na2 / da2) * V(state_a, vss) - (na1 - na2 * da1 / da2) * V(slope_a, vss)
@@ -84,8 +86,13 @@ module ellna_model(rfin, rfout, vss);
         I(out_b, vss) <+ V(out_b, vss) - (1 - nb2 / db2) * V(state_b, vss) - (nb1 - nb2 * db1 / db2) * V(slope_b, vss)
             - nb2 / db2 * V(out_a, vss);
 
-        // Thevenin source a0 out_b behind rinf, rx || cx, the tank and the output coupling co
-        I(source_node, vss) <+ (V(source_node, vss) - a0 * V(out_b, vss)) / rinf;
+        I(state_c, vss) <+ ddt(V(state_c, vss)) / w0 - V(slope_c, vss);
+        I(slope_c, vss) <+ dc2 * ddt(V(slope_c, vss)) / w0 + dc1 * V(slope_c, vss) + V(state_c, vss) - V(out_b, vss);
+        I(out_c, vss) <+ V(out_c, vss) - (1 - nc2 / dc2) * V(state_c, vss) - (nc1 - nc2 * dc1 / dc2) * V(slope_c, vss)
+            - nc2 / dc2 * V(out_b, vss);
+
+        // Thevenin source a0 out_c behind rinf, rx || cx, the tank and the output coupling co
+        I(source_node, vss) <+ (V(source_node, vss) - a0 * V(out_c, vss)) / rinf;
         I(source_node, tank) <+ V(source_node, tank) / rx + cx * ddt(V(source_node, tank));
         // tank: rz and cz as branches, lz as a state node whose voltage is its current in amperes,
         // lz d(i)/dt = V(tank, coupling)
