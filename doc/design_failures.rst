@@ -406,6 +406,23 @@ own, each node's equation holds only its own ddt, and the drain of the input net
 is a voltage contribution. A test compiles the model and holds its S-parameters and
 noise to the fit's equations within 1e-4 and 0.02 dB.
 
+Model output network after the low-threshold follower
+-----------------------------------------------------
+
+With the low-threshold follower and the four-finger replica, the model bench
+(``signoff sim signoff/ellna.toml model``, run by ``make iip3`` on commit 967051f) failed
+at four of the five corners: the output network of rinf, rx || cx and co missed S22 by
+0.030 to 0.036, against 0.03, worst near 0.55 GHz at each corner, from every start tried.
+The follower's output shows the resonance near 0.62 GHz of its gate network (RL2 and
+the coil through Cc23, with Rg3). A tank rz || lz || cz in series with the output
+network brought the S22 misfit to 0.011 to 0.018, but the forward path, divided by the
+new output transfer, then missed S21 by 0.19 to 0.29 dB against 0.2 dB, since its two
+biquads could not follow the same resonance; a joint fit of both networks traded one
+misfit against the other. A third biquad in the forward path, started neutral at the
+tank's frequency and polished on S21, gives S21 misfits of 0.005 to 0.057 dB (Python
+fit of the same records). ``make iip3`` on commit c8f62ad then fitted all five corners,
+with the model's S21 within 0.009 dB of the transistors at 1.5 GHz.
+
 Compression against intermodulation
 -----------------------------------
 
