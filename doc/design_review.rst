@@ -231,7 +231,11 @@ is still missed, it is listed in the pending list.
        gate with a Tian probe from 1 kHz to 100 MHz, held to the project row
        ``loop_phase_margin`` (45 degrees), and the startup bench also starts with
        the bleed gate held at either rail.
-     - PM_LINE
+     - Loopgain bench with ellna_lna1 extracted: 56.7 to 74.3 degrees of phase margin at
+       the five corners (``signoff sim signoff/ellna.toml loopgain`` on commit 967051f),
+       and 57.5 to 65.0 degrees at the nine crossings (``make crossings`` on the same
+       netlists), crossing between 0.25 and 0.49 MHz at the corners. Met. Startups with
+       the bleed gate held at either rail run in the startup bench at every corner in CI.
    * - DR23 bleed range against its noise
      - A set point that tracks M1's current asks the bleed for most of it at ss, low
        R, 85 C and 1.62 V, where a large Rdeg saturates the loop.
@@ -241,9 +245,10 @@ is still missed, it is listed in the pending list.
        largest bleed (11.1 mA). Headroom bench prints the bleed gate and the bleed
        pfet's margin, held to ``bleed_gate`` and ``bleed_headroom`` at ss_1v62_85 and
        ff_1v98_85 at 1.62 V.
-     - Headroom bench on the schematic at ss, low R, 85 C and 1.62 V (op run): M1
-       keeps 0.157 V and M2 0.216 V over VDSAT, and the bleed gate 0.37 V above VSS at
-       the largest bleed (11.1 mA). Met. The noise of Rdeg is 2.3% of the output noise
+     - Headroom bench at ss, low R, 85 C and 1.62 V with ellna_lna1 extracted
+       (``make crossings`` on commit 967051f): every device keeps 0.111 V or more over
+       VDSAT, V(D1) is 0.73 V, and the bleed gate sits 0.37 V above VSS with the bleed
+       pfet 0.74 V over VDSAT. Met. The noise of Rdeg is 2.3% of the output noise
        at tt_1v80_27; NF reads 4.45 dB at ss_1v62_85 on the extracted stage (trim bench,
        8 samples), under the specification's 4.5 dB but over the review's 4.3 dB aim,
        which stays in the pending list.
