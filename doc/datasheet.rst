@@ -135,9 +135,11 @@ block). It takes the ports RFIN, RFOUT and VSS, and leaves the pads outside:
 
 - the input impedance of a coupling capacitor, a gate shunt and shunt feedback
   across a stage of finite gain with one pole
-- the forward path from the gate, a memoryless cubic term, a high-pass corner and two
-  biquads that give the band shape
-- a Thevenin output with its own resistance, a lead network and the output coupling
+- the forward path from the gate, a memoryless cubic term, a high-pass corner and three
+  biquads that give the band shape, the third for the resonance near 0.6 GHz of the
+  follower's gate network
+- a Thevenin output with its own resistance, a lead network, a tank for the same
+  resonance as the output sees it, and the output coupling
 - an input-referred noise voltage and noise current at the gate, the current with a
   white part and a part rising as the square of the frequency
 

@@ -10,7 +10,8 @@ from ellna.reader import MeasurementError
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 PARAMETER_ORDER = ("cc", "cg", "rg", "rf", "cf", "av", "fav", "f0", "a0", "fhp", "na1", "na2", "da1", "da2",
-                   "nb1", "nb2", "db1", "db2", "nc1", "nc2", "dc1", "dc2", "c3", "rinf", "rx", "cx", "co", "rz", "lz", "cz", "vn2", "in2", "in2s")
+                   "nb1", "nb2", "db1", "db2", "nc1", "nc2", "dc1", "dc2", "c3", "rinf", "rx", "cx", "co",
+                   "rz", "lz", "cz", "vn2", "in2", "in2s")
 
 
 def read_figures(folder):
