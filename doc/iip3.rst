@@ -1,7 +1,7 @@
 Third-order intercept
 =====================
 
-This record was written by ``python -m ellna.records iip3`` on commit 3bfe1c6. The model
+This record was written by ``python -m ellna.records iip3`` on commit c8f62ad. The model
 figures come from the Verilog-A model, two tones at 1.500 and 1.510 GHz of -35 dBm
 each, fitted at each corner to block runs on transistors at the code that the trim
 picked there (ellna_lna1 from its extraction, the other blocks from their schematics).
@@ -19,30 +19,30 @@ Command: ``signoff sim signoff/ellna.toml model``
      - OIP3, model (dBm)
      - IIP3, transistors (dBm)
    * - ff_1v98_85
-     - 10
-     - -10.48
-     - 2.36
-     - -10.49
+     - 13
+     - -11.28
+     - 1.58
+     - -11.29
    * - ff_1v98_m40
-     - 8
-     - -9.84
-     - 3.10
-     - -9.85
+     - 11
+     - -10.95
+     - 1.91
+     - -10.95
    * - ss_1v62_85
      - 4
-     - -11.76
-     - 1.18
-     - -11.74
+     - -12.34
+     - 0.65
+     - -12.32
    * - ss_1v62_m40
      - 5
-     - -11.88
-     - 1.16
-     - -11.82
+     - -10.76
+     - 2.19
+     - -10.70
    * - tt_1v80_27
-     - 4
-     - -10.61
-     - 2.18
-     - -10.60
+     - 5
+     - -11.69
+     - 1.17
+     - -11.70
 
 Transistors
 -----------
@@ -69,72 +69,72 @@ Commands: ``signoff sim runs/twotone.toml twotone --corner tt_1v80_27``, ``signo
    * - ss_1v62_m40
      - 5
      - -40
-     - 13.18
-     - -61.55
-     - -54.49
+     - 13.13
+     - -61.85
+     - -58.06
      - 
-     - -12.76
-     - 0.43
+     - -10.97
+     - 2.16
    * - ss_1v62_m40
      - 5
      - -35
-     - 13.15
-     - -49.49
-     - -46.37
-     - 2.62
-     - -11.82
-     - 1.33
+     - 13.09
+     - -49.90
+     - -48.62
+     - 2.88
+     - -10.70
+     - 2.39
    * - ss_1v62_m40
      - 5
      - -30
-     - 13.00
-     - -37.64
-     - -35.90
-     - 3.06
-     - -12.06
-     - 0.94
+     - 12.92
+     - -37.87
+     - -37.30
+     - 3.23
+     - -11.36
+     - 1.56
    * - ss_1v62_m40
      - 5
      - -25
-     - 12.23
-     - -24.60
-     - -24.01
-     - 3.22
-     - -13.01
-     - -0.77
+     - 12.04
+     - -24.28
+     - -24.20
+     - 3.44
+     - -12.91
+     - -0.87
    * - tt_1v80_27
-     - 4
+     - 5
      - -40
-     - 12.87
-     - -60.17
-     - -58.78
+     - 12.92
+     - -57.01
+     - -56.74
      - 
-     - -10.61
-     - 2.26
+     - -11.63
+     - 1.29
    * - tt_1v80_27
-     - 4
+     - 5
      - -35
-     - 12.82
-     - -49.27
-     - -48.80
-     - 2.99
-     - -10.60
-     - 2.21
+     - 12.85
+     - -46.72
+     - -46.60
+     - 3.01
+     - -11.70
+     - 1.14
    * - tt_1v80_27
-     - 4
+     - 5
      - -30
-     - 12.65
-     - -39.32
-     - -38.99
-     - 2.93
-     - -10.51
-     - 2.14
+     - 12.61
+     - -37.03
+     - -36.94
+     - 2.89
+     - -11.54
+     - 1.07
    * - tt_1v80_27
-     - 4
+     - 5
      - -25
-     - 12.09
-     - -28.80
-     - -28.64
-     - 2.96
-     - -10.68
-     - 1.41
+     - 11.87
+     - -26.89
+     - -26.86
+     - 2.87
+     - -11.58
+     - 0.30
