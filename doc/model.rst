@@ -2,7 +2,7 @@ Model fit at typical
 ====================
 
 This record was written by ``python -m ellna.records model`` from the run of ``make model``
-on commit 3bfe1c6, at tt_1v80_27. The block runs simulate ellna_lna1 from its extraction and the
+on commit c46831c, at tt_1v80_27. The block runs simulate ellna_lna1 from its extraction and the
 other blocks from their schematics. Figures named model come from the Verilog-A model,
 the others from the transistors.
 
@@ -15,53 +15,53 @@ Figures
    * - Figure
      - Value
    * - code
-     - 4
+     - 5
    * - s21_error_db
-     - 0.0019
+     - 0.0084
    * - iip3_dbm
-     - -10.6109
+     - -11.6876
    * - oip3_dbm
-     - 2.1768
+     - 1.1687
    * - model_s21_1g5_db
-     - 12.8791
+     - 12.9732
    * - transistor_s21_1g5_db
-     - 12.8772
+     - 12.9816
    * - model_s11_max_db
-     - -11.5400
+     - -11.5854
    * - transistor_s11_max_db
-     - -11.6740
+     - -11.7842
    * - model_s21_min_db
-     - 12.3463
+     - 12.3988
    * - transistor_s21_min_db
-     - 12.4030
+     - 12.4150
    * - model_nf_1g5_db
-     - 3.4607
+     - 3.4841
    * - transistor_nf_1g5_db
-     - 3.4331
+     - 3.4671
    * - transistor_iip3_dbm
-     - -10.6048
+     - -11.7024
    * - fit_s11_misfit
-     - 0.0157
+     - 0.0124
    * - fit_s22_misfit
-     - 0.0244
+     - 0.0155
    * - fit_s21_misfit_db
-     - 0.0567
+     - 0.0572
    * - fit_nf_misfit_db
-     - 0.2184
+     - 0.1614
    * - cubic_phase_deg
-     - 25.5930
+     - 15.7221
    * - rin_ohm
-     - 41.3721
+     - 41.6452
    * - a0
-     - 3.6222
+     - 6.6142
    * - c3_per_v2
-     - -185.3776
+     - -235.3372
    * - vn_nv_rthz
-     - 0.4123
+     - 0.4107
    * - in_pa_rthz
      - 0.0000
    * - in_rising_pa_rthz
-     - 5.0625
+     - 5.4133
 
 Parameters
 ----------
@@ -72,54 +72,68 @@ Parameters
    * - Parameter
      - Value (SI units)
    * - cc
-     - 4.29288e-11
+     - 4.7857e-11
    * - cg
-     - 1.14979e-12
+     - 1.13081e-12
    * - rg
-     - 384.499
+     - 570.424
    * - rf
-     - 3967.01
+     - 3804.91
    * - cf
-     - 3.92764e-13
+     - 3.84206e-13
    * - av
      - 100
    * - fav
-     - 3.12787e+09
+     - 3.06759e+09
    * - f0
      - 1e+09
    * - a0
-     - 3.6222
+     - 6.61419
    * - fhp
-     - 6.26002e+06
+     - 3.37293e+07
    * - na1
-     - 31.5204
+     - -0.0320999
    * - na2
-     - 5.39354
+     - 0.00107343
    * - da1
-     - 13.6891
+     - 0.656239
    * - da2
-     - 4.26772
+     - 0.105653
    * - nb1
-     - -0.177087
+     - 0.522878
    * - nb2
-     - 0.012644
+     - -0.0311067
    * - db1
-     - 0.0957099
+     - 0.0427888
    * - db2
-     - 0.0102829
+     - 0.0157092
+   * - nc1
+     - 6.31988
+   * - nc2
+     - 3.31149
+   * - dc1
+     - 5.10653
+   * - dc2
+     - 3.73846
    * - c3
-     - -185.378
+     - -235.337
    * - rinf
-     - 12.2421
+     - 15.4268
    * - rx
-     - 20.6693
+     - 13.4987
    * - cx
-     - 9.19899e-13
+     - 1.4877e-12
    * - co
-     - 4.04248e-11
+     - 3.91979e-11
+   * - rz
+     - 4.06158
+   * - lz
+     - 9.53984e-10
+   * - cz
+     - 6.80482e-11
    * - vn2
-     - 1.69952e-19
+     - 1.68651e-19
    * - in2
      - 0
    * - in2s
-     - 2.56291e-23
+     - 2.93036e-23
