@@ -296,7 +296,8 @@ mismatch, and 0 to 4 and 8 to 14 over the samples. S21 at 1.5 GHz after trim rea
 12.89 to 13.15 dB over the samples, and after the test trim 12.67 to 13.15 dB, with
 S21 minimum 12.24 dB or more. One sample, the fourth, reads 1.25 dB above the
 others at code 0 at both corners, and at ss_1v62_85 it still needs code 0
-(12.97 dB). The codes of one corner's samples spread over five to seven codes, and
+(12.97 dB). ``make datasheet`` on commit 3950972 finds the same sample at code 0 at
+ss_1v62_m40, and the samples at the five corners pick codes 0 to 14. The codes of one corner's samples spread over five to seven codes, and
 the two hot corners together over fifteen, while the trim steps fall from 0.36 dB at
 code 0 to 0.11 dB at code 15 at ff_1v98_85, since the stage-2 gain follows the square
 root of a current that the code raises in equal units. This was the third attempt at
