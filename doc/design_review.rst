@@ -34,8 +34,10 @@ is still missed, it is listed in the pending list.
      - Stage 2 at L=0.18 so the gain keeps rising with current, typical placed near
        code 4 to 5, core pair from the 0.15 um unit finger.
      - The trim bench prints the picked code, held from 1 to 14 by the project row
-       ``trim_reach`` with the 8 mismatch samples. Runs in CI. The samples pick
-       codes 3 to 13 over the five corners (``make datasheet`` on 3bfe1c6). Met.
+       ``trim_reach`` with the 8 mismatch samples. Runs in CI. The samples picked
+       codes 3 to 13 over the five corners on 3bfe1c6; with the regulated bleed they
+       pick 0 to 14 (``make datasheet`` on 3950972), one sample at code 0 at
+       ss_1v62_m40 and ss_1v62_85. Missed, in the pending list.
    * - DR3 buffer gain and gate bias
      - Body effect gives a 50 ohm follower -7.6 to -8.1 dB, and a PMOS-fed replica for
        G3 leaves the mirror no headroom at 1.62 V.
@@ -177,7 +179,9 @@ is still missed, it is listed in the pending list.
        forty instances. With M3 at m=40 the samples at ff_1v98_m40 picked codes 4 to
        15, and 7 to 12 with an instance a finger. The drawn M1 and M2 are extracted
        finger by finger.
-     - ``trim_reach`` in CI with 8 samples: codes 3 to 13 over the five corners. Met.
+     - ``trim_reach`` in CI with 8 samples: codes 3 to 13 over the five corners on
+       3bfe1c6, met then; 0 to 14 with the regulated bleed on 3950972, which is the
+       spread of the untrimmed gain rather than of one draw (DR2).
    * - DR17 trim range on a flat bias
      - Once the supply term of the bias is gone, the untrimmed S21 at code 8 spreads
        2.55 dB over the locked corners and 5.4 dB over the crossings.
@@ -185,7 +189,8 @@ is still missed, it is listed in the pending list.
      - Stage 2 at 40 fingers near moderate inversion for a steeper trim, base leg
        sized last at 13 units with M3 at 8 times IB2.
      - Trim bench: code 8 spreads 12.55 to 14.17 dB over the locked corners, and
-       adjacent codes lie at most 0.49 dB apart (``make datasheet`` on 3bfe1c6).
+       adjacent codes lie at most 0.49 dB apart (``make datasheet`` on 3bfe1c6);
+       12.19 to 14.16 dB with the regulated bleed (``make datasheet`` on 3950972).
        Over the corners and four crossings the spread is 5.6 dB, and the low-R
        crossings at 85 C and 1.62 V miss the window; in the pending list with three
        attempts.

@@ -1,168 +1,33 @@
 Results
 =======
 
-The corner figures here come from ``signoff run signoff/ellna.toml`` on commit 2a99370,
-with ellna_lna1 simulated from its extracted layout (Magic, capacitance only) and the
-other blocks from their schematics with estimated wire loads. signoff's tables call
-every row "met on the schematic" and name the netlist "schematic"; the run logs name
-the blocks that came from schematics, and ellna_lna1 is not among them. No figure here
-comes from the Verilog-A model, whose figures at every corner are in the datasheet and
-in the Third-order intercept record. The trim bench picks its code with
-the production procedure, so the figures after trim are at the code in the first row.
+Figures here come from ``signoff sim`` runs named in each section, with ellna_lna1
+simulated from its extracted layout (Magic, capacitance only) and the other blocks from
+their schematics with estimated wire loads. signoff's tables call every row "met on the
+schematic" and name the netlist "schematic"; the run logs name the blocks that came
+from schematics, and ellna_lna1 is not among them. No figure here comes from the
+Verilog-A model. The trim bench picks its code with the production procedure.
 
 Corners
 -------
 
-Figures in bold miss their limit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt_1v80_27
-     - ss_1v62_m40
-     - ss_1v62_85
-     - ff_1v98_m40
-     - ff_1v98_85
-   * - Picked code
-     - 1 to 14
-     - 4
-     - 5
-     - 4
-     - 8
-     - 10
-   * - S21 at 1.5 GHz, code 8 (dB)
-     - none
-     - 13.98
-     - 14.08
-     - 14.17
-     - 13.01
-     - 12.55
-   * - S21 at 1.5 GHz after trim (dB)
-     - 12.25 to 13.75
-     - 12.88
-     - 13.16
-     - 13.05
-     - 13.01
-     - 12.93
-   * - S21 minimum, 0.4 to 2.5 GHz (dB)
-     - 11 or more
-     - 12.40
-     - 12.76
-     - 12.76
-     - 12.41
-     - 12.43
-   * - Flatness, half of peak to peak (dB)
-     - 1.5 or less
-     - 0.50
-     - 0.33
-     - 0.18
-     - 0.74
-     - 0.58
-   * - S11 maximum (dB)
-     - -8 or less
-     - -11.7
-     - -11.0
-     - -9.9
-     - -9.8
-     - -10.7
-   * - S11 at 0.4 GHz (dB)
-     - none
-     - -11.7
-     - -13.2
-     - -14.1
-     - -9.8
-     - -10.7
-   * - S21 droop from 1.5 to 0.4 GHz (dB)
-     - none
-     - 0.47
-     - 0.40
-     - 0.29
-     - 0.61
-     - 0.51
-   * - S22 maximum (dB)
-     - -10 or less (stretch)
-     - -11.0
-     - -11.3
-     - -11.9
-     - **-8.6**
-     - -10.2
-   * - NF maximum (dB)
-     - 4.5 or less
-     - 3.72
-     - 3.16
-     - 4.41
-     - 3.40
-     - 4.27
-   * - NF at 1.5 GHz (dB)
-     - none
-     - 3.43
-     - 2.86
-     - 3.95
-     - 2.83
-     - 3.91
-   * - S21 drift over 1.62 to 1.98 V (dB)
-     - 0.4 or less (project)
-     - 0.39
-     - **0.51**
-     - **0.95**
-     - **0.79**
-     - **1.23**
-   * - Tone gain from power-up (dB)
-     - 11 or more
-     - 12.86
-     - 13.16
-     - 13.03
-     - 13.00
-     - 12.91
-   * - mu minimum, every code
-     - 1 or more
-     - 1.020
-     - 1.026
-     - 1.028
-     - 1.012
-     - 1.015
-   * - Bias settling (us)
-     - 10 or less
-     - 6.21
-     - 7.50
-     - 8.34
-     - 4.62
-     - 4.70
-   * - Least VDS - VDSAT (V)
-     - 0.1 or more (project)
-     - 0.197
-     - 0.133
-     - 0.140
-     - 0.237
-     - 0.161
-   * - Supply current, PD high (uA)
-     - 10 or less (project)
-     - 1.4
-     - 1.2
-     - 1.8
-     - 1.1
-     - 1.7
-
-The supply current at tt_1v80_27 and code 8 is 22.2 mA (limit 23 mA). At ff, 85 C and
-1.62 V the least VDS - VDSAT is 0.125 V, set by the cascode M2. S22 misses its stretch
-goal at ff_1v98_m40. The supply drift, a project row, is met only at typical; it is in
-the pending list with its attempts.
-
-With the 8 mismatch samples at each corner, S21 at 1.5 GHz after trim lies between
-12.87 and 13.18 dB, and the picked codes run from 3 to 13 (tt_1v80_27 3 to 7,
-ss_1v62_m40 3 to 7, ss_1v62_85 3 to 7, ff_1v98_m40 6 to 10, ff_1v98_85 9 to 13).
-
-The unit current of the bias is 81.85 uA at 1.62 V and 83.33 uA at 1.98 V at typical
-(1.8%), from 15 us transients of the whole amplifier at code 8:
-``signoff sim runs/diagnostics.toml bias_supply --corner tt_1v80_27``, outside CI.
+Every row at the five corners, with the 8 mismatch samples where a row has them, is in
+the datasheet, section Performance, from ``make datasheet`` on commit 3950972 (the
+regulated bleed, the low-threshold follower and the IB2 base leg at 14 units). The
+corner table that stood here came from commit 2a99370, before those changes, and was
+removed rather than kept beside newer figures. In that run the supply drift is met at
+typical only (0.34 dB, limit 0.4 dB), the trim's code to spare is missed by one sample
+at ss_1v62_m40 and ss_1v62_85 that picks code 0, S22 misses its stretch goal at
+three corners, and the noise figure at typical its stretch goal of 3.5 dB (3.78 dB);
+every other row is met. The supply current at tt_1v80_27 and code 8 is
+22.4 mA (limit 23 mA).
 
 Noise shares
 ------------
 
 Shares of the output noise power at 1.5 GHz, as printed by the trim bench at the
-picked code in the same run, on the extracted input stage.
+picked code in the trim runs of ``make datasheet`` on commit 3950972, on the extracted
+input stage.
 
 .. list-table::
    :header-rows: 1
@@ -171,29 +36,32 @@ picked code in the same run, on the extracted input stage.
      - tt_1v80_27 (%)
      - ss_1v62_85 (%)
    * - 50 ohm source at 290 K
-     - 45.4
-     - 40.3
+     - 45.0
+     - 40.0
    * - M1
-     - 22.8
-     - 28.0
+     - 23.2
+     - 27.7
    * - Rf
-     - 9.5
-     - 9.0
+     - 9.4
+     - 8.7
    * - RL1
      - 1.3
-     - 1.5
-   * - Bleed resistor
-     - 0.5
-     - 0.6
+     - 1.4
+   * - Bleed pfet and Rdeg
+     - 2.5
+     - 2.9
    * - rest of stage 1
      - 1.6
      - 1.8
    * - Stage 2 and coil
-     - 12.1
-     - 12.4
+     - 11.2
+     - 11.3
    * - Buffer
-     - 6.7
-     - 6.5
+     - 5.8
+     - 6.1
+   * - Bias and decoupling
+     - 0.1
+     - 0.0
 
 Stage gains
 -----------

@@ -26,29 +26,34 @@ The datasheet, `doc/datasheet.rst`, is the document to read first when you integ
 
 ## Results
 
-These figures come from `make datasheet` on commit 3bfe1c6, which runs every bench at every corner with `signoff sim`. Transistor figures simulate the input stage ellna_lna1 from its extracted layout and the other blocks from their schematics with estimated wire loads. The two rows marked model come from the Verilog-A model, fitted at each corner to block runs on transistors. The datasheet gives every row at every corner with the mismatch samples, and the Results document in `doc/` gives the crossings.
+These figures come from `make datasheet` on commit 3950972, which runs every bench at every corner with `signoff sim`, with the 8 mismatch samples where a row has them. Transistor figures simulate the input stage ellna_lna1 from its extracted layout and the other blocks from their schematics with estimated wire loads. The two rows marked model come from the Verilog-A model, fitted at each corner to block runs on transistors. The phase margin of the bleed loop comes from `signoff sim signoff/ellna.toml loopgain` on commit 967051f, whose netlists are the same. The datasheet gives every row at every corner, and the Results document in `doc/` gives the nine crossings from `make crossings`.
 
 | Figure | Limit | tt_1v80_27 | Worst corner |
 |---|---|---|---|
-| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.88 dB (code 4) | 13.16 dB, ss_1v62_m40 |
-| S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.40 dB | 12.40 dB, tt_1v80_27 |
-| Flatness, half of peak to peak | 1.5 dB or less | 0.50 dB | 0.74 dB, ff_1v98_m40 |
-| S11 maximum | -8 dB or less | -11.7 dB | -9.8 dB, ff_1v98_m40 |
-| Noise figure maximum | 4.5 dB or less | 3.72 dB | 4.41 dB, ss_1v62_85 |
-| Supply current, code 8 | 23 mA or less | 22.2 mA | |
-| S22 maximum (stretch) | -10 dB or less | -11.0 dB | -8.6 dB, ff_1v98_m40 (missed) |
-| Tone gain from power-up | 11 dB or more | 12.86 dB | 12.86 dB, tt_1v80_27 |
-| mu factor minimum | 1 or more | 1.020 | 1.012, ff_1v98_m40 |
-| Bias settling | 10 us or less | 6.2 us | 8.3 us, ss_1v62_85 |
-| S21 drift over 1.62 to 1.98 V (project) | 0.4 dB or less | 0.39 dB | 1.23 dB, ff_1v98_85 (missed) |
-| IIP3 at 1.5 GHz, two-tone (model) | -14 dBm or more | -10.61 dBm | -11.88 dBm, ss_1v62_m40 |
-| S21 at 1.5 GHz, model against transistors (model) | 0.5 dB or less | 0.002 dB | 0.009 dB, ss_1v62_85 |
+| S21 at 1.5 GHz after trim | 12.25 to 13.75 dB | 12.98 dB (code 5) | 13.13 dB, ss_1v62_85 |
+| S21 minimum, 0.4 to 2.5 GHz | 11 dB or more | 12.42 dB | 12.30 dB, ff_1v98_m40 |
+| Flatness, half of peak to peak | 1.5 dB or less | 0.66 dB | 0.85 dB, ff_1v98_m40 |
+| S11 maximum | -8 dB or less | -11.8 dB | -10.1 dB, ff_1v98_m40 |
+| Noise figure maximum | 4.5 dB or less | 3.78 dB | 4.45 dB, ss_1v62_85 |
+| Noise figure at typical (stretch) | 3.5 dB or less | 3.78 dB (missed) | |
+| Supply current, code 8 | 23 mA or less | 22.4 mA | |
+| S22 maximum (stretch) | -10 dB or less | -9.9 dB (missed) | -8.3 dB, ff_1v98_m40 (missed) |
+| Tone gain from power-up | 11 dB or more | 12.92 dB | 12.92 dB, tt_1v80_27 |
+| mu factor minimum | 1 or more | 1.018 | 1.012, ff_1v98_m40 |
+| Bias settling | 10 us or less | 5.8 us | 8.7 us, ss_1v62_m40 |
+| S21 drift over 1.62 to 1.98 V (project) | 0.4 dB or less | 0.34 dB | 0.75 dB, ff_1v98_85 (missed) |
+| S21 at 1.5 GHz after the test trim at 27 C and 1.8 V, 8 samples (project) | 12.25 to 13.75 dB | 12.98 dB | 13.61 dB, ff_1v98_m40 |
+| S21 minimum after the test trim, 8 samples (project) | 11 dB or more | 12.42 dB | 11.93 dB, ss_1v62_m40 |
+| Trim code with a code to spare, 8 samples (project) | 1 to 14 | 5 (samples 1 to 6) | 0, ss_1v62_m40 and ss_1v62_85 (missed) |
+| Bleed loop phase margin (project) | 45 degrees or more | 57.7 degrees | 56.7 degrees, ss_1v62_85 |
+| IIP3 at 1.5 GHz, two-tone (model) | -14 dBm or more | -11.69 dBm | -12.34 dBm, ss_1v62_85 |
+| S21 at 1.5 GHz, model against transistors (model) | 0.5 dB or less | 0.008 dB | 0.008 dB, tt_1v80_27 |
 
 ![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
 
 The plot is made by `make plots` from the typical run of `make sim`, with the input stage extracted.
 
-The supply drift, a project row, is met only at typical, and some crossings miss their rows (slow transistors with low resistors at 85 C and 1.62 V worst). Every open item is listed, with its reason, in `signoff/pending`.
+The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needs code 0, so the trim's code to spare is missed there; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure). Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Drawn input stage
 
@@ -113,7 +118,7 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 # end 16 readings
 ```
 
-The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 4, and the 8 mismatch samples at each corner pick codes 3 to 13. The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
+The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 5, and the 8 mismatch samples at the five corners pick codes 0 to 14 (`make datasheet` on commit 3950972). The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
 
 A part is trimmed once, on the tester at 27 C and 1.8 V, and then used over the whole range. The trim bench therefore repeats the code sweep on the same sample at 27 C and 1.8 V (`test_sweep.sp`, logged to `test_tester.log`), picks the test code with the same picker and reads the band at that code at the corner's own temperature and supply. The rows s21_1g5_test_trim and s21_min_test_trim judge that band. Three figures split the window at the test code:
 
