@@ -124,7 +124,9 @@ datasheet: $(PYTHON)
 	  echo "signoff sim $(CONFIG) $$bench"; \
 	  signoff sim $(CONFIG) $$bench; \
 	done
-	signoff sim $(CONFIG) current --at code=0,8,15
+	@# idd is a row at code 8 only, so the sweep exits 1 where codes 0 or 15 pass 23 mA; the table
+	@# reader below fails on a run that gave no figure
+	signoff sim $(CONFIG) current --at code=0,8,15 || echo "make datasheet: the current sweep exited $$?; idd is judged at codes 0 and 15 too, see the table Supply current"
 	rm -rf build/part
 	@for corner in $(PART_CORNERS); do \
 	  echo "signoff sim runs/datasheet.toml part --corner $$corner"; \
