@@ -164,8 +164,16 @@ reasons:
 
 - S21 drift over 1.62 to 1.98 V at a fixed code, a project row of 0.4 dB, is met at
   typical only.
-- Three of the nine crossings of the specification's ranges miss a row (slow
-  transistors with low resistors at 85 C and 1.62 V is the worst), and the untrimmed
+- One mismatch sample at ss_1v62_m40 and ss_1v62_85 needs code 0, so the trim keeps no
+  code to spare at the bottom there; S21 after trim is still inside the window.
+- Three of the nine crossings of the specification's ranges miss a row: slow and fast
+  transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors
+  with high resistors there read 4.58 dB of noise figure; a slow part with low
+  resistors trimmed at 27 C and 1.8 V reads 12.23 dB at 85 C and 1.62 V; the untrimmed
   spread over the corners and crossings is larger than the design review asks.
 - The RL1 drop at typical and the noise figure at ss_1v62_85 miss the design review's
   aims, while the specification's rows are met.
+- The trim picker does not yet bin a part that no code can trim, and the intercept is
+  not yet taken where the IM3 slope is 3 within 0.2 (design review DR27 and DR28).
+- Only the input stage is drawn; the macro with every block drawn and its LEF abstract
+  are not built yet.
