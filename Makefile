@@ -16,7 +16,7 @@ JOBS ?= 1
 MODEL_RUNS := build/signoff/ellna.sim.model/spec/model
 TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
 IIP3_CORNERS := tt_1v80_27 ss_1v62_m40
-DATASHEET_BENCHES := trim function stability startup headroom model
+DATASHEET_BENCHES := trim function stability startup headroom loopgain model
 PART_CORNERS := tt_1v80_27 ss_1v80_27 ff_1v80_27 ss_lowrc_1v80_27 ff_highrc_1v80_27 fs_1v80_27 sf_1v80_27
 
 .PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 datasheet clean

@@ -19,7 +19,7 @@ from ellna.reader import MeasurementError, read_wrdata  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_m40", "ff_1v98_85")
 PART_CORNERS = ("tt_1v80_27", "ss_1v80_27", "ff_1v80_27", "ss_lowrc_1v80_27", "ff_highrc_1v80_27", "fs_1v80_27", "sf_1v80_27")
-BENCHES = ("trim", "current", "function", "stability", "startup", "headroom", "model")
+BENCHES = ("trim", "current", "function", "stability", "startup", "headroom", "loopgain", "model")
 CODES = (0, 8, 15)
 WINDOW_DB = (12.25, 13.75)
 BAND_HZ = (0.4e9, 2.5e9)

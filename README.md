@@ -26,7 +26,7 @@ The datasheet, `doc/datasheet.rst`, is the document to read first when you integ
 
 ## Results
 
-These figures come from `make datasheet` on commit 3950972, which runs every bench at every corner with `signoff sim`, with the 8 mismatch samples where a row has them. Transistor figures simulate the input stage ellna_lna1 from its extracted layout and the other blocks from their schematics with estimated wire loads. The two rows marked model come from the Verilog-A model, fitted at each corner to block runs on transistors. The phase margin of the bleed loop comes from `signoff sim signoff/ellna.toml loopgain` on commit 967051f, whose netlists are the same. The datasheet gives every row at every corner, and the Results document in `doc/` gives the nine crossings from `make crossings`.
+These figures come from `make datasheet` on commit 3950972, which runs every bench at every corner with `signoff sim`, with the 8 mismatch samples where a row has them. That run stopped at its current sweep, where the code-8 row idd was judged at code 15 too; its last steps (the loopgain bench, the parts trimmed once and the tables) were run by hand with the target's commands on the same netlists, and the target now goes on past that sweep and runs the loopgain bench. Transistor figures simulate the input stage ellna_lna1 from its extracted layout and the other blocks from their schematics with estimated wire loads. The two rows marked model come from the Verilog-A model, fitted at each corner to block runs on transistors. The phase margin of the bleed loop comes from `signoff sim signoff/ellna.toml loopgain` on commit 967051f, whose netlists are the same. The datasheet gives every row at every corner, and the Results document in `doc/` gives the nine crossings from `make crossings`.
 
 | Figure | Limit | tt_1v80_27 | Worst corner |
 |---|---|---|---|
