@@ -51,7 +51,7 @@ These figures come from `make datasheet` on commit 3950972, which runs every ben
 
 ![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
 
-The plot is made by `make plots` from the typical run of `make sim`, with the input stage extracted.
+The plot is made by `make plots` from the typical run of `make sim` on commit 9d3a150, with the input stage extracted.
 
 The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needs code 0, so the trim's code to spare is missed there; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure). Every open item is listed, with its reason, in `signoff/pending`.
 
