@@ -326,8 +326,7 @@ def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
     worst = float(np.max(np.abs(error[band_mask(freq)])))
     if worst > S21_MISFIT_DB:
         raise FitError(f"forward path misses S21 by {worst:.3f} dB in the band, more than {S21_MISFIT_DB}")
-    return {key: p[key] for key in ("f0", "a0", "fhp", "na1", "na2", "da1", "da2", "nb1", "nb2", "db1", "db2",
-                                    "nc1", "nc2", "dc1", "dc2")}, worst
+    return {key: p[key] for key in ("f0",) + names}, worst
 
 
 # noise and cubic

@@ -15,8 +15,9 @@ from ellna.sparams import read_sparams
 # A fit of the typical corner, and one with the stage gain at its bound and low-frequency sections
 TYPICAL = dict(cc=9.66e-11, cg=1.13e-12, rg=384.0, rf=374.6, cf=2.81e-12, av=9.37, fav=3.10e9, f0=1e9,
                a0=2.945, fhp=17.25e6, na1=21.09, na2=-0.9603, da1=7.654, da2=2.087, nb1=-0.02753,
-               nb2=-0.000814, db1=0.0642, db2=0.01563, nc1=0.58, nc2=2.2, dc1=0.81, dc2=2.6, c3=-185.4, rinf=12.24, rx=20.67, cx=0.92e-12,
-               co=40.4e-12, rz=4.06, lz=0.954e-9, cz=68.0e-12, vn2=1.7e-19, in2=0.0, in2s=2.56e-23)
+               nb2=-0.000814, db1=0.0642, db2=0.01563, nc1=0.58, nc2=2.2, dc1=0.81, dc2=2.6, c3=-185.4,
+               rinf=12.24, rx=20.67, cx=0.92e-12, co=40.4e-12, rz=4.06, lz=0.954e-9, cz=68.0e-12,
+               vn2=1.7e-19, in2=0.0, in2s=2.56e-23)
 BOUNDED = dict(TYPICAL, av=100.0, rf=4542.6, cf=0.3468e-12, fhp=2.307e6, na1=38.63, na2=5.720, da1=12.92,
                da2=4.915, nb1=-0.1917, nb2=0.01476, db1=0.1436, db2=0.01231, vn2=1.7e-19, in2=1.23e-22,
                in2s=3.71e-23)

@@ -219,13 +219,19 @@ def test_ngspice_present():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
 
+# the output network of the fit at tt_1v80_27, with its tank at 0.62 GHz
+TANK_NETWORK = {"rinf": 15.4, "rx": 13.5, "cx": 1.49e-12, "co": 39.2e-12, "rz": 4.06, "lz": 0.954e-9, "cz": 68.0e-12}
+TANK_FREQ = np.linspace(0.1e9, 5e9, 99)
+
+
+def tank_s22():
+    s = 2j * np.pi * TANK_FREQ
+    return modelfit.reflection(modelfit.with_pad(modelfit.output_impedance(TANK_NETWORK, s), s, modelfit.PAD_FARADS))
+
+
 def test_output_fit_recovers_a_tank():
-    # the output network of the fit at tt_1v80_27, with its tank at 0.62 GHz
-    known = {"rinf": 15.4, "rx": 13.5, "cx": 1.49e-12, "co": 39.2e-12, "rz": 4.06, "lz": 0.954e-9, "cz": 68.0e-12}
-    freq = np.linspace(0.1e9, 5e9, 99)
-    s = 2j * np.pi * freq
-    s22 = modelfit.reflection(modelfit.with_pad(modelfit.output_impedance(known, s), s, modelfit.PAD_FARADS))
-    p, worst = modelfit.fit_output(freq, s22)
+    known = TANK_NETWORK
+    p, worst = modelfit.fit_output(TANK_FREQ, tank_s22())
     tank = 1 / (2 * np.pi * math.sqrt(p["lz"] * p["cz"]))
     print(f"tank at {tank / 1e9:.3f} GHz, rz {p['rz']:.3f} ohm, misfit {worst:.2e}")
     assert worst < 1e-3
@@ -238,10 +244,6 @@ def test_output_fit_recovers_a_tank():
 
 
 def test_output_fit_refuses_a_notch():
-    known = {"rinf": 15.4, "rx": 13.5, "cx": 1.49e-12, "co": 39.2e-12, "rz": 4.06, "lz": 0.954e-9, "cz": 68.0e-12}
-    freq = np.linspace(0.1e9, 5e9, 99)
-    s = 2j * np.pi * freq
-    s22 = modelfit.reflection(modelfit.with_pad(modelfit.output_impedance(known, s), s, modelfit.PAD_FARADS))
-    notched = s22 * (1 - 0.3 * np.exp(-((freq - 2e9) / 50e6) ** 2))
+    notched = tank_s22() * (1 - 0.3 * np.exp(-((TANK_FREQ - 2e9) / 50e6) ** 2))
     with pytest.raises(modelfit.FitError, match="misses S22"):
-        modelfit.fit_output(freq, notched)
+        modelfit.fit_output(TANK_FREQ, notched)
