@@ -253,8 +253,8 @@ is still missed, it is listed in the pending list.
      - Headroom bench at ss, low R, 85 C and 1.62 V with ellna_lna1 extracted
        (``make crossings`` on commit 967051f): every device keeps 0.111 V or more over
        VDSAT, V(D1) is 0.73 V, and the bleed gate sits 0.37 V above VSS with the bleed
-       pfet 0.74 V over VDSAT. Met. The noise of Rdeg is 2.3% of the output noise
-       at tt_1v80_27; NF reads 4.45 dB at ss_1v62_85 on the extracted stage (trim bench,
+       pfet 0.74 V over VDSAT. Met. The bleed pfet and Rdeg carry 2.5% of the output
+       noise at tt_1v80_27 (``make datasheet`` on 3950972); NF reads 4.45 dB at ss_1v62_85 on the extracted stage (trim bench,
        8 samples), under the specification's 4.5 dB but over the review's 4.3 dB aim,
        which stays in the pending list.
    * - DR24 test-trim window against the drift budgets
@@ -276,9 +276,10 @@ is still missed, it is listed in the pending list.
      - The planted fault is a shield well under Cf tapped to D1, which LVS does not
        compare and the loop cannot correct, caught by ``stage_gain_2g5`` on the
        extracted stage.
-     - ``signoff run signoff/ellna_lna1.toml``: SIGNOFF PASS, with the planted well
-       caught by ``stage_gain_2g5`` at 14.07 dB at ss_1v62_85 (also at ff_1v98_85,
-       14.42 dB, and ss_1v62_m40, 14.45 dB). Met.
+     - ``signoff run signoff/ellna_lna1.toml``: SIGNOFF PASS with its planted fault
+       caught, in CI on the final netlists. The planted well was caught by
+       ``stage_gain_2g5`` at 14.07 dB at ss_1v62_85 (also at ff_1v98_85, 14.42 dB, and
+       ss_1v62_m40, 14.45 dB) in the run on commit 056ec47, the drawing in use. Met.
    * - DR26 binding rows without the wiring between blocks
      - Once every block is drawn, the straps between blocks are in no netlist.
      - Band rows on an incomplete netlist
