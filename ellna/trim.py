@@ -10,22 +10,34 @@ from ellna.reader import MeasurementError
 
 CODES = range(16)
 TARGET_DB = 13.0
+# the window of the specification's row for S21 at 1.5 GHz after trim
+WINDOW_DB = 0.75
 
 # Readings are logged with a few decimals, so two readings the same printed
 # distance from the target can differ by rounding. Treat them as a tie.
 TIE_DB = 1e-9
 
-HEADER = "# code s21_1g5_db"
+READING = "s21_1g5_db"
 DECIMALS = 4
+
+# No S21 of this amplifier lies outside this range, so a log that holds such a reading is garbled.
+PHYSICAL_DB = (-60.0, 40.0)
+# Codes 0 to 15 span 3.5 dB or more at every corner and crossing. A sweep that moves less
+# than 1 dB over all 16 codes comes from a trim that does not act, such as a stuck switch.
+STUCK_SPAN_DB = 1.0
+
 CODE = re.compile(r"[0-9]+")
-READING = re.compile(r"-?[0-9]+\.[0-9]+")
+NUMBER = re.compile(r"-?[0-9]+\.[0-9]+")
+HEADER = re.compile(r"#\s*code\s+([^\s,]+)\s*(?:,.*)?")
+# quantity, frequency (1g5 is 1.5 GHz) and unit, as in s21_1g5_db
+READING_NAME = re.compile(r"([a-z][a-z0-9]*)_([0-9]+)g([0-9]*)_([a-z]+)")
 CLOSING = re.compile(r"# end ([0-9]+) readings")
 OPENS_CLOSING = re.compile(r"#\s*end\b")
 
 
-def write_log(path, readings):
+def write_log(path, readings, reading=READING):
     """Write readings {code: dB} as a tester log, ending in its count."""
-    lines = [HEADER]
+    lines = [f"# code {reading}"]
     for code in sorted(readings):
         value = float(readings[code])
         if code not in CODES:
@@ -38,13 +50,41 @@ def write_log(path, readings):
     return Path(path)
 
 
-def parse_log(path):
-    """Readings {code: S21 at 1.5 GHz in dB} from a tester log.
+def describe(reading):
+    """Quantity, frequency in GHz and unit of a reading name such as s21_1g5_db."""
+    match = READING_NAME.fullmatch(reading)
+    if not match:
+        return None
+    quantity, whole, fraction, unit = match.groups()
+    return quantity, float(f"{whole}.{fraction or 0}"), unit
 
-    The log is plain ASCII. A reading line is a code of 0 to 15 in decimal
-    digits, one space and a reading such as -1.25 or 13.3100, and the log
-    ends with '# end N readings'. Other lines are comments starting with '#'
-    or empty.
+
+def check_header(line, where, reading):
+    """Refuse a header that names another quantity, frequency or unit than the reading expected."""
+    match = HEADER.fullmatch(line)
+    if not match:
+        raise MeasurementError(f"{where}: first line {line!r} is not the header '# code {reading}'")
+    found = describe(match.group(1))
+    if found is None:
+        raise MeasurementError(f"{where}: header names {match.group(1)!r}, not a reading such as {reading}")
+    quantity, ghz, unit = found
+    wanted_quantity, wanted_ghz, wanted_unit = describe(reading)
+    if quantity != wanted_quantity:
+        raise MeasurementError(f"{where}: header names {quantity}, the tester reads {wanted_quantity}")
+    if ghz != wanted_ghz:
+        raise MeasurementError(f"{where}: header names {ghz:g} GHz, the tester reads at {wanted_ghz:g} GHz")
+    if unit != wanted_unit:
+        raise MeasurementError(f"{where}: header names unit {unit}, the tester reads {wanted_unit}")
+
+
+def parse_log(path, reading=READING):
+    """Readings {code: dB} from a tester log.
+
+    The log is plain ASCII. Its first line is the header '# code NAME', where
+    NAME gives the quantity, frequency and unit (s21_1g5_db). A reading line
+    is a code of 0 to 15 in decimal digits, one space and a reading such as
+    -1.25 or 13.3100, and the log ends with '# end N readings'. Other lines
+    are comments starting with '#' or empty. Lines end in LF or CR LF.
     """
     path = Path(path)
     try:
@@ -61,8 +101,13 @@ def parse_log(path):
             f"{path}:{line}: byte 0x{data[error.start]:02x} is not ASCII, "
             "a tester log holds plain ASCII only") from None
 
+    lines = [line[:-1] if line.endswith("\r") else line for line in text.split("\n")]
+    if not any(lines):
+        raise MeasurementError(f"{path}: log has no readings")
+    check_header(lines[0], f"{path}:1", reading)
+
     readings, where_read, closing = {}, {}, None
-    for number, line in enumerate(text.split("\n"), start=1):
+    for number, line in enumerate(lines[1:], start=2):
         where = f"{path}:{number}"
         if closing is not None and line:
             raise MeasurementError(f"{where}: text after the closing line")
@@ -89,14 +134,20 @@ def parse_log(path):
         code = int(code_text)
         if code not in CODES:
             raise MeasurementError(f"{where}: code {code} is outside 0..15")
-        if not READING.fullmatch(reading_text):
+        if not NUMBER.fullmatch(reading_text):
             raise MeasurementError(
                 f"{where}: reading {reading_text!r} is not a number written as "
                 "digits, a point and digits")
+        value = float(reading_text)
+        low, high = PHYSICAL_DB
+        if not low <= value <= high:
+            raise MeasurementError(
+                f"{where}: reading {reading_text} dB is outside {low:g} to {high:g} dB, "
+                "no reading of this amplifier")
         if code in readings:
             raise MeasurementError(
                 f"{where}: code {code} is repeated (first at line {where_read[code]})")
-        readings[code] = float(reading_text)
+        readings[code] = value
         where_read[code] = number
 
     # check the count and the codes
@@ -114,6 +165,7 @@ def parse_log(path):
         raise MeasurementError(
             f"{path}: missing code(s) {', '.join(map(str, missing))}")
     check_monotonic(readings, path)
+    check_span(readings, path)
     return readings
 
 
@@ -137,6 +189,15 @@ def check_monotonic(readings, name="sweep"):
         f"{readings[codes[turn + 1]]:.{DECIMALS}f} dB)")
 
 
+def check_span(readings, name="sweep"):
+    """Refuse a sweep whose span over the codes is far below the design's, a trim that does not act."""
+    span = max(readings.values()) - min(readings.values())
+    if span < STUCK_SPAN_DB:
+        raise MeasurementError(
+            f"{name}: sweep spans {span:.4f} dB over codes {min(readings)} to {max(readings)}, "
+            f"less than {STUCK_SPAN_DB:g} dB, so the trim does not act")
+
+
 def pick(readings, target=TARGET_DB):
     """Code whose reading is nearest the target, the lower code on a tie."""
     if not readings:
@@ -149,21 +210,32 @@ def pick(readings, target=TARGET_DB):
     return best[0]
 
 
+def trim_code(readings, target=TARGET_DB, window=WINDOW_DB):
+    """Picked code of a part, which is binned out when even that code reads outside the window."""
+    code = pick(readings, target)
+    if abs(readings[code] - target) > window:
+        raise MeasurementError(
+            f"part binned out: no code reads {target - window:.2f} to {target + window:.2f} dB, "
+            f"the nearest is code {code} at {readings[code]:.{DECIMALS}f} dB")
+    return code
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ellna.trim",
-        description="Pick the trim code whose S21 at 1.5 GHz is nearest 13 dB.")
+        description="Pick the trim code whose S21 at 1.5 GHz is nearest 13 dB, "
+                    "and bin out a part whose nearest reading lies outside 12.25 to 13.75 dB.")
     parser.add_argument("log", help="tester log with one 'CODE S21_DB' line per code")
     args = parser.parse_args(argv)
 
     try:
         readings = parse_log(args.log)
+        code = trim_code(readings)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    code = pick(readings)
     print(f"code = {code}")
-    print(f"s21_1g5_db = {readings[code]:.4f}")
+    print(f"{READING} = {readings[code]:.4f}")
     return 0
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from conftest import CASES, parse_figures, run_cli
 from ellna.reader import MeasurementError
-from ellna.trim import check_monotonic, parse_log, pick, write_log
+from ellna.trim import check_monotonic, check_span, parse_log, pick, trim_code, write_log
 
 RISING = [10.12, 10.61, 10.95, 11.48, 11.83, 12.21, 12.64, 12.90,
           13.31, 13.58, 13.97, 14.42, 14.71, 15.05, 15.52, 15.80]
@@ -37,6 +37,17 @@ GARBLED = [
     ("cut_last_number.log", "cut short"),
     ("wrong_count.log", "counts 15 readings"),
     ("after_closing.log", "after the closing line"),
+    ("no_header.log", "is not the header"),
+    ("header_s11.log", "header names s11, the tester reads s21"),
+    ("header_2g5.log", "header names 2.5 GHz, the tester reads at 1.5 GHz"),
+    ("header_linear.log", "header names unit lin, the tester reads db"),
+    ("reading_huge.log", "1000000.0 dB is outside -60 to 40 dB"),
+    ("stuck_trim.log", "spans 0.0015 dB .* the trim does not act"),
+]
+
+BINNED = [
+    ("binned_low.log", 15, "the nearest is code 15 at 10.4900 dB"),
+    ("binned_high.log", 15, "the nearest is code 15 at 14.0200 dB"),
 ]
 
 
@@ -51,6 +62,58 @@ def test_falling_log():
     readings = parse_log(CASES / "trim_falling.log")
     assert readings == {code: RISING[15 - code] for code in range(16)}
     assert pick(readings) == 8
+
+
+@pytest.mark.parametrize("name, code", [("crlf_rising.log", 7), ("crlf_falling.log", 8)])
+def test_crlf_log_reads_as_lf(name, code):
+    readings = parse_log(CASES / name)
+    print(f"{name}: code {trim_code(readings)}")
+    assert sorted(readings.values()) == RISING
+    assert trim_code(readings) == code
+    result = run_cli("ellna.trim", CASES / name)
+    assert result.returncode == 0
+    assert parse_figures(result.stdout)["code"] == code
+
+
+@pytest.mark.parametrize("name, nearest, message", BINNED)
+def test_part_out_of_window_is_binned(name, nearest, message):
+    readings = parse_log(CASES / name)
+    assert pick(readings) == nearest
+    with pytest.raises(MeasurementError, match=message):
+        trim_code(readings)
+    result = run_cli("ellna.trim", CASES / name)
+    assert result.returncode != 0
+    assert "code =" not in result.stdout
+    assert result.stderr.startswith("error: part binned out")
+    assert len(result.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("edge, inside", [(12.25, True), (12.2499, False), (13.75, True), (13.7501, False)])
+def test_window_edges(edge, inside):
+    # every other code lies further from 13 dB, in a rising and in a falling sweep
+    away = -0.3 if edge < 13 else 0.3
+    rising = {code: edge + away * (15 - code) for code in range(16)} if away < 0 else \
+        {code: edge + away * code for code in range(16)}
+    falling = {code: rising[15 - code] for code in range(16)}
+    for readings in (rising, falling):
+        code = pick(readings)
+        print(f"edge {edge}: nearest code {code} at {readings[code]:.4f} dB")
+        assert readings[code] == edge
+        if inside:
+            assert trim_code(readings) == code
+        else:
+            with pytest.raises(MeasurementError, match="binned out"):
+                trim_code(readings)
+
+
+def test_span_check_in_both_orders():
+    stuck = {code: 13.0 + 0.05 * code for code in range(16)}
+    with pytest.raises(MeasurementError, match="does not act"):
+        check_span(stuck)
+    with pytest.raises(MeasurementError, match="does not act"):
+        check_span({code: stuck[15 - code] for code in range(16)})
+    check_span(dict(enumerate(RISING)))
+    check_span({code: RISING[15 - code] for code in range(16)})
 
 
 def test_pick_follows_values():
@@ -126,4 +189,5 @@ def test_cli_bad_log(name):
     assert result.returncode != 0
     assert "code =" not in result.stdout
     assert result.stderr.startswith("error: ")
+    assert len(result.stderr.splitlines()) == 1
     assert "Traceback" not in result.stderr
