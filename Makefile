@@ -7,6 +7,8 @@ TYPICAL := tt_1v80_27
 # Python with the klayout module, for the drawing
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/ellna_lna1.gds
+# the drawing follows its script, so every target that simulates the amplifier draws it first
+GDS_SOURCES := layout/ellna_lna1.py
 
 CROSSINGS := ss_lowrc_1v62_85 ss_lowrc_1v62_m40 ss_highrc_1v98_m40 ss_lowrc_1v98_m40 \
   ff_highrc_1v98_m40 ff_highrc_1v62_85 ff_lowrc_1v62_85 fs_1v62_m40 sf_1v62_85
@@ -19,6 +21,9 @@ IIP3_CORNERS := tt_1v80_27 ss_1v62_m40
 DATASHEET_BENCHES := trim function stability startup headroom loopgain model
 PART_CORNERS := tt_1v80_27 ss_1v80_27 ff_1v80_27 ss_lowrc_1v80_27 ff_highrc_1v80_27 fs_1v80_27 sf_1v80_27
 
+# a drawing cut short by an error is removed, so the next make draws it again
+.DELETE_ON_ERROR:
+
 .PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 datasheet clean
 
 all: sim
@@ -28,14 +33,21 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $(PYTHON)
 
+# Draw the input stage from its size table
+$(GDS): $(GDS_SOURCES)
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/ellna_lna1.py $@
+
+gds: $(GDS)
+
 # Run the whole amplifier at typical: trim, S-parameters, noise and supply current
-sim: $(PYTHON)
+sim: $(PYTHON) $(GDS)
 	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0
 	signoff sim $(CONFIG) current --corner $(TYPICAL)
 	@cat build/signoff/ellna.sim.trim/spec/table.md build/signoff/ellna.sim.current/spec/table.md
 
 # Repeat at every corner, with the mismatch samples of the rows
-corners: $(PYTHON)
+corners: $(PYTHON) $(GDS)
 	signoff sim $(CONFIG) trim
 	signoff sim $(CONFIG) current
 
@@ -44,12 +56,12 @@ plots: sim
 	$(PYTHON) -m ellna.plots build/signoff/ellna.sim.trim/spec/trim/$(TYPICAL) doc/ellna_$(TYPICAL).png --title "Ellna at $(TYPICAL) after trim, input stage extracted"
 
 # Production trim at one corner
-trim: $(PYTHON)
+trim: $(PYTHON) $(GDS)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 # Run every bench at every crossing, then tabulate what each run judged.
 # Each bench keeps one run folder, so benches run side by side and crossings one after another.
-crossings: $(PYTHON)
+crossings: $(PYTHON) $(GDS)
 	@test $(JOBS) -ge 1 -a $(JOBS) -le 4 || { echo "make crossings: JOBS must be 1 to 4"; exit 1; }
 	rm -rf build/crossings
 	@status=0; \
@@ -61,21 +73,17 @@ crossings: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Draw the input stage from its size table
-gds:
-	$(LAYOUT_PYTHON) layout/ellna_lna1.py $(GDS)
-
 # Sign off the drawn stage, then rerun the amplifier with its extraction
-layout: gds
+layout: $(PYTHON) $(GDS)
 	signoff run signoff/ellna_lna1.toml
 	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0
 	@cat build/signoff/ellna.sim.trim/spec/table.md
 
 # Picture of the drawn stage for the documents
-layout-plot: gds
+layout-plot: $(GDS)
 	GDS=$(GDS) PNG=doc/ellna_lna1_layout.png klayout -zz -r layout/snapshot.py
 
-check: test gds
+check: test $(GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -83,7 +91,7 @@ check: test gds
 	done
 
 # Fit the model at typical, print its figures and record them
-model: $(PYTHON) gds
+model: $(PYTHON) $(GDS)
 	git describe --always --dirty > build/model.commit
 	signoff sim $(CONFIG) model --corner $(TYPICAL)
 	$(PYTHON) -m ellna.records --commit $$(cat build/model.commit) model $(MODEL_RUNS)/$(TYPICAL) \
@@ -92,7 +100,7 @@ model: $(PYTHON) gds
 	@sed -n '/^Parameters/,$$p' doc/model.rst
 
 # Two-tone on the model at every corner, then the longer transistor runs, recorded in doc/
-iip3: $(PYTHON) gds
+iip3: $(PYTHON) $(GDS)
 	rm -rf build/iip3
 	mkdir -p build/iip3
 	git describe --always --dirty > build/iip3/commit
@@ -116,7 +124,7 @@ iip3: $(PYTHON) gds
 
 # Run every bench at every corner, then write the datasheet's tables and plots into doc/.
 # The two-tone plot reads the runs of make iip3, which must come first.
-datasheet: $(PYTHON)
+datasheet: $(PYTHON) $(GDS)
 	@test -d build/iip3/transistors || { echo "make datasheet: run make iip3 first"; exit 1; }
 	git describe --always --dirty > build/datasheet.commit
 	$(LAYOUT_PYTHON) layout/ellna_lna1.py $(GDS) | tee build/gds/size.txt

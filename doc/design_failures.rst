@@ -473,3 +473,24 @@ stage redrawn and checked with ``signoff run signoff/ellna_lna1.toml``).
    none of the rows and spends the noise margin.
 
 The crossings, the untrimmed spread and the RL1 drop stay in the pending list.
+
+Operating points held to the default tolerance
+----------------------------------------------
+
+Each operating point of the tester was Newton's method run from the end of a 20 us
+transient. Newton's method stops once a step is under reltol of the node voltage, and
+with ngspice's default of 1e-3 it accepted the transient's end, about 1 mV from the DC
+solution on D1, as converged. S21 at 1.5 GHz then depended on how far the transient had
+come: at ss_1v62_m40, code 5 and 1.98 V it read 13.785 dB from a 20 us start, 13.659 dB
+from a 200 us start, and 13.687 dB from the nodesets below; with reltol at 1e-7 all
+three read 13.6865 dB (ngspice on the trim bench's netlist of that corner, input stage
+extracted, commit 912b55d with the tester of the next commit). Figures of the trim bench
+before that commit carry this error, up to about 0.1 dB.
+
+The tester now starts the bias once at each supply and temperature by the same 20 us
+transient, keeps the started node voltages as nodesets, and solves every code there with
+reltol at 1e-6, refusing a solution whose VP or VNC lies more than 3% from the started
+one. The nodes that the code switches (the trim switches and their inverters) get no
+nodeset: nodesets on them at the wrong rail made Newton's method fall back to gmin
+stepping at ss_1v62_m40. A code sweep steps the trim pins' sources without a reset. The
+trim bench at ss_1v62_m40 went from about 190 s to 53 s of one core.

@@ -116,9 +116,10 @@ def power_sweep(run, osdi, card):
 
 def run_model(run):
     # block runs on transistors at the picked code
-    code, readings = tester.pick_code(run)
-    band = tester.band(run, code)
-    block_noise = tester.noise_figure(run, code)
+    state = tester.start(run)
+    code, readings = tester.pick_code(run, state)
+    band = tester.band(run, code, state)
+    block_noise = tester.noise_figure(run, code, state)
     block = tester.two_tone(run, code, BLOCK_DBM)
 
     # fit, build and write the card

@@ -1,4 +1,4 @@
-"""ngspice wrdata reader"""
+"""ngspice output readers"""
 
 import math
 from pathlib import Path
@@ -116,6 +116,56 @@ def read_wrdata(path):
         else:
             vectors[name] = table[:, columns[0]].copy()
     return WrData(path, scale_name, scale, vectors)
+
+
+def read_operating_point(path):
+    """Node voltages and branch currents of an operating point that 'write' saved as an ascii raw file.
+
+    Voltages come back under their node names (xdut.d1), currents as i(NAME).
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasurementError(f"{path}: no Variables and Values sections, not an ascii raw file")
+
+    # header
+    start, values_at = lines.index("Variables:"), lines.index("Values:")
+    header = dict(line.partition(":")[::2] for line in lines[:start])
+    header = {key.strip(): value.strip() for key, value in header.items()}
+    if header.get("Plotname") != "Operating Point":
+        raise MeasurementError(f"{path}: plot is {header.get('Plotname')!r}, not an operating point")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: header gives no count of variables and points") from None
+    if points != 1:
+        raise MeasurementError(f"{path}: {points} points, an operating point has one")
+
+    # names, then one value each after the point's index
+    names = []
+    for number, line in enumerate(lines[start + 1:values_at], start=start + 2):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise MeasurementError(f"{path}:{number}: variable line {line!r} is not 'INDEX NAME TYPE'")
+        names.append(fields[1].lower())
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(names) != count or len(tokens) != count + 1 or tokens[0] != "0":
+        raise MeasurementError(
+            f"{path}: header counts {count} variables, the file names {len(names)} and holds "
+            f"{max(len(tokens) - 1, 0)} values")
+    result = {}
+    for name, token in zip(names, tokens[1:]):
+        try:
+            value = float(token)
+        except ValueError:
+            raise MeasurementError(f"{path}: value {token!r} of {name} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: value of {name} is not finite")
+        result[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    return result
 
 
 def check_waveform(t, v, name="waveform", least=3):

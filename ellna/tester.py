@@ -5,10 +5,11 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ellna import iip3, loopgain, noise, sparams, trim
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import MeasurementError, read_operating_point, read_wrdata
 from ellna.sinefit import tone_gain
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,9 +25,23 @@ SUPPLIES = (1.62, 1.80, 1.98)
 TEST_TEMP = 27
 TEST_VDD = 1.80
 # The bias is a self-biased loop with a starter. Newton's method from zero can land on a second,
-# unstarted solution (seen at ff, -40 C and 1.62 V with 8 uA in the 1x branch), so every
-# operating point comes from a 20 us transient from power-up instead, as the chip starts.
+# unstarted solution (seen at ff, -40 C and 1.62 V with 8 uA in the 1x branch). Each supply and
+# temperature is therefore started once by a 20 us transient from power-up, as the chip starts,
+# and every operating point there is solved by Newton's method from the started node voltages.
 STARTED_OP = "optran 0 0 0 100n 20u 0"
+# The mirror and cascode gates of the bias. A solution whose gates lie more than 3% from the
+# started ones has left the started state, whatever the code.
+BIAS_NODES = ("xdut.xbias.vp", "xdut.xbias.vnc")
+BIAS_TOLERANCE = 0.03
+# a node that moves further than this between two codes is switched by the code
+SWUNG_VOLTS = 0.1
+# Newton's method stops once a step is under reltol of the node voltage, so from a start 1 mV
+# off a 1.1 V node the default 1e-3 accepts it: S21 then depended on the start by up to 0.1 dB
+# (Design failures, section Operating points held to the default tolerance). 1e-6 holds every
+# node to about 1 uV, the default vntol.
+OP_RELTOL = 1e-6
+# the fixture's source of each trim pin, by bit, each at VDD times its bit of the code
+TRIM_SOURCES = ((3, "vtrim3"), (2, "vtrim2"), (1, "vtrim1"), (0, "vtrim0"))
 TONE_DBM = -35.0
 TONE_START = 10e-6
 TONE_PERIODS = 90
@@ -58,13 +73,15 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in names}
 
 
-def write_deck(run, name, title, body):
+def write_deck(run, name, title, body, state=None):
     path = Path(run["dir"]) / f"{name}.sp"
+    nodesets = [f'.include "{state.nodesets}"'] if state else []
     path.write_text("\n".join([
         title,
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
+        *nodesets,
         body.replace(".control\n", ".control\nset wr_singlescale\nset wr_vecnames\n", 1),
         ".end",
         "",
@@ -72,8 +89,8 @@ def write_deck(run, name, title, body):
     return path
 
 
-def simulate(run, name, title, body):
-    return run_deck(run, write_deck(run, name, title, body), name)
+def simulate(run, name, title, body, state=None):
+    return run_deck(run, write_deck(run, name, title, body, state), name)
 
 
 def run_deck(run, deck, name):
@@ -116,37 +133,132 @@ Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
 
 
-def s21_at_each(param, values, tag, after_reset=""):
-    """Control lines that set param to each value, start the bias, and echo 'supply AMPS' and 'TAG VALUE S21_DB' at 1.5 GHz.
+@dataclass(frozen=True)
+class Started:
+    """A bias started at one supply and temperature: its nodesets and its settled gates."""
 
-    after_reset is a control line run after each reset, since a reset restores the deck's options.
+    vdd: float
+    temp: float
+    nodesets: Path
+    gates: dict
+
+
+def condition_label(vdd, temp):
+    """Name of a supply and temperature in file names, m40c_1v62 for -40 C and 1.62 V."""
+    degrees = f"m{abs(temp):g}" if temp < 0 else f"{temp:g}"
+    return f"{degrees}c_{vdd:.2f}".replace(".", "v")
+
+
+def corner_condition(run):
+    return float(run["vdd"]), float(run["temp"])
+
+
+def settle(run, conditions, name="settle"):
+    """Start the bias once at each (vdd, temp), as the chip powers up, and keep its node voltages.
+
+    Every node of the amplifier becomes a nodeset at mid code, from which the later decks solve
+    their operating points at that condition. Returns {condition: Started}.
     """
-    return f"""foreach value {' '.join(values)}
-  alterparam {param}=$value
-  reset
-  {after_reset}
-  {STARTED_OP}
-  op
-  let supply = -i(Vsup)
-  echo "supply $&supply"
-  sp lin 1 {TONE_HZ:g} {TONE_HZ:g}
-  let reading = db(s_2_1)
-  echo "{tag} $value $&reading"
-end"""
+    conditions = list(dict.fromkeys(conditions))
+    # The first condition is started at the complement of mid code too, so that every trim bit
+    # is seen in both states.
+    runs = [(condition, MID_CODE) for condition in conditions] + [(conditions[0], len(CODES) - 1 - MID_CODE)]
+    control = []
+    for (vdd, temp), code in runs:
+        control += [f"alterparam vdd={vdd:.2f}", f"alterparam code={code}", "reset", f"option temp={temp:g}",
+                    STARTED_OP, "op", "let supply = -i(Vsup)", 'echo "supply $&supply"',
+                    f"write {name}_{condition_label(vdd, temp)}_code{code}.raw"]
+    body = PORTS + "\n.control\nset filetype=ascii\n" + "\n".join(control) + "\n.endc"
+    output = simulate(run, name, "Ellna bias started at each supply and temperature", body)
+    check_alive(supply_currents(output, len(runs)), "start-up")
+
+    folder = Path(run["dir"])
+    points = {(condition, code): read_operating_point(folder / f"{name}_{condition_label(*condition)}_code{code}.raw")
+              for condition, code in runs}
+    for (condition, code), voltages in points.items():
+        missing = [node for node in BIAS_NODES if node not in voltages]
+        if missing:
+            raise TesterError(f"start-up at {condition_label(*condition)}, code {code}: "
+                              f"no node {', '.join(missing)} in the operating point")
+
+    # Nodes that the code swings (the trim switches and their inverters) get no nodeset, since
+    # a nodeset on the wrong rail stalls Newton's method (seen at ss, -40 C and 1.62 V).
+    mid, other = points[runs[0]], points[runs[-1]]
+    nodes = sorted(node for node in mid if node.startswith("xdut.") and "#" not in node
+                   and node in other and abs(mid[node] - other[node]) <= SWUNG_VOLTS)
+    started = {}
+    for condition in conditions:
+        voltages = points[(condition, MID_CODE)]
+        nodesets = folder / f"nodesets_{condition_label(*condition)}.spice"
+        nodesets.write_text("".join(f".nodeset v({node})={voltages[node]:.9g}\n" for node in nodes))
+        started[condition] = Started(*condition, nodesets, {node: voltages[node] for node in BIAS_NODES})
+    return started
 
 
-def sweep_codes(run, name="sweep", tester_log="tester.log", setup="", after_reset=""):
-    """Read S21 at 1.5 GHz at every code in one session, as the tester does.
+def start(run):
+    """The bias started at the corner's own supply and temperature."""
+    return settle(run, [corner_condition(run)])[corner_condition(run)]
 
-    setup is run once before the sweep and after_reset after each reset, to sweep at other conditions.
+
+def solve(state, code, step=False):
+    """Control lines that solve the operating point at a code from the deck's nodesets.
+
+    The first point of a deck sets the supply, code and temperature and resets the circuit; a
+    step moves only the trim pins' sources of the fixture to the next code, which keeps the
+    circuit and saves the reset. The lines echo 'supply AMPS' and 'bias VOLTS...' for check_started.
     """
-    body = PORTS + f"""
-.control
-{setup}
-{s21_at_each("code", [str(code) for code in CODES], "reading", after_reset)}
-.endc"""
-    output = simulate(run, name, "Ellna tester code sweep", body)
-    check_alive(supply_currents(output, len(CODES)), "code sweep")
+    if step:
+        setup = [f"alter {source} dc={state.vdd * (code >> bit & 1):.4g}" for bit, source in TRIM_SOURCES]
+    else:
+        setup = [f"alterparam vdd={state.vdd:.2f}", f"alterparam code={code}", "reset",
+                 f"option temp={state.temp:g}", f"option reltol={OP_RELTOL:g}"]
+    gates = " ".join(f"$&v({node})" for node in BIAS_NODES)
+    return "\n".join([*setup, "op", "let supply = -i(Vsup)", 'echo "supply $&supply"', f'echo "bias {gates}"'])
+
+
+def check_started(output, state, expected, what):
+    """Refuse a solution whose bias gates left the started state."""
+    check_alive(supply_currents(output, expected), what)
+    found = re.findall(r"^bias (.*)$", output, re.M)
+    if len(found) != expected:
+        raise TesterError(f"{what}: expected {expected} bias readings, found {len(found)}")
+    for line in found:
+        fields = line.split()
+        if len(fields) != len(BIAS_NODES):
+            raise TesterError(f"{what}: bias reading {line!r} is not {len(BIAS_NODES)} voltages")
+        for node, text in zip(BIAS_NODES, fields):
+            volts, started = float(text), state.gates[node]
+            if not abs(volts - started) <= BIAS_TOLERANCE * abs(started):
+                raise TesterError(
+                    f"{what}: V({node}) is {volts:.4f} V against {started:.4f} V when started, "
+                    "so the bias has left its started state")
+
+
+def s21_points(state, points, tag):
+    """Control lines that echo 'TAG LABEL S21_DB' at 1.5 GHz for each (label, code) at the state's condition."""
+    lines = []
+    for index, (label, code) in enumerate(points):
+        lines += [solve(state, code, step=index > 0), f"sp lin 1 {TONE_HZ:g} {TONE_HZ:g}", "let reading = db(s_2_1)",
+                  f'echo "{tag} {label} $&reading"']
+    return "\n".join(lines)
+
+
+def read_s21(run, state, points, tag, name, title):
+    """S21 at 1.5 GHz in dB at each (label, code), {label: dB}, all from the started state."""
+    body = PORTS + f"\n.control\n{s21_points(state, points, tag)}\n.endc"
+    output = simulate(run, name, title, body, state)
+    check_started(output, state, len(points), title)
+    found = re.findall(rf"^{tag} (\S+) (\S+)$", output, re.M)
+    readings = {label: float(value) for label, value in found}
+    wanted = [str(label) for label, _ in points]
+    if len(found) != len(points) or sorted(readings) != sorted(wanted):
+        raise TesterError(f"{title}: expected {len(points)} readings, found {len(found)}")
+    return readings, output
+
+
+def sweep_codes(run, state, name="sweep", tester_log="tester.log"):
+    """Read S21 at 1.5 GHz at every code in one session, as the tester does."""
+    _, output = read_s21(run, state, [(code, code) for code in CODES], "reading", name, "code sweep")
     return log_readings(output, Path(run["dir"]) / tester_log)
 
 
@@ -163,65 +275,55 @@ def log_readings(output, path):
     return trim.parse_log(path)
 
 
-def pick_code(run, **sweep):
-    readings = sweep_codes(run, **sweep)
-    code = trim.pick(readings)
+def pick_code(run, state, **sweep):
+    """Sweep the codes and pick one; a part that no code trims is binned out with a MeasurementError."""
+    readings = sweep_codes(run, state, **sweep)
+    code = trim.trim_code(readings)
     log(f"tester: {run['corner']}: picked code {code} at {readings[code]:.3f} dB")
     return code, readings
 
 
-def band(run, code, name="band"):
+def band(run, code, state, name="band"):
     body = PORTS + f"""
-.param code={code}
 .control
-{STARTED_OP}
-op
-let supply = -i(Vsup)
-echo "supply $&supply"
+{solve(state, code)}
 sp lin 99 0.1e9 5e9
 wrdata {name}.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc"""
-    output = simulate(run, name, "Ellna band at the picked code", body)
-    check_alive(supply_currents(output, 1), "band")
+    output = simulate(run, name, "Ellna band at the picked code", body, state)
+    check_started(output, state, 1, "band")
     return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / f"{name}.dat"))
 
 
-def supply_drift(run, code, reference):
+def supply_drift(run, code, reference, started):
     """Largest move of S21 at 1.5 GHz over the supply range at a fixed code."""
-    body = PORTS + f"""
-.param code={code}
-.control
-{s21_at_each("vdd", [f"{volts:.2f}" for volts in SUPPLIES], "drift")}
-.endc"""
-    output = simulate(run, "drift", "Ellna S21 against supply at the picked code", body)
-    check_alive(supply_currents(output, len(SUPPLIES)), "supply drift")
-    readings = {float(volts): float(value) for volts, value in re.findall(r"^drift (\S+) (\S+)$", output, re.M)}
-    if sorted(readings) != list(SUPPLIES):
-        raise TesterError(f"expected S21 at {SUPPLIES} V, found {sorted(readings)}")
+    temp = float(run["temp"])
+    readings = {}
+    for volts in SUPPLIES:
+        state = started[(volts, temp)]
+        found, _ = read_s21(run, state, [(f"{volts:.2f}", code)], "drift",
+                            f"drift_{condition_label(volts, temp)}", "supply drift")
+        readings[volts] = found[f"{volts:.2f}"]
     figures = {f"s21_1g5_{volts:.2f}_db".replace(".", "v"): value for volts, value in readings.items()}
     figures["supply_drift_db"] = max(abs(value - reference) for value in readings.values())
     return figures
 
 
-def noise_figure(run, code):
+def noise_figure(run, code, state):
     source_offset = source_dtemp(run)
     body = f"""Vsup vsup 0 {{vdd}}
 Vpd pdsrc 0 0
 Vsource source 0 dc 0 ac 1
 Rsource source rfin 50 dtemp={source_offset:g}
 Rload rfout 0 50 noisy=0
-.param code={code}
 .control
-{STARTED_OP}
-op
-let supply = -i(Vsup)
-echo "supply $&supply"
+{solve(state, code)}
 noise v(rfout) Vsource lin 43 0.4e9 2.5e9 1
 setplot noise1
 wrdata noise.dat all
 .endc"""
-    output = simulate(run, "noise", "Ellna noise at the picked code", body)
-    check_alive(supply_currents(output, 1), "noise")
+    output = simulate(run, "noise", "Ellna noise at the picked code", body, state)
+    check_started(output, state, 1, "noise")
     data = read_wrdata(Path(run["dir"]) / "noise.dat")
     figures = noise.band_figures(data.scale, data.vector("inoise_spectrum"))
     groups = noise.stage1_groups(run["netlist"])
@@ -309,7 +411,7 @@ def level_figures(result, pin_dbm):
 
 
 def run_two_tone(run):
-    code, _ = pick_code(run)
+    code, _ = pick_code(run, start(run))
     figures = {"code": code}
     for pin_dbm in TWO_TONE_DBM:
         result = two_tone(run, code, pin_dbm)
@@ -322,47 +424,36 @@ def run_two_tone(run):
 
 def run_trimmed_part(run):
     """S21 at 1.5 GHz of a part trimmed at the corner, then read over temperature and supply."""
-    code, readings = pick_code(run)
-    body = PORTS + f"""
-.param code={code}
-.control
-foreach degrees {' '.join(str(degrees) for degrees in PART_TEMPS)}
-{s21_at_each("vdd", [f"{volts:.2f}" for volts in SUPPLIES], "part $degrees", "option temp=$degrees")}
-end
-.endc"""
-    output = simulate(run, "part", "Ellna trimmed part over temperature and supply", body)
-    check_alive(supply_currents(output, len(PART_TEMPS) * len(SUPPLIES)), "trimmed part")
-    found = re.findall(r"^part (\S+) (\S+) (\S+)$", output, re.M)
-    readings_part = {(int(float(degrees)), round(float(volts), 2)): float(value) for degrees, volts, value in found}
-    wanted = {(degrees, volts) for degrees in PART_TEMPS for volts in SUPPLIES}
-    if set(readings_part) != wanted or len(found) != len(wanted):
-        raise TesterError(f"expected S21 at {len(wanted)} temperatures and supplies, found {len(found)}")
+    conditions = [corner_condition(run)] + [(volts, degrees) for degrees in PART_TEMPS for volts in SUPPLIES]
+    started = settle(run, conditions)
+    code, readings = pick_code(run, started[corner_condition(run)])
     figures = {"code": code, "s21_1g5_db": readings[code]}
-    for (degrees, volts), value in sorted(readings_part.items()):
-        label = f"m{abs(degrees)}" if degrees < 0 else f"{degrees}"
-        figures[f"s21_{label}c_{volts:.2f}".replace(".", "v") + "_db"] = value
-    values = list(readings_part.values())
+    values = []
+    for degrees in PART_TEMPS:
+        for volts in SUPPLIES:
+            label = condition_label(volts, degrees)
+            found, _ = read_s21(run, started[(volts, degrees)], [(label, code)], "part", f"part_{label}",
+                                "trimmed part")
+            figures[f"s21_{label}_db"] = found[label]
+            values.append(found[label])
     figures["spread_db"] = max(values) - min(values)
     return figures
 
 
-def condition_moves(run, code):
+def move_conditions(run):
+    """Conditions of the two moves: 27 C at the corner's supply, and the corner's temperature at 1.8 V."""
+    vdd, temp = corner_condition(run)
+    return (vdd, float(TEST_TEMP)), (TEST_VDD, temp)
+
+
+def condition_moves(run, code, started):
     """S21 at 1.5 GHz at a fixed code at 27 C and the corner's supply, then at the corner's temperature and 1.8 V."""
-    body = PORTS + f"""
-.param code={code}
-.control
-{s21_at_each("vdd", [f"{float(run['vdd']):.2f}"], "supply_move", f"option temp={TEST_TEMP}")}
-{s21_at_each("vdd", [f"{TEST_VDD:.2f}"], "temp_move", f"option temp={float(run['temp']):g}")}
-.endc"""
-    output = simulate(run, "moves", "Ellna S21 at the test code against supply and temperature", body)
-    check_alive(supply_currents(output, 2), "supply and temperature moves")
-    found = {}
-    for tag in ("supply_move", "temp_move"):
-        values = re.findall(rf"^{tag} \S+ (\S+)$", output, re.M)
-        if len(values) != 1:
-            raise TesterError(f"expected one {tag} reading, found {len(values)}")
-        found[tag] = float(values[0])
-    return found["supply_move"], found["temp_move"]
+    found = []
+    for tag, condition in zip(("supply_move", "temp_move"), move_conditions(run)):
+        readings, _ = read_s21(run, started[condition], [("code", code)], tag,
+                               f"{tag}_{condition_label(*condition)}", f"{tag.replace('_', ' ')} at the test code")
+        found.append(readings["code"])
+    return tuple(found)
 
 
 def tester_trim_figures(code, readings, band_at_corner, supply_reading, temp_reading):
@@ -384,24 +475,29 @@ def tester_trim_figures(code, readings, band_at_corner, supply_reading, temp_rea
     }
 
 
-def trim_on_tester(run):
+def trim_on_tester(run, started):
     """Pick the code at 27 C and 1.8 V on the same sample, then read the band at the corner at that code."""
-    code, readings = pick_code(run, name="test_sweep", tester_log="test_tester.log",
-                               setup=f"alterparam vdd={TEST_VDD:.2f}", after_reset=f"option temp={TEST_TEMP}")
-    at_corner = band(run, code, name="test_band")
-    supply_reading, temp_reading = condition_moves(run, code)
+    code, readings = pick_code(run, started[(TEST_VDD, float(TEST_TEMP))], name="test_sweep",
+                               tester_log="test_tester.log")
+    at_corner = band(run, code, started[corner_condition(run)], name="test_band")
+    supply_reading, temp_reading = condition_moves(run, code, started)
     log(f"tester: {run['corner']}: test code {code} reads {supply_reading:.3f} dB at 27 C and the corner's supply, "
         f"{temp_reading:.3f} dB at the corner's temperature and 1.8 V")
     return tester_trim_figures(code, readings, at_corner, supply_reading, temp_reading)
 
 
 def run_trim(run):
-    code, readings = pick_code(run)
+    vdd, temp = corner_condition(run)
+    conditions = [(vdd, temp), *[(volts, temp) for volts in SUPPLIES], (TEST_VDD, float(TEST_TEMP)),
+                  *move_conditions(run)]
+    started = settle(run, conditions)
+    state = started[(vdd, temp)]
+    code, readings = pick_code(run, state)
     figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
-    figures |= band(run, code)
-    figures |= supply_drift(run, code, readings[code])
-    figures |= noise_figure(run, code)
-    figures |= trim_on_tester(run)
+    figures |= band(run, code, state)
+    figures |= supply_drift(run, code, readings[code], started)
+    figures |= noise_figure(run, code, state)
+    figures |= trim_on_tester(run, started)
     return figures
 
 
@@ -446,7 +542,7 @@ echo "supply $&supply"
 
 
 def run_function(run):
-    code, _ = pick_code(run)
+    code, _ = pick_code(run, start(run))
     gain = power_up_tone(run, code)
     return {"code": code} if gain is None else {"code": code, "gain_db": gain}
 

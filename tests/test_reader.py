@@ -1,10 +1,10 @@
-"""wrdata reader tests"""
+"""ngspice output reader tests"""
 
 import numpy as np
 import pytest
 
 from conftest import CASES, write_wrdata
-from ellna.reader import MeasurementError, read_wrdata
+from ellna.reader import MeasurementError, read_operating_point, read_wrdata
 
 
 def test_real_and_complex_columns(tmp_path):
@@ -66,3 +66,45 @@ def test_not_finite_raises(tmp_path):
 
 def test_measurement_error_is_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+def test_operating_point_of_a_divider(ngspice):
+    voltages = read_operating_point(ngspice(CASES / "divider_op.sp", "divider_op.raw"))
+    print(voltages)
+    assert voltages == {"in": pytest.approx(3.0), "x1.mid": pytest.approx(2.0), "i(v1)": pytest.approx(-1e-3)}
+
+
+OP_RAW = """Title: divider
+Plotname: Operating Point
+Flags: real
+No. Variables: 2
+No. Points: 1
+Variables:
+\t0\tv(in)\tvoltage
+\t1\tv(x1.mid)\tvoltage
+Values:
+ 0\t3.0e+00
+\t2.0e+00
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (OP_RAW.replace("Values:\n", ""), "no Variables and Values"),
+    (OP_RAW.replace("Operating Point", "AC Analysis"), "not an operating point"),
+    (OP_RAW.replace("No. Points: 1", "No. Points: 2"), "2 points"),
+    (OP_RAW.replace("No. Variables: 2", "No. Variables: 3"), "counts 3 variables"),
+    (OP_RAW.replace("\t2.0e+00\n", ""), "holds 1 values"),
+    (OP_RAW.replace("2.0e+00", "2.0e+0x"), "not a number"),
+    (OP_RAW.replace("2.0e+00", "nan"), "not finite"),
+    (OP_RAW.replace("\t1\tv(x1.mid)", "\t1 v(x1.mid) extra"), "not 'INDEX NAME TYPE'"),
+    (OP_RAW.replace("No. Variables: 2\n", ""), "no count"),
+])
+def test_garbled_operating_point_fails(tmp_path, text, message):
+    clean, path = tmp_path / "clean.raw", tmp_path / "op.raw"
+    clean.write_text(OP_RAW)
+    path.write_text(text)
+    assert read_operating_point(clean) == {"in": 3.0, "x1.mid": 2.0}
+    with pytest.raises(MeasurementError, match=message):
+        read_operating_point(path)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_operating_point(tmp_path / "missing.raw")

@@ -1,9 +1,11 @@
 """Production tester tests"""
 
+from pathlib import Path
+
 import pytest
 
-from conftest import write_wrdata
-from ellna import iip3, plots, tester
+from conftest import CASES, write_wrdata
+from ellna import iip3, plots, tester, trim
 from ellna.reader import MeasurementError, read_wrdata
 
 SWEEP_OUTPUT = "".join(f"supply 0.0183\nreading {code} {11 + 0.25 * code}\n" for code in range(16))
@@ -120,26 +122,147 @@ def test_test_trim_at_the_ends_has_one_step(code, expected):
         tester.tester_trim_figures(3, {3: 13.0}, BAND, 13.0, 13.0)
 
 
-MOVES_OUTPUT = "supply 0.0183\nsupply_move 1.62 1.2905e+01\nsupply 0.0183\ntemp_move 1.80 1.3210e+01\n"
+GATES = {"xdut.xbias.vp": 1.10, "xdut.xbias.vnc": 0.60}
+
+
+def started_at(vdd, temp):
+    return tester.Started(vdd, temp, Path(f"nodesets_{tester.condition_label(vdd, temp)}.spice"), GATES)
+
+
+def reading_output(tag, label, value, gates="1.1 0.6", supply="0.0183"):
+    return f"supply {supply}\nbias {gates}\n{tag} {label} {value}\n"
+
+
+def test_condition_labels():
+    assert tester.condition_label(1.62, -40.0) == "m40c_1v62"
+    assert tester.condition_label(1.98, 85) == "85c_1v98"
+    assert tester.condition_label(1.8, 27.0) == "27c_1v80"
+
+
+@pytest.mark.parametrize("change, message", [
+    ({}, None),
+    ({"supply_move": "supply 0.0183\nbias 1.1 0.6\n"}, "expected 1 readings"),
+    ({"temp_move": reading_output("temp_move", "code", 13.21) + "temp_move code 12.0\n"}, "expected 1 readings"),
+    ({"supply_move": "bias 1.1 0.6\nsupply_move code 12.905\n"}, "supply readings"),
+    ({"supply_move": reading_output("supply_move", "code", 12.905, supply="1e-6")}, "never started"),
+    ({"temp_move": reading_output("temp_move", "code", 13.21, gates="0.9 0.6")}, "left its started state"),
+])
+def test_condition_moves_read_both_readings(monkeypatch, change, message):
+    outputs = {"supply_move": reading_output("supply_move", "code", "1.2905e+01"),
+               "temp_move": reading_output("temp_move", "code", "1.3210e+01")} | change
+    decks = []
+
+    def simulate(run, name, title, body, state):
+        decks.append((name, body, state))
+        return outputs[name.rsplit("_", 2)[0]]
+
+    monkeypatch.setattr(tester, "simulate", simulate)
+    run = {"corner": "ss_1v62_85", "temp": "85", "vdd": "1.62"}
+    started = {condition: started_at(*condition) for condition in [(1.62, 27.0), (1.80, 85.0)]}
+    if message is None:
+        assert tester.condition_moves(run, 6, started) == (pytest.approx(12.905), pytest.approx(13.21))
+        (first, body, state), (second, body2, state2) = decks
+        print(first, second)
+        assert (first, state) == ("supply_move_27c_1v62", started[(1.62, 27.0)])
+        assert (second, state2) == ("temp_move_85c_1v80", started[(1.80, 85.0)])
+        assert "alterparam vdd=1.62\nalterparam code=6\nreset\noption temp=27\n" in body
+        assert "alterparam vdd=1.80\nalterparam code=6\nreset\noption temp=85\n" in body2
+    else:
+        with pytest.raises(tester.TesterError, match=message):
+            tester.condition_moves(run, 6, started)
+
+
+@pytest.mark.parametrize("gates", [(1.10 * 1.029, 0.60), (1.10, 0.60 * 0.971), (1.10 * 0.971, 0.60 * 1.029)])
+def test_bias_near_its_start_is_kept(gates):
+    state = started_at(1.8, 27.0)
+    output = "supply 0.018\nbias {} {}\n".format(*gates) * 2
+    tester.check_started(output, state, 2, "sweep")
+
+
+@pytest.mark.parametrize("first, second", [((1.10, 0.60), (1.10 * 1.04, 0.60)), ((1.10, 0.60 * 0.96), (1.10, 0.60))])
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_off_its_start_is_refused(first, second, order):
+    state = started_at(1.8, 27.0)
+    lines = [f"supply 0.018\nbias {vp} {vnc}\n" for vp, vnc in (first, second)][::order]
+    with pytest.raises(tester.TesterError, match="left its started state"):
+        tester.check_started("".join(lines), state, 2, "sweep")
 
 
 @pytest.mark.parametrize("output, message", [
-    (MOVES_OUTPUT, None),
-    (MOVES_OUTPUT.replace("temp_move 1.80 1.3210e+01\n", ""), "one temp_move"),
-    (MOVES_OUTPUT + "supply_move 1.62 1.2e+01\n", "one supply_move"),
-    (MOVES_OUTPUT.replace("supply 0.0183\n", "", 1), "supply readings"),
-    (MOVES_OUTPUT.replace("supply 0.0183", "supply 1e-6"), "never started"),
+    ("supply 0.018\n", "expected 1 bias readings"),
+    ("supply 0.018\nbias 1.1\n", "not 2 voltages"),
+    ("supply 0.018\nbias 1.1 0.6\nbias 1.1 0.6\n", "expected 1 bias readings"),
+    ("bias 1.1 0.6\n", "supply readings"),
 ])
-def test_condition_moves_read_both_readings(monkeypatch, output, message):
-    decks = []
-    monkeypatch.setattr(tester, "simulate", lambda run, name, title, body: decks.append(body) or output)
-    run = {"corner": "ss_1v62_85", "temp": "85", "vdd": "1.62"}
-    if message is None:
-        assert tester.condition_moves(run, 6) == (pytest.approx(12.905), pytest.approx(13.21))
-        print(decks[0])
-        assert "alterparam vdd=$value" in decks[0]
-        assert "foreach value 1.62\n" in decks[0] and "option temp=27\n" in decks[0]
-        assert "foreach value 1.80\n" in decks[0] and "option temp=85\n" in decks[0]
+def test_missing_bias_reading_fails(output, message):
+    with pytest.raises(tester.TesterError, match=message):
+        tester.check_started(output, started_at(1.8, 27.0), 1, "band")
+
+
+def test_settle_keeps_only_nodes_the_code_does_not_swing(monkeypatch, tmp_path):
+    conditions = [(1.62, -40.0), (1.98, 85.0)]
+    mid = {"xdut.xbias.vp": 1.1, "xdut.xbias.vnc": 0.6, "xdut.d1": 1.2, "xdut.vg0": 1.62, "xdut.x1#body": 0.3,
+           "rfin": 0.0, "i(vsup)": -0.018}
+    points = {}
+
+    def simulate(run, name, title, body, state=None):
+        assert state is None
+        return "supply 0.018\n" * 3
+
+    def read(path):
+        points[path.name] = path
+        voltages = dict(mid)
+        if "code7" in path.name:
+            voltages |= {"xdut.vg0": 0.0, "xdut.d1": 1.25}
+        if "85c" in path.name:
+            voltages["xdut.xbias.vp"] = 1.0
+        return voltages
+
+    monkeypatch.setattr(tester, "simulate", simulate)
+    monkeypatch.setattr(tester, "read_operating_point", read)
+    started = tester.settle({"dir": str(tmp_path)}, conditions + [conditions[0]])
+    print(sorted(points))
+    assert sorted(points) == ["settle_85c_1v98_code8.raw", "settle_m40c_1v62_code7.raw", "settle_m40c_1v62_code8.raw"]
+    assert list(started) == conditions
+    text = started[(1.62, -40.0)].nodesets.read_text()
+    print(text)
+    assert text.splitlines() == [".nodeset v(xdut.d1)=1.2", ".nodeset v(xdut.xbias.vnc)=0.6",
+                                 ".nodeset v(xdut.xbias.vp)=1.1"]
+    assert started[(1.98, 85.0)].gates == {"xdut.xbias.vp": 1.0, "xdut.xbias.vnc": 0.6}
+    assert "xbias.vp)=1\n" in started[(1.98, 85.0)].nodesets.read_text()
+
+    monkeypatch.setattr(tester, "read_operating_point", lambda path: {"xdut.d1": 1.2})
+    with pytest.raises(tester.TesterError, match="no node xdut.xbias.vp, xdut.xbias.vnc"):
+        tester.settle({"dir": str(tmp_path)}, conditions)
+
+
+def test_sweep_steps_the_trim_pins_after_its_first_code():
+    lines = tester.s21_points(started_at(1.62, -40.0), [(0, 0), (5, 5), (10, 10)], "reading").splitlines()
+    print("\n".join(lines))
+    assert lines[:5] == ["alterparam vdd=1.62", "alterparam code=0", "reset", "option temp=-40", "option reltol=1e-06"]
+    assert lines.count("reset") == 1 and lines.count("op") == 3
+    first = lines.index("alter vtrim3 dc=0")
+    assert lines[first:first + 4] == ["alter vtrim3 dc=0", "alter vtrim2 dc=1.62", "alter vtrim1 dc=0",
+                                      "alter vtrim0 dc=1.62"]
+    assert lines[-11:-7] == ["alter vtrim3 dc=1.62", "alter vtrim2 dc=0", "alter vtrim1 dc=1.62",
+                              "alter vtrim0 dc=0"]
+
+
+@pytest.mark.parametrize("case, code", [("binned_low.log", None), ("binned_high.log", None), ("trim_rising.log", "code = "), ("crlf_falling.log", "code = ")])
+def test_trim_bench_gives_no_figure_for_a_binned_part(monkeypatch, capsys, case, code):
+    run = {"corner": "ss_1v62_m40", "vdd": "1.62", "temp": "-40", "dir": "."}
+    monkeypatch.setattr(tester, "environment", lambda: run)
+    monkeypatch.setattr(tester, "settle", lambda run, conditions: {c: started_at(*c) for c in conditions})
+    monkeypatch.setattr(tester, "sweep_codes", lambda run, state, **sweep: trim.parse_log(CASES / case))
+    monkeypatch.setattr(tester, "band", lambda run, code, state, name="band": dict(BAND))
+    monkeypatch.setattr(tester, "supply_drift", lambda run, code, reference, started: {"supply_drift_db": 0.3})
+    monkeypatch.setattr(tester, "noise_figure", lambda run, code, state: {"nf_max_db": 3.5})
+    monkeypatch.setattr(tester, "condition_moves", lambda run, code, started: (13.0, 13.0))
+    status = tester.run_procedure(tester.run_trim, "tester")
+    out, err = capsys.readouterr()
+    print(out, err)
+    if code is None:
+        assert status == 1 and out == ""
+        assert "part binned out" in err
     else:
-        with pytest.raises(tester.TesterError, match=message):
-            tester.condition_moves(run, 6)
+        assert status == 0 and code in out
