@@ -13,11 +13,12 @@ from ellna.tester import TesterError, log
 ROOT = tester.ROOT
 SOURCE = ROOT / "model" / "ellna.va"
 
-# The cubic term is fitted to the transistors' two-tone of the design review (1.500 and 1.520 GHz),
-# and the model's own intercept is read at 1.500 and 1.510 GHz.
-BLOCK_DBM = -35.0
+# The cubic term is fitted to the transistors' two-tone of the design review (1.500 and 1.520 GHz)
+# at the power where its IM3 slope is 3, and the model's own intercept is read at 1.500 and
+# 1.510 GHz at the same power.
+BLOCK_DBM = tester.TWO_TONE_READ_DBM
 MODEL_HZ = (1.500e9, 1.510e9)
-MODEL_DBM = -35.0
+MODEL_DBM = tester.TWO_TONE_READ_DBM
 MODEL_STEP = 5e-12
 MODEL_WINDOWS = 3
 # The cubic alone folds over past about -20 dBm a tone, so the sweep stops there.
@@ -90,7 +91,7 @@ def model_two_tone(run, osdi, card, pin_dbm, tones=MODEL_HZ):
 Vtone2 tone2 0 dc 0 sin(0 {emf:.6g} {f2:g} 0)
 Rsource source rfin 50
 Rload rfout 0 50
-.option reltol=1e-6
+.option {tester.TWO_TONE_OPTIONS}
 .control
 tran {MODEL_STEP:g} {stop:.6g} 0 {MODEL_STEP:g}
 wrdata {name}.dat v(source) v(rfout)

@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from ellna import model, tester
 from ellna.reader import MeasurementError
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -142,11 +143,11 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands,
         "=====================",
         "",
         f"This record was written by ``python -m ellna.records iip3`` on {commit}. The model",
-        "figures come from the Verilog-A model, two tones at 1.500 and 1.510 GHz of -35 dBm",
+        f"figures come from the Verilog-A model, two tones at 1.500 and 1.510 GHz of {model.MODEL_DBM:g} dBm",
         "each, fitted at each corner to block runs on transistors at the code that the trim",
         "picked there (ellna_lna1 from its extraction, the other blocks from their schematics).",
         "The last column gives the transistors' own intercept from the block run that set the",
-        "model's cubic term, at 1.500 and 1.520 GHz and -35 dBm a tone.",
+        f"model's cubic term, at 1.500 and 1.520 GHz and {model.BLOCK_DBM:g} dBm a tone.",
         "",
         f"Command: ``{model_command}``",
         "",
@@ -154,10 +155,13 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands,
         "Transistors",
         "-----------",
         "",
-        "The longer target runs the transistor two-tone at 1.500 and 1.520 GHz at four powers.",
-        "The intercept to compare is the one at -35 dBm a tone, because the gain compresses at",
-        "the higher powers. The slope is the rise of the worse IM3 product per dB of input",
-        "from the level 5 dB below, 3 for a pure cubic. These runs are outside CI.",
+        f"The longer target runs the transistor two-tone at 1.500 and 1.520 GHz at {len(tester.TWO_TONE_DBM)} powers,",
+        f"with the transient held to {tester.TWO_TONE_OPTIONS}. The slope is the rise of the worse",
+        "IM3 product per dB of input from the level 5 dB below, 3 for a pure cubic. The intercept",
+        f"is read at {tester.TWO_TONE_READ_DBM:g} dBm a tone, where the slope is 3 within 0.2 on either side and",
+        "the gain has not compressed; the cause of the slope that was read at the default",
+        "tolerance is in the Design failures record, section Intercept read at the transient's",
+        "tolerance. These runs are outside CI.",
         "",
         "Commands: " + ", ".join(f"``{command}``" for command in transistor_commands),
         "",

@@ -47,9 +47,15 @@ TONE_START = 10e-6
 TONE_PERIODS = 90
 
 TWO_TONE_HZ = (1.500e9, 1.520e9)
-# The intercept is read at -35 dBm a tone, where the gain has not yet compressed.
-TWO_TONE_DBM = (-40.0, -35.0, -30.0, -25.0)
-TWO_TONE_READ_DBM = -35.0
+# The intercept is read at -40 dBm a tone, where the worse IM3 product rises 3.00 dB per dB
+# from -45 dBm and 3.02 to -35 dBm at ss_1v62_m40, and the gain has not yet compressed
+# (Design failures, section Intercept read at the transient's tolerance).
+TWO_TONE_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0)
+TWO_TONE_READ_DBM = -40.0
+# At reltol 1e-5 each Newton solution of the transient carried errors of a few uV, as large
+# as an IM3 product 60 dB under a -27 dBm tone: the two products then differed by 3.8 dB and
+# rose 2.76 to 2.89 dB per dB. These tolerances hold them to 0.01 dB of a run at half the step.
+TWO_TONE_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 PART_TEMPS = (-40, 27, 85)
 TWO_TONE_STEP = 5e-12
 TWO_TONE_WINDOWS = 3
@@ -362,13 +368,14 @@ wrdata tone.dat v(source) v(rfout)
     return gain
 
 
-def two_tone(run, code, pin_dbm):
+def two_tone(run, code, pin_dbm, options=TWO_TONE_OPTIONS, tag="", step=TWO_TONE_STEP):
+    """Two tones at pin_dbm each through the amplifier at a code, held to the transient options given."""
     # Each tone is a source of its own in series, so both see the one 50 ohm.
     emf = emf_for(pin_dbm)
     f1, f2 = TWO_TONE_HZ
     window = 1 / abs(f2 - f1)
     stop = TWO_TONE_WINDOWS * window
-    name = f"twotone_m{abs(pin_dbm):.0f}"
+    name = f"twotone{tag}_m{abs(pin_dbm):.0f}"
     body = f"""Vsup vsup 0 {{vdd}}
 Vpd pdsrc 0 0
 Vtone1 source tone2 dc 0 sin(0 {emf:.6g} {f1:g} 0)
@@ -377,15 +384,15 @@ Rsource source rfin 50
 Rload rfout 0 50
 .param code={code}
 * Hold the solution to a tighter tolerance than the default, because the IM3
-* products sit 40 to 60 dB under the tones.
-.option reltol=1e-5
+* products sit 40 to 70 dB under the tones.
+.option {options}
 .control
 save v(source) v(rfout) i(Vsup)
 {STARTED_OP}
 op
 let supply = -i(Vsup)
 echo "supply $&supply"
-tran {TWO_TONE_STEP:g} {stop:.6g} 0 {TWO_TONE_STEP:g}
+tran {step:g} {stop:.6g} 0 {step:g}
 let last = length(time) - 1
 let current = -i(Vsup)
 let supply = current[last]

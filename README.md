@@ -118,7 +118,11 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 # end 16 readings
 ```
 
-The log is plain ASCII. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code and a sweep that does not strictly rise or strictly fall with the code. `python -m ellna.trim LOG` picks the code from a log and fails on every log that it refuses. The full band and the noise figure are then measured at that code. At typical the picked code is 5, and the 8 mismatch samples at the five corners pick codes 0 to 14 (`make datasheet` on commit 3950972). The simulated tester takes each operating point from a 20 us transient start (ngspice's optran), since the bias loop has a second, unstarted DC solution that Newton's method can find.
+The log is plain ASCII, with LF or CRLF line ends. Its first line names the reading, `s21_1g5_db` (quantity, frequency with `g` for the decimal point of GHz, unit), and a log of another quantity, frequency or unit, such as `s11_1g5_db`, `s21_2g5_db` or `s21_1g5_lin`, is refused. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits, between -60 and 40 dB. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code, a sweep that does not strictly rise or strictly fall with the code, and a sweep that moves less than 1 dB over all 16 codes, which is a trim that does not act (the codes span 3.5 dB or more at every corner and crossing).
+
+The picked code is the one nearest 13 dB. A part is binned out when even that code reads outside the specification's window of 12.25 to 13.75 dB: `python -m ellna.trim LOG` then prints one line, for example `error: part binned out: no code reads 12.25 to 13.75 dB, the nearest is code 15 at 10.4900 dB`, and exits 1, as it does on every log that it refuses, and the trim bench gives no figure for that part. The full band and the noise figure are then measured at the picked code. At typical the picked code is 5 (`make sim`), and the 8 mismatch samples at the five corners picked codes 0 to 14 in `make datasheet` on commit 3950972.
+
+The bias loop has a second, unstarted DC solution that Newton's method can find from zero. The simulated tester therefore starts the bias once at each supply and temperature that a run needs, by a 20 us transient from power-up (ngspice's optran), and keeps the started node voltages as nodesets. Every code is then solved from them by Newton's method with reltol 1e-6, and a code sweep moves only the trim pins' sources from one code to the next. A solution whose VP or VNC lies more than 3% from the started one is refused, so no reading comes from the unstarted state. The trim bench takes about 55 s of one core at a corner this way, against about 190 s when each code had a transient start of its own (Design failures, section Operating points held to the default tolerance).
 
 A part is trimmed once, on the tester at 27 C and 1.8 V, and then used over the whole range. The trim bench therefore repeats the code sweep on the same sample at 27 C and 1.8 V (`test_sweep.sp`, logged to `test_tester.log`), picks the test code with the same picker and reads the band at that code at the corner's own temperature and supply. The rows s21_1g5_test_trim and s21_min_test_trim judge that band. Three figures split the window at the test code:
 
