@@ -73,8 +73,12 @@ tester:
 1. Power the part at 1.8 V with PD low and wait 10 us for the bias to settle.
 2. Read S21 at 1.5 GHz at every code from 0 to 15.
 3. Write the readings as a tester log and run ``python -m ellna.trim LOG``, which
-   picks the code nearest 13 dB (the lower code on a tie) and refuses a log that is
-   cut short, garbled or not monotonic in the code.
+   picks the code nearest 13 dB (the lower code on a tie). It refuses a log that is
+   cut short, garbled, not monotonic in the code, headed by another quantity,
+   frequency or unit than ``s21_1g5_db``, holding a reading outside -60 to 40 dB, or
+   spanning less than 1 dB over the 16 codes (a trim that does not act), and it bins
+   out a part whose picked code reads outside 12.25 to 13.75 dB. Each refusal is one
+   line on stderr and exit status 1; such a part is rejected.
 4. Store the code in the part's configuration and drive TRIM3 to TRIM0 with it from
    power-up on.
 
@@ -173,7 +177,5 @@ reasons:
   spread over the corners and crossings is larger than the design review asks.
 - The RL1 drop at typical and the noise figure at ss_1v62_85 miss the design review's
   aims, while the specification's rows are met.
-- The trim picker does not yet bin a part that no code can trim, and the intercept is
-  not yet taken where the IM3 slope is 3 within 0.2 (design review DR27 and DR28).
 - Only the input stage is drawn; the macro with every block drawn and its LEF abstract
   are not built yet.

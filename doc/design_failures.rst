@@ -494,3 +494,72 @@ one. The nodes that the code switches (the trim switches and their inverters) ge
 nodeset: nodesets on them at the wrong rail made Newton's method fall back to gmin
 stepping at ss_1v62_m40. A code sweep steps the trim pins' sources without a reset. The
 trim bench at ss_1v62_m40 went from about 190 s to 53 s of one core.
+
+Intercept read at the transient's tolerance
+-------------------------------------------
+
+At ss_1v62_m40 the worse IM3 product rose 2.88 dB per dB from -40 to -35 dBm a tone,
+and the lower and upper products lay 3.8 dB apart at -40 dBm, so the intercept depended
+on the power it was read at and the model's cubic was fitted where the slope was not 3.
+``signoff sim runs/twotone.toml tolerance --corner ss_1v62_m40`` on commit 2358aea
+(ellna_lna1 from its extraction, the other blocks from their schematics, code 5) ran the
+same two-tone at the tolerance used until then (reltol 1e-5, ngspice's vntol of 1 uV
+and abstol of 1 pA), at reltol 1e-6, vntol 1 nV and abstol 1 fA, at half the time step,
+and through a linear two-port of about the amplifier's gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Power a tone (dBm)
+     - Lower IM3 (dBc)
+     - Upper IM3 (dBc)
+     - Slope of the worse product
+     - IIP3 (dBm)
+   * - reltol 1e-5, 5 ps
+     - -45 / -40 / -35
+     - -71.08 / -61.85 / -49.90
+     - -66.88 / -58.06 / -48.62
+     - 2.76 / 2.89
+     - -11.56 / -10.97 / -10.70
+   * - reltol 1e-6, vntol 1e-9, abstol 1e-15, 5 ps
+     - -45 / -40 / -35
+     - -70.90 / -60.75 / -50.13
+     - -68.70 / -58.71 / -48.60
+     - 3.00 / 3.02
+     - -10.65 / -10.65 / -10.71
+   * - the same at 2.5 ps
+     - -40
+     - -60.75
+     - -58.72
+     -
+     - -10.65
+   * - linear two-port, either tolerance
+     - -40
+     - -168.6 and -196.0
+     - -164.0 and -190.2
+     -
+     -
+
+The cause is the transient's tolerance. At reltol 1e-5 Newton's method stops each time
+point within about 10 uV on a 1 V node, and the error that this leaves at the IM3
+frequencies is comparable with a product 60 dB under a -27 dBm output tone (about 22 uV),
+so the products read up to 1.8 dB off, in opposite directions for the two, and their
+slope fell below 3. Held to reltol 1e-6, vntol 1 nV and abstol 1 fA, both products rise
+3.0 to 3.1 dB per dB from -45 to -35 dBm, and halving the step moves them by 0.003 dB or
+less. The linear two-port shows the floor of the fit and of the integration itself more
+than 100 dB under the products. The 2.0 dB that remains between the lower and upper
+products is the circuit's own, and since both rise 3 dB per dB it scales as a cubic;
+a memoryless cubic cannot show it, and its mechanism was not isolated here. In
+the Third-order intercept record (``signoff sim runs/twotone.toml twotone`` on the same
+commit, held tolerance) the worse product rises 3.21 dB per dB from -35 to -30 dBm at
+ss_1v62_m40, where the gain begins to compress, and 2.98 dB per dB from -45 to -40 dBm at
+tt_1v80_27.
+
+The tester's two-tone and the model's now run at the held tolerance, and the intercept is
+read, and the model's cubic fitted, at -40 dBm a tone, where the worse product's slope is
+3.00 from -45 dBm and 3.02 to -35 dBm at ss_1v62_m40. There the transistors' intercept is
+-10.65 dBm, and -11.82 dBm at tt_1v80_27; the model's is -10.67 and -11.83 dBm, and
+-12.30 dBm at ss_1v62_85, the lowest of the five corners (``signoff sim
+signoff/ellna.toml model`` at each corner). A two-tone costs about 180 s of one core
+against 150 s before.

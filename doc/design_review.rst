@@ -6,7 +6,8 @@ finding below names its failing case, the fix taken into the plan and the bench 
 that shows it. The second group came from a later reading of the plan and the
 specification. DR10 to DR16 came from a review of the first circuit, DR17 to DR21
 from a review of the plan as it was changed after them, and DR22 to DR26 from a review
-of the plan for the crossings and the drawn macro; their status below is from
+of the plan for the crossings and the drawn macro, with DR27 to DR29 from the reruns that
+went with it; their status below is from
 ``signoff sim`` runs of today's netlist, with ellna_lna1 simulated from its extraction
 unless the row says otherwise. Where a finding needs a part that is not built yet, or
 is still missed, it is listed in the pending list.
@@ -285,3 +286,41 @@ is still missed, it is listed in the pending list.
      - Band rows on an incomplete netlist
      - A configuration of the assembled macro with the band rows at the five corners.
      - Not built: only ellna_lna1 is drawn. In the pending list.
+   * - DR27 picker trims a part that no code can trim
+     - A log whose best reading is 10.49 dB gave code 15 and exit 0; the header was not
+       read, readings of 1e6 dB and a sweep that moved 0.0015 dB over the 16 codes passed,
+       and CRLF line ends were refused.
+     - Production trim
+     - The picker bins a part whose nearest reading lies outside 12.25 to 13.75 dB, checks
+       the header's quantity, frequency and unit, refuses readings outside -60 to 40 dB
+       and a sweep that spans less than 1 dB, and reads CRLF line ends.
+     - Cases in ``tests/cases/`` (binned_low, binned_high, header_s11, header_2g5,
+       header_linear, no_header, reading_huge, stuck_trim, crlf_rising, crlf_falling)
+       through ``python -m ellna.trim`` and the picker in ``tests/test_trim.py``, each
+       refusal one line on stderr and exit 1; the trim bench prints no figure for a
+       binned part (``tests/test_tester.py``). In CI. Met.
+   * - DR28 intercept read below its cubic region
+     - At ss_1v62_m40 the worse IM3 product rose 2.62 dB per dB from -40 to -35 dBm a
+       tone, with the two products 7 dB apart at -40 dBm, and the cubic was fitted there.
+     - IIP3 margin
+     - The cause found, and the intercept read and the model's cubic fitted where the
+       slope is 3 within 0.2.
+     - ``signoff sim runs/twotone.toml tolerance --corner ss_1v62_m40`` on commit 2358aea:
+       the cause is the transient's tolerance; at reltol 1e-6, vntol 1 nV and abstol 1 fA
+       the worse product rises 3.00 dB per dB from -45 to -40 dBm and 3.02 to -35 dBm, half
+       the step moves it by 0.003 dB, and a linear two-port shows the method's floor over
+       100 dB under the products (Design failures, section Intercept read at the
+       transient's tolerance). The intercept is read, and the model's cubic fitted, at
+       -40 dBm: -10.65 dBm at ss_1v62_m40 and -11.82 dBm at tt_1v80_27 on transistors, and
+       the model's iip3 and model_agreement rows met at the five corners (Third-order
+       intercept record). The model bench runs in CI. Met.
+   * - DR29 stale tool note on resistor LVS
+     - Tool notes said LVS does not compare resistor bodies; an Rf drawn 3.0 um long
+       against 5.2 um failed lvs with both sizes printed.
+     - A planted fault aimed at a row that LVS would catch first
+     - Tool notes mended; faults that LVS catches are aimed at lvs, others at what LVS
+       does not compare.
+     - Tool notes, section on LVS, now give the finding, and the two pending rows on tool
+       notes were removed on commit 3f862f1. The input stage's planted fault is the
+       shield well of DR25, aimed at ``stage_gain_2g5``; no planted fault of the project
+       is a resistor drawn to a wrong size. Met.

@@ -2,11 +2,10 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
-from ellna.reader import MeasurementError
+from ellna.reader import MeasurementError, finite_number
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -29,12 +28,7 @@ def read_values(path):
         if len(fields) != len(COLUMNS):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
         row, _, value, unit, netlist = fields
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: value {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise MeasurementError(f"{path}:{number}: value {value!r} is not finite")
+        number_value = finite_number(value, f"{path}:{number}")
         if row in values:
             raise MeasurementError(f"{path}:{number}: row {row!r} appears twice")
         values[row] = (number_value, unit, netlist)

@@ -158,14 +158,20 @@ def read_operating_point(path):
             f"{max(len(tokens) - 1, 0)} values")
     result = {}
     for name, token in zip(names, tokens[1:]):
-        try:
-            value = float(token)
-        except ValueError:
-            raise MeasurementError(f"{path}: value {token!r} of {name} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: value of {name} is not finite")
-        result[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+        key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        result[key] = finite_number(token, path, f"value of {name}")
     return result
+
+
+def finite_number(text, where, what="value"):
+    """A number read from text, refused when it is not one or not finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {what} {text!r} is not finite")
+    return value
 
 
 def check_waveform(t, v, name="waveform", least=3):

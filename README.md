@@ -53,6 +53,8 @@ These figures come from `make datasheet` on commit 3950972, which runs every ben
 
 The plot is made by `make plots` from the typical run of `make sim` on commit 9d3a150, with the input stage extracted.
 
+Since that run the intercept is read, and the model's cubic fitted, at -40 dBm a tone with the transient held to tighter tolerances (Design failures, section Intercept read at the transient's tolerance). The model's IIP3 is then -11.83 dBm at tt_1v80_27 and -12.30 dBm at ss_1v62_85, the worst corner, and the model's S21 at 1.5 GHz agrees with the transistors within 0.009 dB at every corner (`signoff sim signoff/ellna.toml model --corner CORNER` at each corner on commit 2358aea; Third-order intercept record). The tester's operating points are now solved from a started state at a tighter tolerance, which moves S21 readings by up to about 0.1 dB against the table above (Design failures, section Operating points held to the default tolerance); `make sim` gives the typical figures of today's tester.
+
 The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needs code 0, so the trim's code to spare is missed there; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure). Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Drawn input stage
@@ -90,6 +92,8 @@ make check
 
 Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
 
+Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. CI_COST
+
 | Target | What it does |
 |---|---|
 | `make sim` | Trim, S-parameters, noise and supply current at tt_1v80_27 |
@@ -103,7 +107,7 @@ Both commands set up a Python environment from `requirements.txt` on first use. 
 | `make layout` | Draws the input stage, signs it off alone, then reruns the trim bench at typical on its extraction |
 | `make layout-plot` | Writes the picture of the drawn input stage into `doc/` |
 | `make model` | Fits the Verilog-A model at typical from block runs, prints its parameters and figures, and records them in `doc/model.rst` |
-| `make iip3` | Two-tone on the model at every corner, then on transistors at tt_1v80_27 and ss_1v62_m40 at four powers, recorded in `doc/iip3.rst` (about 20 minutes) |
+| `make iip3` | Two-tone on the model at every corner, then on transistors at tt_1v80_27 and ss_1v62_m40 at five powers from -45 to -25 dBm a tone, recorded in `doc/iip3.rst` |
 | `make datasheet` | Every bench at every corner, the supply current at codes 0, 8 and 15 and a part trimmed once, written as the datasheet's tables and plots into `doc/` (after `make iip3`) |
 
 ## Production trim
@@ -140,7 +144,7 @@ The loopgain bench breaks the loop of the regulated bleed at the gate of its pfe
 
 The crossings of the specification's ranges that no locked corner holds (slow transistors with low resistors, fast with high resistors, the skewed processes) are corners of `runs/crossings.toml`, which includes the sign-off configuration. `make crossings` runs every bench of the amplifier once at each of them, one bench after another with `JOBS=1`, or up to four benches at once with `JOBS=4`, and collects each run's `spec/values.csv` into one table per bench. `CROSSINGS=NAME` limits it to one crossing. It fails when a run misses a row or gives no values, so read the tables for the figures.
 
-The two-tone intercept on transistors runs from `runs/twotone.toml`, for example `signoff sim runs/twotone.toml twotone --corner ss_1v62_m40`, and `make iip3` runs it at two corners. Its records are in `doc/iip3.rst` and, for the circuit before the rework of the design review, `doc/iip3_transistors.rst`. The datasheet's extra corners and its trimmed-part run are in `runs/datasheet.toml`.
+The two-tone intercept on transistors runs from `runs/twotone.toml`, for example `signoff sim runs/twotone.toml twotone --corner ss_1v62_m40`, and `make iip3` runs it at two corners. Its intercept is read, and the model's cubic fitted, at -40 dBm a tone, with the transient held to reltol 1e-6, vntol 1e-9 and abstol 1e-15; `signoff sim runs/twotone.toml tolerance --corner ss_1v62_m40` repeats it at ngspice's looser tolerance and at half the step, with a linear two-port for the floor of the method (Design failures, section Intercept read at the transient's tolerance). Its records are in `doc/iip3.rst` and, for the circuit before the rework of the design review, `doc/iip3_transistors.rst`. The datasheet's extra corners and its trimmed-part run are in `runs/datasheet.toml`.
 
 ## Layout of the repository
 
