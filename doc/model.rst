@@ -2,7 +2,7 @@ Model fit at typical
 ====================
 
 This record was written by ``python -m ellna.records model`` from the run of ``make model``
-on commit c46831c, at tt_1v80_27. The block runs simulate ellna_lna1 from its extraction and the
+on commit 1e73697, at tt_1v80_27. The block runs simulate ellna_lna1 from its extraction and the
 other blocks from their schematics. Figures named model come from the Verilog-A model,
 the others from the transistors.
 
@@ -19,49 +19,49 @@ Figures
    * - s21_error_db
      - 0.0084
    * - iip3_dbm
-     - -11.6876
+     - -11.8284
    * - oip3_dbm
-     - 1.1687
+     - 1.0719
    * - model_s21_1g5_db
-     - 12.9732
+     - 12.9361
    * - transistor_s21_1g5_db
-     - 12.9816
+     - 12.9445
    * - model_s11_max_db
-     - -11.5854
+     - -11.5858
    * - transistor_s11_max_db
-     - -11.7842
+     - -11.7834
    * - model_s21_min_db
-     - 12.3988
+     - 12.3613
    * - transistor_s21_min_db
-     - 12.4150
+     - 12.3786
    * - model_nf_1g5_db
-     - 3.4841
+     - 3.4845
    * - transistor_nf_1g5_db
-     - 3.4671
+     - 3.4676
    * - transistor_iip3_dbm
-     - -11.7024
+     - -11.8198
    * - fit_s11_misfit
-     - 0.0124
+     - 0.0123
    * - fit_s22_misfit
      - 0.0155
    * - fit_s21_misfit_db
      - 0.0572
    * - fit_nf_misfit_db
-     - 0.1614
+     - 0.1609
    * - cubic_phase_deg
-     - 15.7221
+     - 16.0625
    * - rin_ohm
-     - 41.6452
+     - 41.6475
    * - a0
-     - 6.6142
+     - 6.5972
    * - c3_per_v2
-     - -235.3372
+     - -244.7816
    * - vn_nv_rthz
      - 0.4107
    * - in_pa_rthz
      - 0.0000
    * - in_rising_pa_rthz
-     - 5.4133
+     - 5.4136
 
 Parameters
 ----------
@@ -72,68 +72,68 @@ Parameters
    * - Parameter
      - Value (SI units)
    * - cc
-     - 4.7857e-11
+     - 4.77356e-11
    * - cg
-     - 1.13081e-12
+     - 1.13069e-12
    * - rg
-     - 570.424
+     - 568.095
    * - rf
-     - 3804.91
+     - 3805.98
    * - cf
-     - 3.84206e-13
+     - 3.84909e-13
    * - av
      - 100
    * - fav
-     - 3.06759e+09
+     - 3.06729e+09
    * - f0
      - 1e+09
    * - a0
-     - 6.61419
+     - 6.59722
    * - fhp
-     - 3.37293e+07
+     - 3.37058e+07
    * - na1
-     - -0.0320999
+     - -0.0322236
    * - na2
-     - 0.00107343
+     - 0.00106418
    * - da1
-     - 0.656239
+     - 0.656846
    * - da2
-     - 0.105653
+     - 0.10582
    * - nb1
-     - 0.522878
+     - 0.523261
    * - nb2
-     - -0.0311067
+     - -0.0310994
    * - db1
-     - 0.0427888
+     - 0.0428293
    * - db2
-     - 0.0157092
+     - 0.0157099
    * - nc1
-     - 6.31988
+     - 6.29983
    * - nc2
-     - 3.31149
+     - 3.30407
    * - dc1
-     - 5.10653
+     - 5.09897
    * - dc2
-     - 3.73846
+     - 3.73462
    * - c3
-     - -235.337
+     - -244.782
    * - rinf
-     - 15.4268
+     - 15.4274
    * - rx
-     - 13.4987
+     - 13.4961
    * - cx
-     - 1.4877e-12
+     - 1.48953e-12
    * - co
-     - 3.91979e-11
+     - 3.92068e-11
    * - rz
-     - 4.06158
+     - 4.06755
    * - lz
-     - 9.53984e-10
+     - 9.51614e-10
    * - cz
-     - 6.80482e-11
+     - 6.81376e-11
    * - vn2
-     - 1.68651e-19
+     - 1.68691e-19
    * - in2
      - 0
    * - in2s
-     - 2.93036e-23
+     - 2.93067e-23
