@@ -92,7 +92,7 @@ make check
 
 Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
 
-Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. CI_COST
+Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. Before the tester solved its codes from a started state, a clean CI run took 35 minutes of wall time and 226 core-minutes on 8 cores, 140 of them in the trim bench; a machine with 2 cores needs about the core-minutes divided by 2 of wall time, against CI's limit of 120 minutes.
 
 | Target | What it does |
 |---|---|
