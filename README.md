@@ -92,7 +92,7 @@ make check
 
 Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
 
-Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. Before the tester solved its codes from a started state, a clean CI run took 35 minutes of wall time and 226 core-minutes on 8 cores, 140 of them in the trim bench; a machine with 2 cores needs about the core-minutes divided by 2 of wall time, against CI's limit of 120 minutes.
+Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. A clean CI run of commit 9b858f1, on 8 cores of this machine, printed 38.4 minutes of wall time and 220.4 core-minutes. Summed from the file times of its run folders, the trim bench took 56 minutes over its 45 runs (140 before the tester solved its codes from a started state), the stability bench 37, the model bench 35 and its planted buffer fault another 28, the startup bench 18, the headroom bench 12 and its planted fault 8, the function bench 11, the current bench 6 and the loopgain bench 2. That is still above the 150 core-minutes that a machine with 2 cores needs to stay well inside CI's limit of 120 minutes; the transistor two-tone of the model bench, 5.6 core-minutes at tt_1v80_27 at its held tolerance (ngspice alone on the deck of that run), is the largest single part left, run ten times.
 
 | Target | What it does |
 |---|---|
