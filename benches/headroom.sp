@@ -2,7 +2,7 @@ Ellna headroom
 * Written by benches/headroom_deck.py, edit that script instead.
 .include fixture.spice
 
-Vsup vsup 0 pwl(0 0 1u {vdd})
+Vsup vsup 0 {vdd}
 Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
@@ -48,7 +48,7 @@ Xprobe_mb mbd mbg mbs vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 .save @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xbias.xpl_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xpl_1.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xprobe_mb.msky130_fd_pr__pfet_01v8[vds] @m.xprobe_mb.msky130_fd_pr__pfet_01v8[vdsat]
-.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) v(xdut.xlna1.pg) i(Vsup)
+.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.pg) i(Vsup)
 
 .control
 let margin_min_v = 10
@@ -58,162 +58,149 @@ let bleed_gate_v = 10
 let bleed_margin_v = 10
 let loop_tail_margin_v = 10
 let started = 1
-let settled = 1
+optran 0 0 0 100n 20u 0
 
-* settle at codes 8 and 15
+* started operating point at codes 8 and 15
 foreach code 8 15
   alterparam code=$code
   reset
-  tran 2n 15u
+  op
 
-  * G1 and D1 must have stopped moving
-  meas tran g1_high max v(xdut.xlna1.g1) from=14u to=15u
-  meas tran g1_low min v(xdut.xlna1.g1) from=14u to=15u
-  meas tran d1_high max v(xdut.d1) from=14u to=15u
-  meas tran d1_low min v(xdut.d1) from=14u to=15u
-  let moved = max(g1_high - g1_low, d1_high - d1_low)
-  echo "code $code G1 and D1 moved $&moved V in the last microsecond"
-  if moved > 0.001
-    echo "operating point not settled at code $code"
-    let settled = 0
-  end
-
-  let last = length(time) - 1
   let supply = -i(Vsup)
-  if supply[last] < 2e-3
+  if supply < 2e-3
     echo "bias never started at code $code"
     let started = 0
   end
   let node = v(xdut.d1)
-  let v_d1 = min(v_d1, node[last])
+  let v_d1 = min(v_d1, node)
   let node = v(xdut.d2)
-  let v_d2 = min(v_d2, node[last])
+  let v_d2 = min(v_d2, node)
 
   * least VDS - VDSAT
   let vds = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xprobe_m1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xprobe_m2 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xprobe_mlt margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xlna2.xm3_1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xlna2.xm3_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xlna2.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xlna2.xm4 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]
   let vdsat = @m.xdut.xbuf.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbuf.xm5 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xbuf.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbuf.xm6 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpa1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpa1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpca.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpca margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpb1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpb1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp1_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xp1_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xc1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xc1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp2b1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xp2b1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp2t3_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xp2t3_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xc2.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xc2 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xp3_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xp3_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpc1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpx1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpx1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xcx.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xcx margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpn1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpn1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
   let vds = @m.xdut.xbias.xpl_1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xpl_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code xdut.xbias.xpl_1 margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
 
   * bleed gate and bleed pfet
   let node = v(xdut.xlna1.pg)
-  let gate = node[last]
+  let gate = node
   let bleed_gate_v = min(bleed_gate_v, gate)
   let vds = @m.xprobe_mb.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xprobe_mb.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code bleed gate $&gate V, margin $&margin"
   let bleed_margin_v = min(bleed_margin_v, margin)
 
   * loop tail source, also in margin_min_v
   let vds = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xprobe_mlt.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   let loop_tail_margin_v = min(loop_tail_margin_v, margin)
 end
 
-if started * settled
+if started
   print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v loop_tail_margin_v
 end
 .endc

@@ -27,9 +27,12 @@ BLEED = ("p", "xdut.xlna1.s2", "xdut.xlna1.pg", "xdut.xlna1.bs", "w=5 l=0.15 ad=
 BODY = {"n": "0", "p": "vdd"}
 MODEL = {"n": "msky130_fd_pr__nfet_01v8", "nlvt": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8"}
 
-# G1 settles through Rg1 against Cin and the gain-multiplied Cf, so read late and prove it.
-STOP_US = 15
-SETTLED_V = 1e-3
+# The bias loop has a second, unstarted DC solution that Newton's method can find from zero, so
+# each operating point is reached by a 20 us transient from power-up (optran), as the tester's
+# are, and then solved by Newton's method to its DC values. The 15 us transient that was read
+# directly before took 7,500 steps a code and had to be shown settled at G1 and D1; a DC
+# solution has nothing left to settle.
+STARTED_OP = "optran 0 0 0 100n 20u 0"
 
 
 def device(path, kind):
@@ -52,7 +55,7 @@ def deck():
     saves = "\n".join(f".save {device(path, kind)}[vds] {device(path, kind)}[vdsat]" for path, kind in [*fets, ("xprobe_mb", "p")])
     checks = "".join(f"""  let vds = {device(path, kind)}[vds]
   let vdsat = {device(path, kind)}[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code {path} margin $&margin"
   let margin_min_v = min(margin_min_v, margin)
 """ for path, kind in fets)
@@ -60,7 +63,7 @@ def deck():
 * Written by benches/headroom_deck.py, edit that script instead.
 .include fixture.spice
 
-Vsup vsup 0 pwl(0 0 1u {{vdd}})
+Vsup vsup 0 {{vdd}}
 Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
@@ -70,7 +73,7 @@ Rout rfout 0 50
 
 * stack devices and mirror outputs
 {saves}
-.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.g1) v(xdut.xlna1.pg) i(Vsup)
+.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.pg) i(Vsup)
 
 .control
 let margin_min_v = 10
@@ -80,57 +83,44 @@ let bleed_gate_v = 10
 let bleed_margin_v = 10
 let loop_tail_margin_v = 10
 let started = 1
-let settled = 1
+{STARTED_OP}
 
-* settle at codes 8 and 15
+* started operating point at codes 8 and 15
 foreach code 8 15
   alterparam code=$code
   reset
-  tran 2n {STOP_US}u
+  op
 
-  * G1 and D1 must have stopped moving
-  meas tran g1_high max v(xdut.xlna1.g1) from={STOP_US - 1}u to={STOP_US}u
-  meas tran g1_low min v(xdut.xlna1.g1) from={STOP_US - 1}u to={STOP_US}u
-  meas tran d1_high max v(xdut.d1) from={STOP_US - 1}u to={STOP_US}u
-  meas tran d1_low min v(xdut.d1) from={STOP_US - 1}u to={STOP_US}u
-  let moved = max(g1_high - g1_low, d1_high - d1_low)
-  echo "code $code G1 and D1 moved $&moved V in the last microsecond"
-  if moved > {SETTLED_V}
-    echo "operating point not settled at code $code"
-    let settled = 0
-  end
-
-  let last = length(time) - 1
   let supply = -i(Vsup)
-  if supply[last] < 2e-3
+  if supply < 2e-3
     echo "bias never started at code $code"
     let started = 0
   end
   let node = v(xdut.d1)
-  let v_d1 = min(v_d1, node[last])
+  let v_d1 = min(v_d1, node)
   let node = v(xdut.d2)
-  let v_d2 = min(v_d2, node[last])
+  let v_d2 = min(v_d2, node)
 
   * least VDS - VDSAT
 {checks}
   * bleed gate and bleed pfet
   let node = v(xdut.xlna1.pg)
-  let gate = node[last]
+  let gate = node
   let bleed_gate_v = min(bleed_gate_v, gate)
   let vds = {bleed}[vds]
   let vdsat = {bleed}[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   echo "code $code bleed gate $&gate V, margin $&margin"
   let bleed_margin_v = min(bleed_margin_v, margin)
 
   * loop tail source, also in margin_min_v
   let vds = {tail}[vds]
   let vdsat = {tail}[vdsat]
-  let margin = abs(vds[last]) - abs(vdsat[last])
+  let margin = abs(vds) - abs(vdsat)
   let loop_tail_margin_v = min(loop_tail_margin_v, margin)
 end
 
-if started * settled
+if started
   print margin_min_v v_d1 v_d2 bleed_gate_v bleed_margin_v loop_tail_margin_v
 end
 .endc

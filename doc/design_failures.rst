@@ -563,3 +563,14 @@ read, and the model's cubic fitted, at -40 dBm a tone, where the worse product's
 -12.30 dBm at ss_1v62_85, the lowest of the five corners (``signoff sim
 signoff/ellna.toml model`` at each corner). A two-tone costs about 180 s of one core
 against 150 s before.
+
+Two shorter records were tried for the cost of CI, each on the model bench's two-tone at
+-40 dBm at all five corners. A 10 ps step (``signoff sim signoff/ellna.toml model`` at
+each corner, on the working tree after fc682be) read the transistors' intercept 0.016 dB
+above the 5 ps record of the CI run of fc682be at tt_1v80_27, 0.035 dB at ss_1v62_85,
+0.006 dB at ff_1v98_85, 0.000 dB at ff_1v98_m40 and 0.11 dB at ss_1v62_m40, so the step
+stays at 5 ps. The record itself shows how soon the tones' switch-on dies away: read from
+those 5 ps records of the same CI run, two windows of 50 ns after a 25 ns lead differ by at
+most 0.043 dB (ss_1v62_m40, lower product), against 0.1 dB allowed, and the later one lies
+within 0.004 dB of the window from 100 to 150 ns at every corner. The two-tone now runs
+for the 25 ns lead and two windows, 125 ns instead of 150 ns.

@@ -89,6 +89,21 @@ def settled(t, v, t_kick, window=20e-9, fraction=0.01):
     return bool(ringing < fraction * peak)
 
 
+def rung(paths, vector, t_kick, window=20e-9, fraction=0.01):
+    """Kick records, among paths, whose waveform still rings after the window."""
+    if not paths:
+        raise MeasurementError("no kick records given")
+    found = []
+    for path in paths:
+        data = read_wrdata(path)
+        wave = data.vector(vector)
+        if np.iscomplexobj(wave):
+            raise MeasurementError(f"{path}: {vector} is complex, not a waveform")
+        if not settled(data.scale, wave, t_kick, window, fraction):
+            found.append(path)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ellna.stability",
@@ -108,14 +123,7 @@ def main(argv=None):
 
     try:
         lowest = mu_min(args.sp)
-        rang = []
-        for path in args.kick:
-            data = read_wrdata(path)
-            wave = data.vector(args.vector)
-            if np.iscomplexobj(wave):
-                raise MeasurementError(f"{path}: {args.vector} is complex, not a waveform")
-            if not settled(data.scale, wave, args.t_kick, args.window, args.fraction):
-                rang.append(path)
+        rang = rung(args.kick, args.vector, args.t_kick, args.window, args.fraction)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

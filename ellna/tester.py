@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ellna import iip3, loopgain, noise, sparams, trim
+from ellna import iip3, loopgain, noise, sparams, stability, trim
 from ellna.reader import MeasurementError, read_operating_point, read_wrdata
 from ellna.sinefit import tone_gain
 
@@ -58,7 +58,11 @@ TWO_TONE_READ_DBM = -40.0
 TWO_TONE_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 PART_TEMPS = (-40, 27, 85)
 TWO_TONE_STEP = 5e-12
-TWO_TONE_WINDOWS = 3
+# The record is read over its last two windows of 50 ns, after a lead in which the tones'
+# switch-on dies away. Over a 25 ns lead the two windows differed by at most 0.043 dB and the
+# last read within 0.004 dB of a window 25 ns later, at all five corners at -40 dBm (Design
+# failures, section Intercept read at the transient's tolerance).
+TWO_TONE_LEAD = 25e-9
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small", re.M)
 
@@ -301,15 +305,31 @@ wrdata {name}.dat s_1_1 s_2_1 s_1_2 s_2_2
     return sparams.band_figures(*sparams.read_sparams(Path(run["dir"]) / f"{name}.dat"))
 
 
-def supply_drift(run, code, reference, started):
+def reading_at(run, started, known, condition, code, tag, title):
+    """S21 at 1.5 GHz at a code and condition: a reading already taken there, or a deck of its own.
+
+    known maps (condition, code) to the readings taken so far, and gains the new one. Every reading
+    is solved from the same started state at the same tolerance, so a second deck would repeat it.
+    """
+    key = (condition, code)
+    if key not in known:
+        found, _ = read_s21(run, started[condition], [("code", code)], tag, f"{tag}_{condition_label(*condition)}",
+                            title)
+        known[key] = found["code"]
+    return known[key]
+
+
+def sweep_known(condition, readings):
+    """A sweep's readings as (condition, code) keys for reading_at."""
+    return {(condition, code): value for code, value in readings.items()}
+
+
+def supply_drift(run, code, reference, started, known=None):
     """Largest move of S21 at 1.5 GHz over the supply range at a fixed code."""
     temp = float(run["temp"])
-    readings = {}
-    for volts in SUPPLIES:
-        state = started[(volts, temp)]
-        found, _ = read_s21(run, state, [(f"{volts:.2f}", code)], "drift",
-                            f"drift_{condition_label(volts, temp)}", "supply drift")
-        readings[volts] = found[f"{volts:.2f}"]
+    known = {} if known is None else known
+    readings = {volts: reading_at(run, started, known, (volts, temp), code, "drift", "supply drift")
+                for volts in SUPPLIES}
     figures = {f"s21_1g5_{volts:.2f}_db".replace(".", "v"): value for volts, value in readings.items()}
     figures["supply_drift_db"] = max(abs(value - reference) for value in readings.values())
     return figures
@@ -374,7 +394,7 @@ def two_tone(run, code, pin_dbm, options=TWO_TONE_OPTIONS, tag="", step=TWO_TONE
     emf = emf_for(pin_dbm)
     f1, f2 = TWO_TONE_HZ
     window = 1 / abs(f2 - f1)
-    stop = TWO_TONE_WINDOWS * window
+    stop = TWO_TONE_LEAD + 2 * window
     name = f"twotone{tag}_m{abs(pin_dbm):.0f}"
     body = f"""Vsup vsup 0 {{vdd}}
 Vpd pdsrc 0 0
@@ -453,14 +473,11 @@ def move_conditions(run):
     return (vdd, float(TEST_TEMP)), (TEST_VDD, temp)
 
 
-def condition_moves(run, code, started):
+def condition_moves(run, code, started, known=None):
     """S21 at 1.5 GHz at a fixed code at 27 C and the corner's supply, then at the corner's temperature and 1.8 V."""
-    found = []
-    for tag, condition in zip(("supply_move", "temp_move"), move_conditions(run)):
-        readings, _ = read_s21(run, started[condition], [("code", code)], tag,
-                               f"{tag}_{condition_label(*condition)}", f"{tag.replace('_', ' ')} at the test code")
-        found.append(readings["code"])
-    return tuple(found)
+    known = {} if known is None else known
+    return tuple(reading_at(run, started, known, condition, code, tag, f"{tag.replace('_', ' ')} at the test code")
+                 for tag, condition in zip(("supply_move", "temp_move"), move_conditions(run)))
 
 
 def tester_trim_figures(code, readings, band_at_corner, supply_reading, temp_reading):
@@ -482,12 +499,28 @@ def tester_trim_figures(code, readings, band_at_corner, supply_reading, temp_rea
     }
 
 
-def trim_on_tester(run, started):
-    """Pick the code at 27 C and 1.8 V on the same sample, then read the band at the corner at that code."""
-    code, readings = pick_code(run, started[(TEST_VDD, float(TEST_TEMP))], name="test_sweep",
-                               tester_log="test_tester.log")
-    at_corner = band(run, code, started[corner_condition(run)], name="test_band")
-    supply_reading, temp_reading = condition_moves(run, code, started)
+def trim_on_tester(run, started, known=None, corner=None):
+    """Pick the code at 27 C and 1.8 V on the same sample, then read the band at the corner at that code.
+
+    known holds the readings taken so far by (condition, code): where it holds a whole sweep at the
+    tester's condition, that sweep is the tester's log. corner is (code, band figures) at the corner,
+    kept as the band at the test code when the two codes agree.
+    """
+    known = {} if known is None else known
+    test = (TEST_VDD, float(TEST_TEMP))
+    swept = {code: known[(test, code)] for code in CODES if (test, code) in known}
+    if len(swept) == len(CODES):
+        readings = trim.parse_log(trim.write_log(Path(run["dir"]) / "test_tester.log", swept))
+        code = trim.trim_code(readings)
+        log(f"tester: {run['corner']}: the corner is the tester's condition, code {code} picked from its sweep")
+    else:
+        code, readings = pick_code(run, started[test], name="test_sweep", tester_log="test_tester.log")
+        known |= sweep_known(test, readings)
+    if corner is not None and corner[0] == code:
+        at_corner = corner[1]
+    else:
+        at_corner = band(run, code, started[corner_condition(run)], name="test_band")
+    supply_reading, temp_reading = condition_moves(run, code, started, known)
     log(f"tester: {run['corner']}: test code {code} reads {supply_reading:.3f} dB at 27 C and the corner's supply, "
         f"{temp_reading:.3f} dB at the corner's temperature and 1.8 V")
     return tester_trim_figures(code, readings, at_corner, supply_reading, temp_reading)
@@ -501,10 +534,12 @@ def run_trim(run):
     state = started[(vdd, temp)]
     code, readings = pick_code(run, state)
     figures = {"code": code, "s21_1g5_mid_db": readings[MID_CODE]}
-    figures |= band(run, code, state)
-    figures |= supply_drift(run, code, readings[code], started)
+    at_corner = band(run, code, state)
+    figures |= at_corner
+    known = sweep_known((vdd, temp), readings)
+    figures |= supply_drift(run, code, readings[code], started, known)
     figures |= noise_figure(run, code, state)
-    figures |= trim_on_tester(run, started)
+    figures |= trim_on_tester(run, started, known, (code, at_corner))
     return figures
 
 
@@ -548,6 +583,57 @@ echo "supply $&supply"
     return loopgain.figures(freq, gain)
 
 
+# The mu factor is read from 10 MHz to 20 GHz at every code. Each of D1, D2 and G3 is then kicked
+# with 1 mA for 1 ns at 5 ns, at codes 0, 8 and 15, and must stop ringing within 20 ns.
+MU_SWEEP = "dec 20 1e7 2e10"
+KICK_NODES = (("d1", "xdut.d1"), ("d2", "xdut.d2"), ("g3", "xdut.xbuf.g3"))
+KICK_CODES = (0, MID_CODE, 15)
+KICK_AT = 5e-9
+KICK_STOP = 45e-9
+KICK_STEP = 10e-12
+
+
+def mu_sweep(run, state):
+    """S-parameters at every code from the started bias, each written to sp_codeN."""
+    lines = []
+    for index, code in enumerate(CODES):
+        lines += [solve(state, code, step=index > 0), f"sp {MU_SWEEP}",
+                  f"wrdata sp_code{code} s_1_1 s_2_1 s_1_2 s_2_2"]
+    body = PORTS + "\n.control\n" + "\n".join(lines) + "\n.endc"
+    output = simulate(run, "mu", "Ellna S-parameters at every code", body, state)
+    check_started(output, state, len(CODES), "mu sweep")
+    return [Path(run["dir"]) / f"sp_code{code}" for code in CODES]
+
+
+def kicks(run, state):
+    """Transients after a 1 mA, 1 ns kick into each node in turn, each written to kick_NODE_codeN."""
+    sources = "\n".join(f"Ikick{label} 0 {node} pulse(0 {{kick_{label}}} {KICK_AT:g} 0.1n 0.1n 1n 1)"
+                        for label, node in KICK_NODES)
+    params = " ".join(f"kick_{label}=0" for label, _ in KICK_NODES)
+    lines = []
+    for code in KICK_CODES:
+        for label, node in KICK_NODES:
+            lines += [f"alterparam kick_{other}={'1m' if other == label else '0'}" for other, _ in KICK_NODES]
+            # The kick's own transient keeps the default tolerance, as a ringing of a few
+            # percent of the kick is what it looks for.
+            lines += [solve(state, code), "option reltol=1e-3", f"tran {KICK_STEP:g} {KICK_STOP:g}",
+                      f"let v = v({node})", f"wrdata kick_{label}_code{code} v"]
+    body = PORTS + f"\n.param {params}\n{sources}\n.control\n" + "\n".join(lines) + "\n.endc"
+    output = simulate(run, "kick", "Ellna kicks at D1, D2 and G3", body, state)
+    check_started(output, state, len(KICK_CODES) * len(KICK_NODES), "kicks")
+    return [Path(run["dir"]) / f"kick_{label}_code{code}" for code in KICK_CODES for label, _ in KICK_NODES]
+
+
+def run_stability(run):
+    """Least mu factor over the band and every code, once every kick has died down."""
+    state = start(run)
+    sp_files = mu_sweep(run, state)
+    rang = stability.rung(kicks(run, state), "v", KICK_AT)
+    if rang:
+        raise TesterError(f"kick response rang past 20 ns in {', '.join(path.name for path in rang)}, no mu_min")
+    return {"mu_min": stability.mu_min(sp_files)}
+
+
 def run_function(run):
     code, _ = pick_code(run, start(run))
     gain = power_up_tone(run, code)
@@ -555,7 +641,7 @@ def run_function(run):
 
 
 PROCEDURES = {"trim": run_trim, "function": run_function, "twotone": run_two_tone, "part": run_trimmed_part,
-              "loopgain": run_loop_gain}
+              "loopgain": run_loop_gain, "stability": run_stability}
 
 
 def run_procedure(procedure, label):

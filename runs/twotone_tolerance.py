@@ -50,7 +50,7 @@ def linear_floor(run, options, tag):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {tester.TWO_TONE_STEP:g} {tester.TWO_TONE_WINDOWS * window:.6g} 0 {tester.TWO_TONE_STEP:g}",
+        f"tran {tester.TWO_TONE_STEP:g} {tester.TWO_TONE_LEAD + 2 * window:.6g} 0 {tester.TWO_TONE_STEP:g}",
         f"wrdata {name}.dat v(source) v(rfout)",
         ".endc",
         ".end",

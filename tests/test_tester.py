@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import CASES, write_wrdata
@@ -255,9 +256,9 @@ def test_trim_bench_gives_no_figure_for_a_binned_part(monkeypatch, capsys, case,
     monkeypatch.setattr(tester, "settle", lambda run, conditions: {c: started_at(*c) for c in conditions})
     monkeypatch.setattr(tester, "sweep_codes", lambda run, state, **sweep: trim.parse_log(CASES / case))
     monkeypatch.setattr(tester, "band", lambda run, code, state, name="band": dict(BAND))
-    monkeypatch.setattr(tester, "supply_drift", lambda run, code, reference, started: {"supply_drift_db": 0.3})
+    monkeypatch.setattr(tester, "supply_drift", lambda run, code, reference, started, known=None: {"supply_drift_db": 0.3})
     monkeypatch.setattr(tester, "noise_figure", lambda run, code, state: {"nf_max_db": 3.5})
-    monkeypatch.setattr(tester, "condition_moves", lambda run, code, started: (13.0, 13.0))
+    monkeypatch.setattr(tester, "condition_moves", lambda run, code, started, known=None: (13.0, 13.0))
     status = tester.run_procedure(tester.run_trim, "tester")
     out, err = capsys.readouterr()
     print(out, err)
@@ -266,3 +267,113 @@ def test_trim_bench_gives_no_figure_for_a_binned_part(monkeypatch, capsys, case,
         assert "part binned out" in err
     else:
         assert status == 0 and code in out
+
+
+@pytest.mark.parametrize("corner_vdd", [1.62, 1.98])
+def test_supply_drift_takes_the_corner_reading_from_its_sweep(monkeypatch, corner_vdd):
+    # The sweep read 13.10 dB at the corner's own supply, so only the other two supplies get a deck.
+    others = {1.62: 12.80, 1.80: 13.00, 1.98: 13.35}
+    decks = []
+
+    def simulate(run, name, title, body, state):
+        decks.append(name)
+        return reading_output("drift", "code", others[state.vdd])
+
+    monkeypatch.setattr(tester, "simulate", simulate)
+    run = {"corner": "x", "temp": "85", "vdd": f"{corner_vdd}"}
+    started = {(volts, 85.0): started_at(volts, 85.0) for volts in tester.SUPPLIES}
+    known = tester.sweep_known((corner_vdd, 85.0), {code: 13.10 if code == 6 else 11.0 for code in range(16)})
+    figures = tester.supply_drift(run, 6, 13.10, started, known)
+    print(decks, figures)
+    assert len(decks) == 2 and tester.condition_label(corner_vdd, 85.0) not in " ".join(decks)
+    assert figures[f"s21_1g5_{corner_vdd:.2f}_db".replace(".", "v")] == pytest.approx(13.10)
+    worst = max(abs(others[volts] - 13.10) for volts in tester.SUPPLIES if volts != corner_vdd)
+    assert figures["supply_drift_db"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("corner_code", [8, 9])
+def test_tester_at_its_own_condition_reuses_the_corner_sweep(monkeypatch, tmp_path, corner_code):
+    # At tt_1v80_27 the tester's condition is the corner's: its log comes from the corner's sweep,
+    # and a band deck runs only when the corner picked another code.
+    readings = {code: 11.0 + 0.25 * code for code in range(16)}
+    decks = []
+
+    def band(run, code, state, name="band"):
+        decks.append((name, code))
+        return dict(BAND)
+
+    def simulate(run, name, title, body, state):
+        decks.append((name, None))
+        raise AssertionError("every reading is already known")
+
+    monkeypatch.setattr(tester, "band", band)
+    monkeypatch.setattr(tester, "simulate", simulate)
+    run = {"corner": "tt_1v80_27", "temp": "27", "vdd": "1.8", "dir": str(tmp_path)}
+    started = {(1.8, 27.0): started_at(1.8, 27.0)}
+    known = tester.sweep_known((1.8, 27.0), readings)
+    figures = tester.trim_on_tester(run, started, known, (corner_code, BAND | {"s21_1g5_db": 13.0}))
+    print(decks, figures)
+    assert figures["test_code"] == 8
+    assert (tmp_path / "test_tester.log").read_text().startswith("# code ")
+    assert figures["test_supply_move_db"] == 0 and figures["test_temp_move_db"] == 0
+    if corner_code == 8:
+        assert decks == [] and figures["s21_1g5_test_trim_db"] == 13.0
+    else:
+        assert decks == [("test_band", 8)] and figures["s21_1g5_test_trim_db"] == BAND["s21_1g5_db"]
+
+
+def bias_lines(count):
+    return "".join("supply 0.0183\nbias 1.1 0.6\n" for _ in range(count))
+
+
+def test_stability_decks_step_the_codes_and_kick_one_node_at_a_time(monkeypatch, tmp_path):
+    decks = {}
+
+    def simulate(run, name, title, body, state):
+        decks[name] = body
+        return bias_lines(16 if name == "mu" else 9)
+
+    monkeypatch.setattr(tester, "simulate", simulate)
+    run = {"corner": "tt_1v80_27", "temp": "27", "vdd": "1.8", "dir": str(tmp_path)}
+    state = started_at(1.8, 27.0)
+    assert len(tester.mu_sweep(run, state)) == 16
+    assert len(tester.kicks(run, state)) == 9
+    mu = decks["mu"].splitlines()
+    print(decks["kick"])
+    assert mu.count("reset") == 1 and mu.count("sp dec 20 1e7 2e10") == 16
+    assert "wrdata sp_code15 s_1_1 s_2_1 s_1_2 s_2_2" in mu
+    kick = decks["kick"].splitlines()
+    assert kick.count("tran 1e-11 4.5e-08") == 9 and kick.count("reset") == 9
+    # before each transient exactly one kick source is switched on, and it is the node written
+    on = [line for line in kick if line.startswith("alterparam kick_") and line.endswith("=1m")]
+    written = [line.split()[1] for line in kick if line.startswith("wrdata kick_")]
+    assert [line[len("alterparam kick_"):-len("=1m")] for line in on] == [name.split("_")[1] for name in written]
+    assert written[:3] == ["kick_d1_code0", "kick_d2_code0", "kick_g3_code0"] and written[-1] == "kick_g3_code15"
+
+
+def kick_record(path, rings):
+    # 10 mV at 3 GHz after the kick at 5 ns, dying away in 1 ns, or in 10 ns when it rings
+    t = np.arange(4501) * 1e-11
+    after = np.clip(t - 5e-9, 0, None)
+    wave = 0.9 + np.where(t >= 5e-9, 1e-2 * np.exp(-after / (1e-8 if rings else 1e-9)) * np.cos(2 * np.pi * 3e9 * after), 0)
+    return write_wrdata(path, "time", t, {"v": wave})
+
+
+@pytest.mark.parametrize("order", [(False, True), (True, False), (False, False)])
+def test_stability_bench_gives_no_mu_while_a_kick_rings(monkeypatch, capsys, tmp_path, ngspice, order):
+    pad = ngspice(CASES / "pad_sp.sp", "pad_sp.txt")
+    capsys.readouterr()
+    records = [kick_record(tmp_path / f"kick_{index}", rings) for index, rings in enumerate(order)]
+    run = {"corner": "tt_1v80_27", "temp": "27", "vdd": "1.8", "dir": str(tmp_path)}
+    monkeypatch.setattr(tester, "environment", lambda: run)
+    monkeypatch.setattr(tester, "start", lambda run: started_at(1.8, 27.0))
+    monkeypatch.setattr(tester, "mu_sweep", lambda run, state: [pad])
+    monkeypatch.setattr(tester, "kicks", lambda run, state: records)
+    status = tester.run_procedure(tester.run_stability, "tester")
+    out, err = capsys.readouterr()
+    print(out, err)
+    if any(order):
+        assert status == 1 and out == "" and "rang" in err
+    else:
+        # the pad's mu is 1 / |S21|^2 at 6 dB of loss
+        assert status == 0 and out == f"mu_min = {10 ** 0.6:.4f}\n"
