@@ -8,7 +8,7 @@ TYPICAL := tt_1v80_27
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 GDS := build/gds/ellna_lna1.gds
 # the drawing follows its script, so every target that simulates the amplifier draws it first
-GDS_SOURCES := layout/ellna_lna1.py
+GDS_SOURCES := layout/ellna_lna1.py layout/ellna_draw.py
 
 CROSSINGS := ss_lowrc_1v62_85 ss_lowrc_1v62_m40 ss_highrc_1v98_m40 ss_lowrc_1v98_m40 \
   ff_highrc_1v98_m40 ff_highrc_1v62_85 ff_lowrc_1v62_85 fs_1v62_m40 sf_1v62_85

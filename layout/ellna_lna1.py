@@ -3,7 +3,8 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ellna_draw import HEAD, OUTER, Cell, cut_positions, resistor_height, slots_by_column, split  # noqa: E402
 
 # Sizes, one table for the whole cell
 SIZES = {
@@ -34,83 +35,17 @@ SIZES = {
     "cs2_side": 7.0,
 }
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "nwell": (64, 20),
-}
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-
 # Finger grid of the transistor array
 PITCH = 0.48
 ROW_GAP = 1.01
 BAR_NEAR = 0.34
 BAR_H = 0.33
-HEAD = 0.165
-OUTER = 0.215
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ellna_lna1")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200.0)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def label(layer, text, x1, y1, x2, y2):
-    pin = layout.layer(*PINS[layer])
-    top.shapes(pin).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-    note = layout.layer(*LABELS[layer])
-    top.shapes(note).insert(db.Text(text, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
-
-
-def note(layer, text, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
-
-def cut_positions(low, high, size, space, margin):
-    span = high - low - 2 * margin
-    count = max(1, int((span + space) // (size + space) + 1e-9))
-    used = count * size + (count - 1) * space
-    start = round((low + (high - low - used) / 2) / 0.005) * 0.005
-    return [start + i * (size + space) for i in range(count)]
-
-
-def cuts(layer, x1, y1, x2, y2, size, space, margin_x, margin_y=None):
-    margin_y = margin_x if margin_y is None else margin_y
-    for x in cut_positions(x1, x2, size, space, margin_x):
-        for y in cut_positions(y1, y2, size, space, margin_y):
-            rect(layer, x, y, x + size, y + size)
-
-
-def via1(x1, y1, x2, y2):
-    cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.085)
-
-
-def via2(x1, y1, x2, y2):
-    cuts("via2", x1, y1, x2, y2, 0.2, 0.2, 0.085)
-
-
-def via3(x1, y1, x2, y2):
-    cuts("via3", x1, y1, x2, y2, 0.2, 0.2, 0.09)
-
-
-def stack(low, high, x1, y1, x2, y2):
-    # Stack vias and pads from one metal to another over one area
-    order = ["met1", "met2", "met3", "met4"]
-    for lower, upper in zip(order[order.index(low):order.index(high)], order[order.index(low) + 1:order.index(high) + 1]):
-        rect(lower, x1, y1, x2, y2)
-        rect(upper, x1, y1, x2, y2)
-        {"met1": via1, "met2": via2, "met3": via3}[lower](x1, y1, x2, y2)
+cell = Cell("ellna_lna1")
+rect, label, note, cuts = cell.rect, cell.label, cell.note, cell.cuts
+via1, via2, via3, stack = cell.via1, cell.via2, cell.via3, cell.stack
+poly_head, strip_contact, guard = cell.poly_head, cell.strip_contact, cell.guard
+resistor, resistor_across = cell.resistor, cell.resistor_across
 
 
 # Transistor array
@@ -132,17 +67,6 @@ def row_sequence(g1, g2):
     for kind in kinds + ["VSS"]:
         strips += ["S2", kind]
     return strips
-
-
-def split(total, parts):
-    base = [total // parts // 2 * 2] * parts
-    left = total - sum(base)
-    for i in range(parts):
-        if left <= 0:
-            break
-        base[i] += 2
-        left -= 2
-    return base
 
 
 rows = SIZES["rows"]
@@ -260,16 +184,6 @@ for k, xlist in contacted.items():
         rect("mcon", x - 0.085, yb + 0.08, x + 0.085, yb + 0.25)
     rect("npc", x1 - 0.02, yb - 0.02, x2 + 0.02, yb + BAR_H + 0.02)
     bar_ends[k] = (x1, x2)
-
-
-def poly_head(x, yc, metal=False):
-    rect("poly", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
-    rect("licon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
-    rect("li", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
-    rect("npc", x - 0.185, yc - 0.185, x + 0.185, yc + 0.185)
-    if metal:
-        rect("mcon", x - 0.085, yc - 0.085, x + 0.085, yc + 0.085)
-        rect("met1", x - HEAD, yc - HEAD, x + HEAD, yc + HEAD)
 
 
 def tie(gate, strip, r_low, r_high, yc):
@@ -441,40 +355,6 @@ rect("met2", exit_right - 0.2, yc2 - 0.3, strap["IB1"][1], yc2 + 0.3)
 via2(strap["IB1"][0], yc2 - 0.3, strap["IB1"][1], yc2 + 0.3)
 
 
-# Poly resistors, res_high_po
-def resistor(cx, y_bottom, w, l):
-    """One vertical leg; returns the met1 heads (bottom, top)."""
-    half = l / 2 + 2.08
-    cy = y_bottom + half
-    rect("poly", cx - w / 2, cy - half, cx + w / 2, cy + half)
-    rect("polyres", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
-    rpm_half = max(w / 2 + 0.2, 0.635)
-    rect("rpm", cx - rpm_half, cy - half - 0.2, cx + rpm_half, cy + half + 0.2)
-    rect("npc", cx - w / 2 - 0.095, cy - half - 0.095, cx + w / 2 + 0.095, cy + half + 0.095)
-    rect("psdm", cx - rpm_half - 0.2, cy - half - 0.4, cx + rpm_half + 0.2, cy + half + 0.4)
-    count = max(1, int((w - 0.16 + 0.52) // 0.71))
-    used = count * 0.19 + (count - 1) * 0.52
-    heads = []
-    for sign in (-1, 1):
-        inner = cy + sign * l / 2
-        outer = cy + sign * half
-        for n in range(count):
-            x = cx - used / 2 + n * 0.71
-            rect("licon", x, inner, x + 0.19, inner + sign * 2.0)
-        rect("li", cx - w / 2, inner - sign * 0.08, cx + w / 2, outer)
-        mx = max(w / 2 - 0.08, 0.085)
-        cuts("mcon", cx - mx, min(inner, outer), cx + mx, max(inner, outer), 0.17, 0.19, 0.0, 0.09)
-        m1x = max(w / 2 - 0.02, 0.125)
-        box = (cx - m1x, min(inner, outer) + 0.025, cx + m1x, max(inner, outer) - 0.06)
-        rect("met1", *box)
-        heads.append(box)
-    return heads
-
-
-def resistor_height(size):
-    return size["l"] + 4.16
-
-
 # Load RL1 below the array, legs side by side
 rl1 = SIZES["rl1"]
 rl1_top = ring_bottom - ring_w - 1.2
@@ -557,34 +437,7 @@ GAP = 2.0
 
 
 def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0, side=SIZES["mim_side"]):
-    """Units at (column, row) slots; one bottom plate and one top sheet."""
-    pitch = side + GAP
-    plate = db.Region()
-    sheet = db.Region()
-    for col, row in slots:
-        x = origin_x + col * pitch
-        y = origin_y + row * pitch
-        rect("capm", x, y, x + side, y + side)
-        cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2, 0.0)
-        plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad), nm(x + side + plate_net_pad), nm(y + side + plate_net_pad)))
-        sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + side - 0.195)))
-        if (col + 1, row) in slots:
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + pitch + side - 0.195), nm(y + side - 0.195)))
-        if (col, row + 1) in slots:
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
-    top.shapes(index["met3"]).insert(plate.merged())
-    top.shapes(index["met4"]).insert(sheet.merged())
-
-
-def slots_by_column(count, rows_max):
-    slots = []
-    col = 0
-    while len(slots) < count:
-        for row in range(rows_max):
-            if len(slots) < count:
-                slots.append((col, row))
-        col += 1
-    return slots
+    cell.mim_field(origin_x, origin_y, slots, side, plate_net_pad)
 
 
 field_bottom = rl1_bottom - 0.6
@@ -614,58 +467,6 @@ rect("met3", ccas_x + SIDE, ccas_y, strap["VSS"][1], ccas_y + 2.0)
 via3(strap["VCASL"][0], vcasl_top - 1.0, strap["VCASL"][1], vcasl_top)
 rect("met4", ccas_x + SIDE - 1.0, vcasl_top - 1.0, strap["VCASL"][1], ccas_y + 1.0)
 label("met1", "VSS", ring[0][0] + 1.0, ring[0][1], ring[0][0] + 2.0, ring[0][3])
-
-
-def guard(x1, y1, x2, y2, implant, width=0.41):
-    """Tap ring with li and first metal whose inner edge is the given box."""
-    sides = [
-        (x1 - width, y1 - width, x2 + width, y1),
-        (x1 - width, y2, x2 + width, y2 + width),
-        (x1 - width, y1, x1, y2),
-        (x2, y1, x2 + width, y2),
-    ]
-    for a, b, c, d in sides:
-        rect("tap", a, b, c, d)
-        rect("li", a, b, c, d)
-        rect("met1", a, b, c, d)
-        cuts("licon", a, b, c, d, 0.17, 0.17, 0.12)
-        cuts("mcon", a, b, c, d, 0.17, 0.19, 0.12)
-        rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-    return sides
-
-
-def strip_contact(x, y1, y2):
-    """Contacts up one source or drain strip; returns the li extent."""
-    ys = cut_positions(y1, y2, 0.17, 0.17, 0.06)
-    low, high = ys[0] - 0.08, ys[-1] + 0.17 + 0.08
-    for y in ys:
-        rect("licon", x - 0.085, y, x + 0.085, y + 0.17)
-    rect("li", x - 0.085, low, x + 0.085, high)
-    cuts("mcon", x - 0.085, low, x + 0.085, high, 0.17, 0.19, 0.0, 0.03)
-    return low, high
-
-
-def resistor_across(x_left, cy, w, l):
-    """One horizontal res_high_po leg; returns the met1 heads (left, right)."""
-    half = l / 2 + 2.08
-    cx = x_left + half
-    rect("poly", cx - half, cy - w / 2, cx + half, cy + w / 2)
-    rect("polyres", cx - l / 2, cy - w / 2, cx + l / 2, cy + w / 2)
-    rpm_half = max(w / 2 + 0.2, 0.635)
-    rect("rpm", cx - half - 0.2, cy - rpm_half, cx + half + 0.2, cy + rpm_half)
-    rect("npc", cx - half - 0.095, cy - w / 2 - 0.095, cx + half + 0.095, cy + w / 2 + 0.095)
-    rect("psdm", cx - half - 0.4, cy - rpm_half - 0.2, cx + half + 0.4, cy + rpm_half + 0.2)
-    heads = []
-    for sign in (-1, 1):
-        inner = cx + sign * l / 2
-        outer = cx + sign * half
-        rect("licon", inner, cy - 0.095, inner + sign * 2.0, cy + 0.095)
-        rect("li", inner - sign * 0.08, cy - max(w / 2, 0.085), outer, cy + max(w / 2, 0.085))
-        cuts("mcon", min(inner, outer), cy - 0.085, max(inner, outer), cy + 0.085, 0.17, 0.19, 0.09, 0.0)
-        box = (min(inner, outer) + 0.025, cy - 0.155, max(inner, outer) - 0.06, cy + 0.155)
-        rect("met1", *box)
-        heads.append(box)
-    return heads
 
 
 # Bleed and loop amplifier below the load, away from G1 and D1
@@ -820,35 +621,19 @@ terminals = []
 
 def mos_group(x_left, edge, w, l, strips, gates, pmos):
     """Fingers in one diffusion; terminals leave on first metal toward the channel."""
-    pitch = l + 0.5
-    xs_ = [x_left + OUTER + i * pitch for i in range(len(strips))]
     y1, y2 = (edge, edge + w) if pmos else (edge - w, edge)
-    rect("diff", x_left, y1, xs_[-1] + OUTER, y2)
-    for x, net in zip(xs_, strips):
-        low, high = strip_contact(x, y1, y2)
-        terminals.append((x, net, high + 0.06 if pmos else low - 0.06, 0.13))
     head = y1 - 0.5 if pmos else y2 + 0.5
-    for n, net in enumerate(gates):
-        x = (xs_[n] + xs_[n + 1]) / 2
-        half = max(l / 2, HEAD)
-        rect("poly", x - l / 2, y1 - 0.13, x + l / 2, y2 + 0.13)
-        rect("poly", x - half, min(head - HEAD, y1), x + half, max(head + HEAD, y2))
-        rect("licon", x - 0.085, head - 0.085, x + 0.085, head + 0.085)
-        rect("li", x - HEAD, head - HEAD, x + HEAD, head + HEAD)
-        rect("mcon", x - 0.085, head - 0.085, x + 0.085, head + 0.085)
-        rect("npc", x - 0.185, head - 0.185, x + 0.185, head + 0.185)
+    strip_xs, spans, gate_xs = cell.finger_row(x_left, y1, w, l, len(strips) - 1, head_y=head)
+    for x, net, (low, high) in zip(strip_xs, strips, spans):
+        terminals.append((x, net, high + 0.06 if pmos else low - 0.06, 0.13))
+    for x, net in zip(gate_xs, gates):
         terminals.append((x, net, head + 0.15 if pmos else head - 0.15, 0.13))
-    return x_left, y1, xs_[-1] + OUTER, y2
+    return x_left, y1, strip_xs[-1] + OUTER, y2
 
 
 def tap_strip(box, implant, net, above):
     """Tap strip whose terminal leaves its left end toward the channel."""
-    rect("tap", *box)
-    rect("li", *box)
-    rect("met1", *box)
-    cuts("licon", *box, 0.17, 0.17, 0.12)
-    cuts("mcon", *box, 0.17, 0.19, 0.12)
-    rect(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+    cell.tap(box, implant)
     terminals.append((box[0] + 0.3, net, box[1] if above else box[3], 0.13))
 
 
@@ -1032,8 +817,4 @@ stack("met1", "met3", *corner)
 rect("met3", corner[0], rdeg_rows[0][1][1], corner[2], corner[3])
 
 # Write the cell
-target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ellna_lna1.gds"
-os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-layout.write(target)
-box = top.dbbox()
-print(f"ellna_lna1: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2, written to {target}")
+cell.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ellna_lna1.gds")
