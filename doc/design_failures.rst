@@ -574,3 +574,107 @@ those 5 ps records of the same CI run, two windows of 50 ns after a 25 ns lead d
 most 0.043 dB (ss_1v62_m40, lower product), against 0.1 dB allowed, and the later one lies
 within 0.004 dB of the window from 100 to 150 ns at every corner. The two-tone now runs
 for the 25 ns lead and two windows, 125 ns instead of 150 ns.
+
+Bottom plate of Cin at G1
+-------------------------
+
+The drawn input stage read NF 4.45 dB and S11 -10.41 dB at ss_1v62_85 against 4.07 dB and
+-13.97 dB on its schematic. To find where, the extracted wiring capacitance of the stage
+(``signoff sim signoff/ellna.toml trim --corner ss_1v62_85 --samples 0`` on commit 62cfa66)
+was added net by net to the schematic, and the trim bench was rerun at ss_1v62_85 with
+``--schematic`` on a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to the schematic
+     - Capacitance (fF)
+     - NF max (dB)
+     - S11 max (dB)
+     - S21 min (dB)
+   * - nothing
+     - 0
+     - 4.073
+     - -13.97
+     - 12.69
+   * - every extracted capacitor
+     - 3235
+     - 4.519
+     - -9.55
+     - 12.39
+   * - G1 to every net but IN
+     - 280
+     - 4.426
+     - -11.92
+     - 12.66
+   * - the same, joined to IN instead of G1
+     - 280
+     - 4.420
+     - -12.06
+     - 12.66
+   * - the same, halved
+     - 140
+     - 4.240
+     - -13.71
+     - 12.68
+   * - IN to G1, beside Cin
+     - 1352
+     - 4.072
+     - -14.16
+     - 12.70
+   * - D1 to every net but FB
+     - 164
+     - 4.099
+     - -13.01
+     - 12.69
+   * - D1 to FB, beside Cf
+     - 329
+     - 4.073
+     - -14.02
+     - 12.69
+   * - S2 to every net but G1 and D1
+     - 267
+     - 4.125
+     - -14.11
+     - 12.38
+
+Almost all of the loss is the 257 fF from G1 to VSS, the met3 bottom plate of Cin's 16
+tiles over the substrate. Moving the plate to IN does not help, since Cin's 2 to 14 ohm puts
+IN and G1 at nearly the same point in the band. Halving it takes back half the NF. Cin is
+now nine stacked tiles, each a 30 um cap_mim_m3_1 under a 25.4 x 29.2 um cap_mim_m3_2, with
+G1 on the met3 plate and the met5 sheet and IN on the met4 sheet between them (30 pF against
+29 pF). The stacked tiles need a met3 plate about half as large, and the extraction now
+gives 172 fF from G1 to VSS. Six stacked tiles (20 pF) read NF 4.31 dB at ss_1v62_85 but
+S11 -12.3 dB at 0.4 GHz against -14.0 dB, so Cin keeps its 30 pF.
+
+The trim bench on the extracted stage before (commit 62cfa66) and after the change (working
+tree on 62cfa66), ``signoff sim ... trim --corner C --samples 0``, with the crossing from
+runs/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF max before (dB)
+     - NF max after (dB)
+     - S11 max before (dB)
+     - S11 max after (dB)
+   * - tt_1v80_27
+     - 3.776
+     - 3.679
+     - -11.78
+     - -11.98
+   * - ss_1v62_85
+     - 4.453
+     - 4.337
+     - -10.41
+     - -11.32
+   * - ff_highrc_1v62_85
+     - 4.575
+     - 4.490
+     - -8.73
+     - -9.48
+
+The aim of 4.3 dB at ss_1v62_85 is not reached. The next parts are the wiring at S2 (122 fF
+to VSS and 119 fF to the bleed source BS, where the met2 bands of the bleed pfet run side by
+side) and at D1 (86 fF to VSS, mostly Cf's met3 plate).

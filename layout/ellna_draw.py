@@ -10,7 +10,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "capm": (89, 44), "cap2m": (97, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "nwell": (64, 20), "lvtn": (125, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
@@ -236,6 +236,57 @@ class Cell:
                 sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
         self.region("met3", plate.merged())
         self.region("met4", sheet.merged())
+
+    def mim_stack(self, origin_x, origin_y, slots, side, plate_net_pad=1.0):
+        """Stacked cap_mim_m3_1 and cap_mim_m3_2 tiles at (column, row) slots.
+
+        The met3 bottom plate and the met5 top sheet are one node, joined in the holes between
+        four tiles, and the met4 sheet between them is the other. A stacked tile holds twice the
+        capacitance of a plain one over the same met3 plate, so the plate's capacitance to the
+        substrate halves for a given value. The m3_1 contacts run in a strip down each side of
+        the tile, since via3 may not lie under cap2m. Returns the cap2m width and length.
+        """
+        pitch = side + MIM_GAP
+        strip = 2.0
+        inset_x, inset_y = strip + 0.3, 0.4
+        plate = db.Region()
+        sheet = db.Region()
+        top = db.Region()
+        for col, row in slots:
+            x = origin_x + col * pitch
+            y = origin_y + row * pitch
+            self.rect("capm", x, y, x + side, y + side)
+            for x1 in (x + 0.3, x + side - strip):
+                self.cuts("via3", x1, y + 0.3, x1 + strip - 0.3, y + side - 0.3, 0.2, 0.2, 0.0)
+            self.rect("cap2m", x + inset_x, y + inset_y, x + side - inset_x, y + side - inset_y)
+            self.cuts("via4", x + inset_x + 0.6, y + inset_y + 0.6, x + side - inset_x - 0.6, y + side - inset_y - 0.6,
+                      0.8, 0.8, 0.0)
+            plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad),
+                                nm(x + side + plate_net_pad), nm(y + side + plate_net_pad)))
+            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + side - 0.195)))
+            top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
+                              nm(x + side - inset_x - 0.195), nm(y + side - inset_y - 0.195)))
+            if (col + 1, row) in slots:
+                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + pitch + side - 0.195), nm(y + side - 0.195)))
+                top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
+                                  nm(x + pitch + side - inset_x - 0.195), nm(y + side - inset_y - 0.195)))
+            if (col, row + 1) in slots:
+                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
+                top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
+                                  nm(x + side - inset_x - 0.195), nm(y + pitch + side - inset_y - 0.195)))
+
+            # join plate and top sheet in the hole between four tiles
+            if {(col + 1, row), (col, row + 1), (col + 1, row + 1)} <= set(slots):
+                cx, cy = x + side + MIM_GAP / 2, y + side + MIM_GAP / 2
+                # island held 0.45 um off the wide met4 sheet around it
+                self.rect("met4", cx - 0.75, cy - 0.75, cx + 0.75, cy + 0.75)
+                self.cuts("via3", cx - 0.75, cy - 0.75, cx + 0.75, cy + 0.75, 0.2, 0.2, 0.09)
+                self.rect("via4", cx - 0.4, cy - 0.4, cx + 0.4, cy + 0.4)
+                top.insert(db.Box(nm(cx - 0.8), nm(y + inset_y + 0.195), nm(cx + 0.8), nm(y + pitch + side - inset_y - 0.195)))
+        self.region("met3", plate.merged())
+        self.region("met4", sheet.merged())
+        self.region("met5", top.merged())
+        return side - 2 * inset_x, side - 2 * inset_y
 
     def tap(self, box, implant):
         """A contacted tap strip on li and first metal, in its implant."""

@@ -28,7 +28,8 @@ SIZES = {
     "loop_mirror": {"w": 4.0, "l": 4.0},
     "pullup": {"w": 0.42, "l": 10.0, "series": 2},
     "mim_side": 30.0,
-    "cin_units": 16,
+    # stacked MIM tiles, each a 30 um m3_1 under a 25.4 x 29.2 um m3_2
+    "cin_tiles": 9,
     "cf_units": 4,
     "ccas_units": 3,
     "cpg_units": 2,
@@ -442,11 +443,11 @@ def mim_field(origin_x, origin_y, slots, plate_net_pad=1.0, side=SIZES["mim_side
 
 field_bottom = rl1_bottom - 0.6
 
-# Cin left of the array, bottom plate on G1 joined to the strap
-cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_units"], 4)]
+# Cin left of the array, stacked so that its G1 plate over the substrate is half as large
+cin_slots = [(-c, r) for c, r in slots_by_column(SIZES["cin_tiles"], 3)]
 SIDE = SIZES["mim_side"]
 cin_x = g1_strap[0] - 1.0 + 0.8 - SIDE
-mim_field(cin_x, field_bottom, cin_slots)
+cell.mim_stack(cin_x, field_bottom, cin_slots, SIDE)
 rect("met3", g1_strap[0] - 1.0, bar_center(0) - 0.3, g1_strap[1], g1_top)
 label("met4", "IN", cin_x + 5.0, field_bottom + 5.0, cin_x + 7.0, field_bottom + 7.0)
 

@@ -2,9 +2,12 @@
 .subckt ellna_lna1 IN D1 IB1 IBL VCAS VDD VSS
 
 * input coupling
-* 29 pF (16 units of 30 x 30 um), corner near 55 MHz against 100 ohm. More would add bottom-plate
-* capacitance at G1, which S11 pays for at 2.5 GHz.
-XCin IN G1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+* 30 pF, corner near 55 MHz against 100 ohm. Nine stacked tiles, each an m3_1 under an m3_2
+* with G1 on the met3 plate and the met5 sheet, hold it over about half the met3 plate of 16
+* plain tiles: that plate's capacitance to the substrate cost 0.36 dB of NF and 2 dB of S11 at
+* ss_1v62_85 when it lay on G1, and the same on IN.
+XCin IN G1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+XCin2 G1 IN sky130_fd_pr__cap_mim_m3_2 w=25.4 l=29.2 m=9
 
 * gain device
 * 140 unit fingers at about 100 uA each (IB1 is 7/6 of the unit current), about 14 mA at typical,
