@@ -159,8 +159,12 @@ class Cell:
         for x in gate_xs:
             self.rect("poly", x - l / 2, y1 - 0.13, x + l / 2, y1 + w + 0.13)
             if head_y is not None:
+                # widen only past the end cap, since poly over the channel sets L
                 half = max(l / 2, HEAD)
-                self.rect("poly", x - half, min(head_y - HEAD, y1), x + half, max(head_y + HEAD, y1 + w))
+                if head_y < y1:
+                    self.rect("poly", x - half, head_y - HEAD, x + half, y1 - 0.13)
+                else:
+                    self.rect("poly", x - half, y1 + w + 0.13, x + half, head_y + HEAD)
                 self.rect("licon", x - 0.085, head_y - 0.085, x + 0.085, head_y + 0.085)
                 self.rect("li", x - HEAD, head_y - HEAD, x + HEAD, head_y + HEAD)
                 self.rect("mcon", x - 0.085, head_y - 0.085, x + 0.085, head_y + 0.085)
