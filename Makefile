@@ -19,12 +19,13 @@ MODEL_RUNS := build/signoff/ellna.sim.model/spec/model
 TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
 IIP3_CORNERS := tt_1v80_27 ss_1v62_m40
 DATASHEET_BENCHES := trim function stability startup headroom loopgain model
+CORNERS := tt_1v80_27 ss_1v62_m40 ss_1v62_85 ff_1v98_m40 ff_1v98_85
 PART_CORNERS := tt_1v80_27 ss_1v80_27 ff_1v80_27 ss_lowrc_1v80_27 ff_highrc_1v80_27 fs_1v80_27 sf_1v80_27
 
 # a drawing cut short by an error is removed, so the next make draws it again
 .DELETE_ON_ERROR:
 
-.PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 datasheet clean
+.PHONY: all sim corners trim plots test check crossings gds layout layout-plot model iip3 touchstone compression datasheet clean
 
 all: sim
 
@@ -121,6 +122,30 @@ iip3: $(PYTHON) $(GDS)
 	  > build/iip3.rst
 	mv build/iip3.rst doc/iip3.rst
 	@cat doc/iip3.rst
+
+# Step one tone through compression at each corner and record it with S12 in doc/compression.rst
+compression: $(PYTHON) $(GDS)
+	rm -rf build/compression
+	mkdir -p build/compression
+	git describe --always --dirty > build/compression/commit
+	@for corner in $(CORNERS); do \
+	  echo "signoff sim runs/datasheet.toml compression --corner $$corner"; \
+	  signoff sim runs/datasheet.toml compression --corner $$corner || exit 1; \
+	  mkdir -p build/compression/$$corner; \
+	  cp build/signoff/datasheet.sim.compression/spec/compression/$$corner/command.log build/compression/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m ellna.records --commit $$(cat build/compression/commit) compression build/compression \
+	  --command "signoff sim runs/datasheet.toml compression --corner CORNER" > build/compression.rst
+	mv build/compression.rst doc/compression.rst
+	@cat doc/compression.rst
+
+# Write the S-parameters at the picked code at each corner into build/touchstone/
+touchstone: $(PYTHON) $(GDS)
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
+	  $(PYTHON) -m ellna.touchstone build/signoff/ellna.sim.trim/spec/trim/$$corner build/touchstone/ellna_$$corner.s2p \
+	    --corner $$corner --netlists build/signoff/ellna.sim.trim/netlists || exit 1; \
+	done
 
 # Run every bench at every corner, then write the datasheet's tables and plots into doc/.
 # The two-tone plot reads the runs of make iip3, which must come first.

@@ -8,7 +8,7 @@ Vpd pdsrc 0 0
 Rin rfin 0 50
 Rout rfout 0 50
 
-.save @m.xdut.xbias.xna1.msky130_fd_pr__nfet_01v8[id] i(vsup)
+.save @m.xdut.xcore.xbias.xna1.msky130_fd_pr__nfet_01v8[id] i(vsup)
 
 .control
 let unit = vector(3)
@@ -18,7 +18,7 @@ foreach vs 1.62 1.80 1.98
   reset
   tran 10n 15u
   let last = length(time) - 1
-  let finger = @m.xdut.xbias.xna1.msky130_fd_pr__nfet_01v8[id]
+  let finger = @m.xdut.xcore.xbias.xna1.msky130_fd_pr__nfet_01v8[id]
   let unit[index] = finger[last] * 1e6
   let index = index + 1
 end

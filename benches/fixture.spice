@@ -1,4 +1,5 @@
 * Ellna bench fixture
+.include ../spice/ellna_core.spice
 .include ../spice/ellna.spice
 .param code=8
 

@@ -6,24 +6,24 @@ from pathlib import Path
 # The beta multiplier's own nmos pair is no mirror output: its cascode holds NA and NB near
 # 0.28 V on purpose, like the drain of M1, and it is left out.
 # The follower M5 is a low-threshold device, whose model name differs.
-NFETS = [("xdut.xlna2.xm3_1", "n"), ("xdut.xlna2.xm4", "n"), ("xdut.xbuf.xm5", "nlvt"), ("xdut.xbuf.xm6", "n")]
-PFETS = ["xdut.xbias.xpa1", "xdut.xbias.xpca", "xdut.xbias.xpb1",
-         "xdut.xbias.xp1_1", "xdut.xbias.xc1", "xdut.xbias.xp2b1", "xdut.xbias.xp2t3_1", "xdut.xbias.xc2",
-         "xdut.xbias.xp3_1", "xdut.xbias.xpc1", "xdut.xbias.xpx1", "xdut.xbias.xcx", "xdut.xbias.xpn1",
-         "xdut.xbias.xpl_1"]
+NFETS = [("xdut.xcore.xlna2.xm3_1", "n"), ("xdut.xcore.xlna2.xm4", "n"), ("xdut.xcore.xbuf.xm5", "nlvt"), ("xdut.xcore.xbuf.xm6", "n")]
+PFETS = ["xdut.xcore.xbias.xpa1", "xdut.xcore.xbias.xpca", "xdut.xcore.xbias.xpb1",
+         "xdut.xcore.xbias.xp1_1", "xdut.xcore.xbias.xc1", "xdut.xcore.xbias.xp2b1", "xdut.xcore.xbias.xp2t3_1", "xdut.xcore.xbias.xc2",
+         "xdut.xcore.xbias.xp3_1", "xdut.xcore.xbias.xpc1", "xdut.xcore.xbias.xpx1", "xdut.xcore.xbias.xcx", "xdut.xcore.xbias.xpn1",
+         "xdut.xcore.xbias.xpl_1"]
 # The drawn input stage is simulated from its extraction, whose fingers carry Magic's names.
 # A probe finger of the same size copies each device's terminal voltages through unit-gain
 # VCVS, so it loads nothing and its VDSAT is that of one finger of the array.
 # Each probe is (kind, drain, gate, source, size) and its body is the rail of its kind.
 NMOS_SIZE = "w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58"
 PROBES = {
-    "m1": ("n", "xdut.xlna1.s2", "xdut.xlna1.g1", "0", NMOS_SIZE),
-    "m2": ("n", "xdut.d1", "xdut.xlna1.vcasl", "xdut.xlna1.s2", NMOS_SIZE),
-    "mlt": ("p", "xdut.xlna1.tail", "xdut.xlna1.pb", "vdd", "w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58"),
+    "m1": ("n", "xdut.xcore.xlna1.s2", "xdut.xcore.xlna1.g1", "0", NMOS_SIZE),
+    "m2": ("n", "xdut.xcore.d1", "xdut.xcore.xlna1.vcasl", "xdut.xcore.xlna1.s2", NMOS_SIZE),
+    "mlt": ("p", "xdut.xcore.xlna1.tail", "xdut.xcore.xlna1.pb", "vdd", "w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58"),
 }
 # The bleed pfet is judged alone, at the conditions of largest bleed. Where the loop rests with
 # the bleed off (fast, high R, cold) it is cut off and its VSD - VDSAT means nothing.
-BLEED = ("p", "xdut.xlna1.s2", "xdut.xlna1.pg", "xdut.xlna1.bs", "w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58")
+BLEED = ("p", "xdut.xcore.xlna1.s2", "xdut.xcore.xlna1.pg", "xdut.xcore.xlna1.bs", "w=5 l=0.15 ad=1.45 as=1.45 pd=5.58 ps=5.58")
 BODY = {"n": "0", "p": "vdd"}
 MODEL = {"n": "msky130_fd_pr__nfet_01v8", "nlvt": "msky130_fd_pr__nfet_01v8_lvt", "p": "msky130_fd_pr__pfet_01v8"}
 
@@ -73,7 +73,7 @@ Rout rfout 0 50
 
 * stack devices and mirror outputs
 {saves}
-.save v(xdut.d1) v(xdut.d2) v(xdut.xlna1.pg) i(Vsup)
+.save v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.xlna1.pg) i(Vsup)
 
 .control
 let margin_min_v = 10
@@ -96,15 +96,15 @@ foreach code 8 15
     echo "bias never started at code $code"
     let started = 0
   end
-  let node = v(xdut.d1)
+  let node = v(xdut.xcore.d1)
   let v_d1 = min(v_d1, node)
-  let node = v(xdut.d2)
+  let node = v(xdut.xcore.d2)
   let v_d2 = min(v_d2, node)
 
   * least VDS - VDSAT
 {checks}
   * bleed gate and bleed pfet
-  let node = v(xdut.xlna1.pg)
+  let node = v(xdut.xcore.xlna1.pg)
   let gate = node
   let bleed_gate_v = min(bleed_gate_v, gate)
   let vds = {bleed}[vds]

@@ -15,10 +15,10 @@ if -i(Vsup) < 2e-3
   echo "bias never started: no gain printed"
 else
   ac lin 1 1.5e9 1.5e9
-  let gain_db = db(v(xdut.d1)/v(rfin))
+  let gain_db = db(v(xdut.xcore.d1)/v(rfin))
   print gain_db
   ac lin 1 2.5e9 2.5e9
-  let gain_2g5_db = db(v(xdut.d1)/v(rfin))
+  let gain_2g5_db = db(v(xdut.xcore.d1)/v(rfin))
   print gain_2g5_db
 end
 .endc

@@ -16,13 +16,13 @@ if -i(Vsup) < 2e-3
   echo "bias never started: no gains printed"
   quit 1
 end
-let v_d1 = v(xdut.d1)
-let v_s2 = v(xdut.xlna1.s2)
+let v_d1 = v(xdut.xcore.d1)
+let v_s2 = v(xdut.xcore.xlna1.s2)
 print v_d1 v_s2
 ac lin 1 1.5e9 1.5e9
-let stage1_db = db(v(xdut.d1)/v(rfin))
-let stage2_db = db(v(xdut.d2)/v(xdut.d1))
-let buffer_db = db(v(rfout)/v(xdut.d2))
+let stage1_db = db(v(xdut.xcore.d1)/v(rfin))
+let stage2_db = db(v(xdut.xcore.d2)/v(xdut.xcore.d1))
+let buffer_db = db(v(rfout)/v(xdut.xcore.d2))
 let total_db = db(v(rfout)/v(rfin))
 print stage1_db stage2_db buffer_db total_db
 .endc

@@ -18,15 +18,15 @@ Vhold3 hold3 0 pwl(0 {hold==3} 20u {hold==3} 20.01u 0)
 Vhold4 hold4 0 pwl(0 {hold==4} 20u {hold==4} 20.01u 0)
 Vhold5 hold5 0 pwl(0 {hold==5} 20u {hold==5} 20.01u 0)
 Vhold6 hold6 0 pwl(0 {hold==6} 20u {hold==6} 20.01u 0)
-Svp_high xdut.xbias.vp vdd hold1 0 hold
-Svp_low xdut.xbias.vp 0 hold2 0 hold
-Svnc_high xdut.xbias.vnc vdd hold3 0 hold
-Svnc_low xdut.xbias.vnc 0 hold4 0 hold
-Spg_high xdut.xlna1.pg vdd hold5 0 hold
-Spg_low xdut.xlna1.pg 0 hold6 0 hold
+Svp_high xdut.xcore.xbias.vp vdd hold1 0 hold
+Svp_low xdut.xcore.xbias.vp 0 hold2 0 hold
+Svnc_high xdut.xcore.xbias.vnc vdd hold3 0 hold
+Svnc_low xdut.xcore.xbias.vnc 0 hold4 0 hold
+Spg_high xdut.xcore.xlna1.pg vdd hold5 0 hold
+Spg_low xdut.xcore.xlna1.pg 0 hold6 0 hold
 
-.save i(Vsup) v(xdut.xlna1.g1) v(xdut.d1) v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
-.save @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+.save i(Vsup) v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc) v(xdut.xcore.xlna1.pg)
+.save @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set wr_singlescale
@@ -34,59 +34,59 @@ set wr_vecnames
 
 * intended bias from the operating point
 op
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-let vp = v(xdut.xbias.vp)
-let vnc = v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+let vp = v(xdut.xcore.xbias.vp)
+let vnc = v(xdut.xcore.xbias.vnc)
 wrdata intended.dat branch vp vnc
 
 * supply ramp, then a PD pulse
 tran 10n 60u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc)
 
 * starts from VP and VNC held at each rail
 alterparam hold=1
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_vp_high.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_vp_high.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc)
 
 alterparam hold=2
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_vp_low.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_vp_low.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc)
 
 alterparam hold=3
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_vnc_high.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_vnc_high.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc)
 
 alterparam hold=4
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_vnc_low.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_vnc_low.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc)
 
 * starts from the bleed gate held at each rail
 alterparam hold=5
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_pg_high.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_pg_high.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc) v(xdut.xcore.xlna1.pg)
 
 alterparam hold=6
 reset
 tran 10n 40u 0 10n
 let idd = -i(Vsup)
-let branch = @m.xdut.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
-wrdata forced_pg_low.dat idd v(xdut.xlna1.g1) v(xdut.d1) branch v(xdut.xbias.vp) v(xdut.xbias.vnc) v(xdut.xlna1.pg)
+let branch = @m.xdut.xcore.xbias.xnca.msky130_fd_pr__nfet_01v8[id]
+wrdata forced_pg_low.dat idd v(xdut.xcore.xlna1.g1) v(xdut.xcore.d1) branch v(xdut.xcore.xbias.vp) v(xdut.xcore.xbias.vnc) v(xdut.xcore.xlna1.pg)
 .endc
 .end

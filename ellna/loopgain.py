@@ -10,7 +10,7 @@ from ellna.reader import MeasurementError, check_sweep, read_wrdata
 BLEED_GATE = "pg"
 BLEED_ENDS = {"s2", "bs"}
 PROBE_NET = "loop_probe"
-LNA1_PATH = "xdut.xlna1"
+LNA1_PATH = "xdut.xcore.xlna1"
 
 START_HZ = 1e3
 STOP_HZ = 100e6

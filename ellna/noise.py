@@ -47,14 +47,14 @@ def band_figures(freq, inoise, rs=50.0, f_lo=F_LO, f_hi=F_HI, f_mid=F_MID):
 
 # Device paths of each group in the top cell, and what is left to the source
 GROUPS = {
-    "m1": ("xdut.xlna1.xm1.",),
-    "rf": ("xdut.xlna1.xrf.",),
-    "rl1": ("xdut.xlna1.xrl1.",),
-    "bleed": ("xdut.xlna1.xrb.",),
-    "stage1_other": ("xdut.xlna1.",),
-    "stage2": ("xdut.xlna2.", "xdut.xcoil."),
-    "buffer": ("xdut.xbuf.",),
-    "bias": ("xdut.xbias.", "xdut.xdecap."),
+    "m1": ("xdut.xcore.xlna1.xm1.",),
+    "rf": ("xdut.xcore.xlna1.xrf.",),
+    "rl1": ("xdut.xcore.xlna1.xrl1.",),
+    "bleed": ("xdut.xcore.xlna1.xrb.",),
+    "stage1_other": ("xdut.xcore.xlna1.",),
+    "stage2": ("xdut.xcore.xlna2.", "xdut.xcoil."),
+    "buffer": ("xdut.xcore.xbuf.",),
+    "bias": ("xdut.xcore.xbias.", "xdut.xcore.xdecap."),
 }
 
 # Input-stage devices known by their kind and nets, since an extracted netlist renumbers them
@@ -64,7 +64,7 @@ STAGE1_NETS = {
     "rl1": (("res", None, {"vdd", "d1"}),),
     "bleed": (("res", None, {"vdd", "bs"}), ("pfet", "pg", {"s2", "bs"})),
 }
-STAGE1_PATH = "xdut.xlna1."
+STAGE1_PATH = "xdut.xcore.xlna1."
 
 
 def classify(fields):

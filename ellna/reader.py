@@ -121,7 +121,7 @@ def read_wrdata(path):
 def read_operating_point(path):
     """Node voltages and branch currents of an operating point that 'write' saved as an ascii raw file.
 
-    Voltages come back under their node names (xdut.d1), currents as i(NAME).
+    Voltages come back under their node names (xdut.xcore.d1), currents as i(NAME).
     """
     path = Path(path)
     try:

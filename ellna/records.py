@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from ellna import model, tester
+from ellna import compression, model, tester
 from ellna.reader import MeasurementError
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -172,6 +172,39 @@ def iip3_record(model_root, transistor_root, model_command, transistor_commands,
     ])
 
 
+def compression_record(root, command, commit):
+    rows = []
+    for folder in sorted(Path(root).iterdir()):
+        if not folder.is_dir():
+            continue
+        figures = read_figures(folder)
+        need(figures, ("code", "small_signal_gain_db", "p1db_in_dbm", "p1db_out_dbm", "s12_1g5_db", "s12_max_db"),
+             folder)
+        rows.append([folder.name, f"{figures['code']:.0f}", f"{figures['small_signal_gain_db']:.2f}",
+                     f"{figures['p1db_in_dbm']:.1f}", f"{figures['p1db_out_dbm']:.1f}",
+                     f"{figures['s12_1g5_db']:.1f}", f"{figures['s12_max_db']:.1f}"])
+    if not rows:
+        raise MeasurementError(f"{root}: no compression runs")
+    powers = ", ".join(f"{power:g}" for power in compression.POWERS_DBM)
+    return "\n".join([
+        "Compression and reverse isolation",
+        "=================================",
+        "",
+        f"This record was written by ``python -m ellna.records compression`` on {commit}, from",
+        f"``{command}`` at each corner, with ellna_lna1 from its extraction and the other blocks from",
+        "their schematics. After the production trim, one tone at 1.5 GHz is applied at",
+        f"{powers} dBm from the started bias, and the gain is fitted over {compression.PERIODS} periods after a",
+        f"{compression.LEAD * 1e9:g} ns lead. The input 1 dB compression point is where the gain has fallen 1 dB",
+        "below its value at -40 dBm, interpolated between the two powers around it. The transient",
+        "is too short for the bias loops, which settle in microseconds, to follow a strong tone, so",
+        "the figure is that of the signal path at its quiescent bias. S12 comes from the band run",
+        "at the same code, with the 150 fF pads at both ports.",
+        "",
+        table(["Corner", "Code", "Small-signal gain (dB)", "Input P1dB (dBm)", "Output P1dB (dBm)",
+               "S12 at 1.5 GHz (dB)", "Largest S12, 0.4 to 2.5 GHz (dB)"], rows),
+    ])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ellna.records", description="Write a record of a long run as reStructuredText.")
     parser.add_argument("--commit", required=True, help="commit that the runs were made on, as git describe gave it")
@@ -185,10 +218,15 @@ def main(argv=None):
     iip3.add_argument("transistor_root", help="folder with one two-tone run folder a corner")
     iip3.add_argument("--model-command", required=True)
     iip3.add_argument("--transistor-command", action="append", required=True)
+    compressed = commands.add_parser("compression", help="compression points and S12 at each corner")
+    compressed.add_argument("root", help="folder with one compression run folder a corner")
+    compressed.add_argument("--command", required=True, help="command that made each run")
     args = parser.parse_args(argv)
     try:
         if args.record == "model":
             text = model_record(Path(args.folder), args.corner, args.command, f"commit {args.commit}")
+        elif args.record == "compression":
+            text = compression_record(Path(args.root), args.command, f"commit {args.commit}")
         else:
             text = iip3_record(Path(args.model_root), Path(args.transistor_root), args.model_command,
                                args.transistor_command, f"commit {args.commit}")

@@ -14,9 +14,9 @@ VOLTAGE_BAND = 2e-3
 TOLERANCE = 0.03
 
 SUPPLY = "idd"
-NODES = ("v(xdut.xlna1.g1)", "v(xdut.d1)")
+NODES = ("v(xdut.xcore.xlna1.g1)", "v(xdut.xcore.d1)")
 BRANCH = "branch"
-GATES = ("v(xdut.xbias.vp)", "v(xdut.xbias.vnc)")
+GATES = ("v(xdut.xcore.xbias.vp)", "v(xdut.xcore.xbias.vnc)")
 FORCED = ("vp_high", "vp_low", "vnc_high", "vnc_low", "pg_high", "pg_low")
 
 

@@ -77,10 +77,10 @@ def gain_db(source_amplitude, output_amplitude):
     return 20 * math.log10(2 * output_amplitude / source_amplitude)
 
 
-def tone_gain(t, source, output, freq, periods=20, limit=RESIDUAL_LIMIT):
+def tone_gain(t, source, output, freq, periods=20, limit=RESIDUAL_LIMIT, harmonics=HARMONICS):
     """Gain in dB and both fits, with the gain None when a fit is poor."""
-    source_fit = fit_sine(t, source, freq, periods)
-    output_fit = fit_sine(t, output, freq, periods)
+    source_fit = fit_sine(t, source, freq, periods, harmonics)
+    output_fit = fit_sine(t, output, freq, periods, harmonics)
     if source_fit.residual > limit or output_fit.residual > limit:
         return None, source_fit, output_fit
     return gain_db(source_fit.amplitude, output_fit.amplitude), source_fit, output_fit

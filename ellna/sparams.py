@@ -14,7 +14,7 @@ F_HI = 2.5e9
 F_MID = 1.5e9
 
 FIGURES = ("s21_min_db", "flatness_db", "s21_1g5_db", "s11_max_db",
-           "s22_max_db", "s21_0g4_db", "s11_0g4_db", "s21_droop_0g4_db")
+           "s22_max_db", "s21_0g4_db", "s11_0g4_db", "s21_droop_0g4_db", "s12_1g5_db", "s12_max_db")
 
 PORT_VECTORS = (("s_1_1", 0, 0), ("s_2_1", 1, 0), ("s_1_2", 0, 1), ("s_2_2", 1, 1))
 
@@ -41,6 +41,7 @@ def band_figures(freq, s, f_lo=F_LO, f_hi=F_HI, f_mid=F_MID):
     s21 = magnitude_db(net.s[:, 1, 0])
     s11 = magnitude_db(net.s[:, 0, 0])
     s22 = magnitude_db(net.s[:, 1, 1])
+    s12 = magnitude_db(net.s[:, 0, 1])
 
     s21_band = band_values(freq, s21, f_lo, f_hi)
     s21_mid = interpolate_at(freq, s21, f_mid)
@@ -54,6 +55,8 @@ def band_figures(freq, s, f_lo=F_LO, f_hi=F_HI, f_mid=F_MID):
         "s21_0g4_db": s21_lo,
         "s11_0g4_db": interpolate_at(freq, s11, f_lo),
         "s21_droop_0g4_db": s21_mid - s21_lo,
+        "s12_1g5_db": interpolate_at(freq, s12, f_mid),
+        "s12_max_db": float(band_values(freq, s12, f_lo, f_hi).max()),
     }
 
 

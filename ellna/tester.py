@@ -31,7 +31,7 @@ TEST_VDD = 1.80
 STARTED_OP = "optran 0 0 0 100n 20u 0"
 # The mirror and cascode gates of the bias. A solution whose gates lie more than 3% from the
 # started ones has left the started state, whatever the code.
-BIAS_NODES = ("xdut.xbias.vp", "xdut.xbias.vnc")
+BIAS_NODES = ("xdut.xcore.xbias.vp", "xdut.xcore.xbias.vnc")
 BIAS_TOLERANCE = 0.03
 # a node that moves further than this between two codes is switched by the code
 SWUNG_VOLTS = 0.1
@@ -586,7 +586,7 @@ echo "supply $&supply"
 # The mu factor is read from 10 MHz to 20 GHz at every code. Each of D1, D2 and G3 is then kicked
 # with 1 mA for 1 ns at 5 ns, at codes 0, 8 and 15, and must stop ringing within 20 ns.
 MU_SWEEP = "dec 20 1e7 2e10"
-KICK_NODES = (("d1", "xdut.d1"), ("d2", "xdut.d2"), ("g3", "xdut.xbuf.g3"))
+KICK_NODES = (("d1", "xdut.xcore.d1"), ("d2", "xdut.xcore.d2"), ("g3", "xdut.xcore.xbuf.g3"))
 KICK_CODES = (0, MID_CODE, 15)
 KICK_AT = 5e-9
 KICK_STOP = 45e-9

@@ -1,9 +1,6 @@
 * Ellna top cell
+* The coil lies outside the macro, from its COIL pin to VDD.
 .subckt ellna RFIN RFOUT PD TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
-xlna1 RFIN D1 IB1 IBL VCAS VDD VSS ellna_lna1
-xlna2 D1 D2 PK IB2 VCAS VSS ellna_lna2
-xcoil PK VDD VSS ellna_coil
-xbuf D2 RFOUT IB3 VDD VSS ellna_buf
-xbias PD TRIM3 TRIM2 TRIM1 TRIM0 IB1 IB2 IB3 IBL VCAS VDD VSS ellna_bias
-xdecap VDD VSS ellna_decap
+xcore RFIN RFOUT PD TRIM3 TRIM2 TRIM1 TRIM0 COIL VDD VSS ellna_core
+xcoil COIL VDD VSS ellna_coil
 .ends ellna

@@ -97,10 +97,10 @@ def test_noise_shares_by_group(tmp_path):
     m3 = np.full(3, np.sqrt(8) * 1e-9)
     vectors = {
         "onoise_spectrum": total,
-        "onoise.m.xdut.xlna2.xm3.msky130_fd_pr__nfet_01v8": m3,
-        "onoise.m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8": m1,
-        "onoise.m.xdut.xlna1.xm1.msky130_fd_pr__nfet_01v8.id": m1,
-        "onoise_r.xdut.xlna1.xrf.rbody_thermal": m1,
+        "onoise.m.xdut.xcore.xlna2.xm3.msky130_fd_pr__nfet_01v8": m3,
+        "onoise.m.xdut.xcore.xlna1.xm1.msky130_fd_pr__nfet_01v8": m1,
+        "onoise.m.xdut.xcore.xlna1.xm1.msky130_fd_pr__nfet_01v8.id": m1,
+        "onoise_r.xdut.xcore.xlna1.xrf.rbody_thermal": m1,
     }
     print("shares of 25% and 50% with parts that must not count")
     data = read_wrdata(write_wrdata(tmp_path / "parts.txt", "frequency", freq, vectors))
@@ -118,21 +118,21 @@ def test_noise_shares_by_group(tmp_path):
 def test_stage1_groups_from_extracted_names():
     print("grouping the input stage of an extracted-style netlist by its nets")
     groups = stage1_groups(CASES / "extracted_bleed_lna1.spice")
-    assert groups["m1"] == ("xdut.xlna1.x1.", "xdut.xlna1.x7.")
-    assert groups["rl1"] == ("xdut.xlna1.x34.", "xdut.xlna1.x58.")
-    assert groups["bleed"] == ("xdut.xlna1.x61.", "xdut.xlna1.x62.", "xdut.xlna1.x80.", "xdut.xlna1.x81.")
-    assert groups["rf"] == ("xdut.xlna1.x177.",)
+    assert groups["m1"] == ("xdut.xcore.xlna1.x1.", "xdut.xcore.xlna1.x7.")
+    assert groups["rl1"] == ("xdut.xcore.xlna1.x34.", "xdut.xcore.xlna1.x58.")
+    assert groups["bleed"] == ("xdut.xcore.xlna1.x61.", "xdut.xcore.xlna1.x62.", "xdut.xcore.xlna1.x80.", "xdut.xcore.xlna1.x81.")
+    assert groups["rf"] == ("xdut.xcore.xlna1.x177.",)
     assert list(groups)[:5] == ["m1", "rf", "rl1", "bleed", "stage1_other"]
 
     # the replica, the loop amplifier, its pull-up and Rg1 stay in the rest of stage 1
     freq = np.array([1.0e9, 2.0e9])
-    densities = {"xdut.xlna1.x12.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
-                 "xdut.xlna1.x85.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
-                 "xdut.xlna1.x91.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
-                 "xdut.xlna1.x80.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
-                 "xdut.xlna1.x62.rbody": np.full(2, np.sqrt(2) * 1e-9),
-                 "xdut.xlna1.x1.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
-                 "xdut.xlna1.x234.x0.rbody": np.full(2, 1e-9)}
+    densities = {"xdut.xcore.xlna1.x12.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
+                 "xdut.xcore.xlna1.x85.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xcore.xlna1.x91.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xcore.xlna1.x80.msky130_fd_pr__pfet_01v8": np.full(2, 1e-9),
+                 "xdut.xcore.xlna1.x62.rbody": np.full(2, np.sqrt(2) * 1e-9),
+                 "xdut.xcore.xlna1.x1.msky130_fd_pr__nfet_01v8": np.full(2, 1e-9),
+                 "xdut.xcore.xlna1.x234.x0.rbody": np.full(2, 1e-9)}
     parts = shares(freq, np.full(2, 3e-9), densities, 1.5e9, groups)
     print(parts)
     assert parts["m1"] == pytest.approx(100 / 9)
@@ -144,10 +144,10 @@ def test_stage1_groups_from_schematic():
     for path in (CASES / "schematic_bleed_lna1.spice", REPO / "spice" / "ellna_lna1.spice"):
         groups = stage1_groups(path)
         print(f"{path.name}: bleed {groups['bleed']}")
-        assert groups["m1"] == ("xdut.xlna1.xm1.",)
-        assert groups["rf"] == ("xdut.xlna1.xrf.",)
-        assert groups["rl1"] == ("xdut.xlna1.xrl1.",)
-        assert groups["bleed"] == ("xdut.xlna1.xrdeg.", "xdut.xlna1.xmb.")
+        assert groups["m1"] == ("xdut.xcore.xlna1.xm1.",)
+        assert groups["rf"] == ("xdut.xcore.xlna1.xrf.",)
+        assert groups["rl1"] == ("xdut.xcore.xlna1.xrl1.",)
+        assert groups["bleed"] == ("xdut.xcore.xlna1.xrdeg.", "xdut.xcore.xlna1.xmb.")
 
 
 # extracted_lna1.spice holds the earlier resistor bleed from S2 to VDD, which is no longer the bleed

@@ -35,6 +35,8 @@ def test_pad(ngspice):
     assert figures["s11_max_db"] < -60
     assert figures["s22_max_db"] < -60
     assert figures["s11_0g4_db"] < -60
+    assert figures["s12_1g5_db"] == pytest.approx(-6.0, abs=1e-3)
+    assert figures["s12_max_db"] == pytest.approx(-6.0, abs=1e-3)
 
 
 def test_unequal_two_port(ngspice):
@@ -45,6 +47,8 @@ def test_unequal_two_port(ngspice):
     assert figures["s11_0g4_db"] == pytest.approx(db(UNEQUAL_S11), abs=1e-3)
     assert figures["s21_1g5_db"] == pytest.approx(db(UNEQUAL_S21), abs=1e-3)
     assert figures["s21_min_db"] == pytest.approx(db(UNEQUAL_S21), abs=1e-3)
+    # the network is passive and reciprocal, so S12 equals S21
+    assert figures["s12_1g5_db"] == pytest.approx(db(UNEQUAL_S21), abs=1e-3)
 
 
 def test_port_mapping_of_reader(tmp_path):
@@ -58,6 +62,8 @@ def test_port_mapping_of_reader(tmp_path):
     figures = band_figures(freq, s)
     assert figures["s21_1g5_db"] == pytest.approx(db(4.0), abs=1e-6)
     assert figures["s11_max_db"] == pytest.approx(db(0.2), abs=1e-6)
+    assert figures["s12_1g5_db"] == pytest.approx(db(0.05), abs=1e-6)
+    assert figures["s12_max_db"] == pytest.approx(db(0.05), abs=1e-6)
     assert figures["s22_max_db"] == pytest.approx(db(0.3), abs=1e-6)
 
 

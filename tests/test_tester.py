@@ -123,7 +123,7 @@ def test_test_trim_at_the_ends_has_one_step(code, expected):
         tester.tester_trim_figures(3, {3: 13.0}, BAND, 13.0, 13.0)
 
 
-GATES = {"xdut.xbias.vp": 1.10, "xdut.xbias.vnc": 0.60}
+GATES = {"xdut.xcore.xbias.vp": 1.10, "xdut.xcore.xbias.vnc": 0.60}
 
 
 def started_at(vdd, temp):
@@ -202,7 +202,7 @@ def test_missing_bias_reading_fails(output, message):
 
 def test_settle_keeps_only_nodes_the_code_does_not_swing(monkeypatch, tmp_path):
     conditions = [(1.62, -40.0), (1.98, 85.0)]
-    mid = {"xdut.xbias.vp": 1.1, "xdut.xbias.vnc": 0.6, "xdut.d1": 1.2, "xdut.vg0": 1.62, "xdut.x1#body": 0.3,
+    mid = {"xdut.xcore.xbias.vp": 1.1, "xdut.xcore.xbias.vnc": 0.6, "xdut.xcore.d1": 1.2, "xdut.vg0": 1.62, "xdut.x1#body": 0.3,
            "rfin": 0.0, "i(vsup)": -0.018}
     points = {}
 
@@ -214,9 +214,9 @@ def test_settle_keeps_only_nodes_the_code_does_not_swing(monkeypatch, tmp_path):
         points[path.name] = path
         voltages = dict(mid)
         if "code7" in path.name:
-            voltages |= {"xdut.vg0": 0.0, "xdut.d1": 1.25}
+            voltages |= {"xdut.vg0": 0.0, "xdut.xcore.d1": 1.25}
         if "85c" in path.name:
-            voltages["xdut.xbias.vp"] = 1.0
+            voltages["xdut.xcore.xbias.vp"] = 1.0
         return voltages
 
     monkeypatch.setattr(tester, "simulate", simulate)
@@ -227,13 +227,13 @@ def test_settle_keeps_only_nodes_the_code_does_not_swing(monkeypatch, tmp_path):
     assert list(started) == conditions
     text = started[(1.62, -40.0)].nodesets.read_text()
     print(text)
-    assert text.splitlines() == [".nodeset v(xdut.d1)=1.2", ".nodeset v(xdut.xbias.vnc)=0.6",
-                                 ".nodeset v(xdut.xbias.vp)=1.1"]
-    assert started[(1.98, 85.0)].gates == {"xdut.xbias.vp": 1.0, "xdut.xbias.vnc": 0.6}
+    assert text.splitlines() == [".nodeset v(xdut.xcore.d1)=1.2", ".nodeset v(xdut.xcore.xbias.vnc)=0.6",
+                                 ".nodeset v(xdut.xcore.xbias.vp)=1.1"]
+    assert started[(1.98, 85.0)].gates == {"xdut.xcore.xbias.vp": 1.0, "xdut.xcore.xbias.vnc": 0.6}
     assert "xbias.vp)=1\n" in started[(1.98, 85.0)].nodesets.read_text()
 
-    monkeypatch.setattr(tester, "read_operating_point", lambda path: {"xdut.d1": 1.2})
-    with pytest.raises(tester.TesterError, match="no node xdut.xbias.vp, xdut.xbias.vnc"):
+    monkeypatch.setattr(tester, "read_operating_point", lambda path: {"xdut.xcore.d1": 1.2})
+    with pytest.raises(tester.TesterError, match="no node xdut.xcore.xbias.vp, xdut.xcore.xbias.vnc"):
         tester.settle({"dir": str(tmp_path)}, conditions)
 
 

@@ -107,6 +107,7 @@ Every target that simulates the amplifier first draws the input stage into `buil
 | `make layout` | Draws the input stage, signs it off alone, then reruns the trim bench at typical on its extraction |
 | `make layout-plot` | Writes the picture of the drawn input stage into `doc/` |
 | `make model` | Fits the Verilog-A model at typical from block runs, prints its parameters and figures, and records them in `doc/model.rst` |
+| `make touchstone` | The S-parameters at the picked code at each corner, as `build/touchstone/ellna_CORNER.s2p` (50 ohm, pads included, the netlists named in the file) |
 | `make iip3` | Two-tone on the model at every corner, then on transistors at tt_1v80_27 and ss_1v62_m40 at five powers from -45 to -25 dBm a tone, recorded in `doc/iip3.rst` |
 | `make datasheet` | Every bench at every corner, the supply current at codes 0, 8 and 15 and a part trimmed once, written as the datasheet's tables and plots into `doc/` (after `make iip3`) |
 
