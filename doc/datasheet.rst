@@ -24,7 +24,7 @@ Ports
      - Description
    * - RFIN
      - input
-     - RF input, 50 ohm, AC-coupled on chip (29 pF)
+     - RF input, 50 ohm, AC-coupled on chip (30 pF)
    * - RFOUT
      - output
      - RF output into 50 ohm, AC-coupled on chip (40 pF)
@@ -34,12 +34,44 @@ Ports
    * - TRIM3 TRIM2 TRIM1 TRIM0
      - input
      - Gain trim code, binary, static, TRIM3 is the MSB
+   * - COIL
+     - analog
+     - Stage-2 peaking node, for the coil to VDD outside the macro
    * - VDD
      - supply
      - 1.62 to 1.98 V
    * - VSS
      - ground
      - Substrate and signal ground
+
+Peaking coil
+------------
+
+The stage-2 coil lies outside the macro, from COIL to VDD, because a 2 nH spiral would
+take more area than the whole amplifier. Every figure below was simulated with the coil
+of ``spice/ellna_coil.spice``, and a coil that you draw or buy must come close to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property
+     - Value
+   * - Inductance
+     - 2.0 nH
+   * - Series resistance
+     - 2.36 ohm, frequency-independent in the model
+   * - Q
+     - 8.0 at 1.5 GHz, 13.3 at 2.5 GHz
+   * - Winding capacitance
+     - 15 fF across the coil
+   * - Capacitance to the substrate
+     - 40 fF at each end
+   * - Self-resonance
+     - 15.2 GHz with the VDD end grounded (2 nH against 55 fF)
+
+More inductance or capacitance at COIL moves the peaking down and raises S21 at the top
+of the band. The coil peaks the band against about 0.15 pF at D2 and COIL, so the strap
+from COIL to the coil counts as part of that capacitance.
 
 Operating conditions
 --------------------
@@ -99,6 +131,59 @@ Performance
 -----------
 
 .. include:: datasheet_figures.rst
+
+Compression and reverse isolation
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB at 1.5 GHz (dBm)
+     - Output P1dB (dBm)
+     - S12 at 1.5 GHz (dB)
+     - Largest S12, 0.4 to 2.5 GHz (dB)
+   * - tt_1v80_27
+     - -20.5
+     - -8.6
+     - -48.3
+     - -41.2
+   * - ss_1v62_m40
+     - -20.4
+     - -8.2
+     - -48.7
+     - -42.0
+   * - ss_1v62_85
+     - -21.5
+     - -9.4
+     - -49.3
+     - -42.8
+   * - ff_1v98_m40
+     - -19.4
+     - -7.4
+     - -47.5
+     - -39.5
+   * - ff_1v98_85
+     - -20.4
+     - -8.5
+     - -47.9
+     - -40.1
+
+These come from ``make compression`` on commit 25cdf14, on transistors after the trim,
+with the input stage extracted and the other blocks from their schematics (the
+Compression and reverse isolation record). A tone at 1.5 GHz is stepped up from
+-40 dBm, and each gain is read within 40 ns of the tone's start, before the bias loops
+can move, so a tone held for microseconds may compress somewhat differently. The
+input compression point lies about 9 dB under the IIP3, as a third-order limit would
+put it.
+
+S-parameter files
+-----------------
+
+``make touchstone`` writes ``build/touchstone/ellna_CORNER.s2p`` at each corner, the
+two-port from 0.1 to 5 GHz at the code that the trim picked there, with the 150 fF pads
+at both ports. The comment lines of each file give the corner, the code and whether each
+block was simulated from its extraction or its schematic.
 
 Curves
 ------
@@ -172,7 +257,8 @@ reasons:
   code to spare at the bottom there; S21 after trim is still inside the window.
 - Three of the nine crossings of the specification's ranges miss a row: slow and fast
   transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors
-  with high resistors there read 4.58 dB of noise figure; a slow part with low
+  with high resistors there read 4.58 dB of noise figure (4.49 dB on the trim bench
+  since Cin was stacked, with the crossing not yet rerun in full); a slow part with low
   resistors trimmed at 27 C and 1.8 V reads 12.23 dB at 85 C and 1.62 V; the untrimmed
   spread over the corners and crossings is larger than the design review asks.
 - The RL1 drop at typical and the noise figure at ss_1v62_85 miss the design review's

@@ -14,6 +14,7 @@ RFIN --Cin--+--M2/M1--D1--Cc12--M3--D2--Cc23---------G3     S3--Cout-- RFOUT
            Rg1 <- M1R <- IB1     Rg2 <- M3R <- IB2 (trimmed)
 
 ellna_bias: cascoded beta multiplier, start-up, PD, TRIM3..TRIM0 -> IB1, IB2, IB3, IBL, VCAS
+ellna_core: the five blocks, the macro; the coil goes from its COIL pin (stage-2 node PK) to VDD
 MB, a pmos source over Rdeg from VDD, bleeds part of M1's current into S2 past RL1;
 a slow loop fed from IBL sets its gate so that S2 sits at the replica node R1
 ```
@@ -55,11 +56,13 @@ The plot is made by `make plots` from the typical run of `make sim` on commit 9d
 
 Since that run the intercept is read, and the model's cubic fitted, at -40 dBm a tone with the transient held to tighter tolerances (Design failures, section Intercept read at the transient's tolerance). The model's IIP3 is then -11.83 dBm at tt_1v80_27 and -12.30 dBm at ss_1v62_85, the worst corner, and the model's S21 at 1.5 GHz agrees with the transistors within 0.009 dB at every corner (`signoff sim signoff/ellna.toml model --corner CORNER` at each corner on commit 2358aea; Third-order intercept record). The tester's operating points are now solved from a started state at a tighter tolerance, which moves S21 readings by up to about 0.1 dB against the table above (Design failures, section Operating points held to the default tolerance); `make sim` gives the typical figures of today's tester.
 
-The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needs code 0, so the trim's code to spare is missed there; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure). Every open item is listed, with its reason, in `signoff/pending`.
+Cin is now drawn as nine stacked MIM tiles, which halves its met3 plate at G1 (Design failures, section Bottom plate of Cin at G1). On the extracted input stage the trim bench then reads a noise figure of 3.68 dB and S11 of -11.98 dB at tt_1v80_27, 4.34 dB and -11.32 dB at ss_1v62_85, and 4.49 dB and -9.48 dB at the crossing of fast transistors with high resistors and capacitors at 85 C and 1.62 V (`signoff sim ... trim --corner CORNER --samples 0` on the commit that stacked it), against 3.78, 4.45 and 4.58 dB before.
+
+The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needs code 0, so the trim's code to spare is missed there; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure, 4.49 dB on the trim bench since Cin was stacked, with the crossing not yet rerun in full). Every open item is listed, with its reason, in `signoff/pending`.
 
 ## Drawn input stage
 
-The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db script whose size table sits at its top. M1 and M2 share one diffusion in four rows of interleaved fingers, with the replica, four fingers of M1R under four of M2R, at the end of the second row and dummies at every row end, inside a substrate guard ring. Cin lies to the left on the G1 side and Cf to the right on the D1 side, so both gate and drain wiring stay short. The bleed pfet XMB lies under Cf with the eight legs of Rdeg in two rows under it, and the loop amplifier lies to its left along a channel of second-metal tracks, with Cpg under Cin. The input pair XMLA and XMLB is interleaved in an n-well of its own, tied to TAIL and kept apart from the VDD well of the other pfets. `signoff/ellna_lna1.toml` signs the stage off alone (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds its stage-gain row, and every row of `signoff/ellna.toml` runs on the extracted stage.
+The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db script whose size table sits at its top, from the few drawing helpers in `layout/ellna_draw.py` (finger rows, res_high_po legs, plain and stacked MIM tiles, via stacks and tap rings) that every block script will share. M1 and M2 share one diffusion in four rows of interleaved fingers, with the replica, four fingers of M1R under four of M2R, at the end of the second row and dummies at every row end, inside a substrate guard ring. Cin, nine stacked tiles each of an m3_1 under an m3_2 with G1 on the outer plates, lies to the left on the G1 side and Cf to the right on the D1 side, so both gate and drain wiring stay short. The bleed pfet XMB lies under Cf with the eight legs of Rdeg in two rows under it, and the loop amplifier lies to its left along a channel of second-metal tracks, with Cpg under Cin. The input pair XMLA and XMLB is interleaved in an n-well of its own, tied to TAIL and kept apart from the VDD well of the other pfets. `signoff/ellna_lna1.toml` signs the stage off alone (DRC in KLayout and Magic, LVS in netgen, extraction in Magic) and holds its stage-gain row, and every row of `signoff/ellna.toml` runs on the extracted stage.
 
 ![Drawn input stage](doc/ellna_lna1_layout.png)
 
@@ -71,6 +74,7 @@ The input stage ellna_lna1 is drawn by `layout/ellna_lna1.py`, a klayout.db scri
 | RFOUT | output | RF output into 50 ohm, AC-coupled on chip |
 | PD | input | Power-down, active high, static CMOS level |
 | TRIM3 TRIM2 TRIM1 TRIM0 | input | Gain trim code, binary, static, TRIM3 is the MSB |
+| COIL | analog | Stage-2 peaking node of the macro ellna_core, for the 2 nH coil to VDD (datasheet, section Peaking coil) |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | Substrate and signal ground |
 
