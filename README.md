@@ -52,7 +52,7 @@ These figures come from `make datasheet` on commit 3950972, which runs every ben
 
 ![S-parameters and noise figure at tt_1v80_27](doc/ellna_tt_1v80_27.png)
 
-The plot is made by `make plots` from the typical run of `make sim` on commit 9d3a150, with the input stage extracted.
+The plot is made by `make plots` from the typical run of `make sim` on commit b04c820, with the input stage extracted and Cin stacked.
 
 Since that run the intercept is read, and the model's cubic fitted, at -40 dBm a tone with the transient held to tighter tolerances (Design failures, section Intercept read at the transient's tolerance). The model's IIP3 is then -11.83 dBm at tt_1v80_27 and -12.30 dBm at ss_1v62_85, the worst corner, and the model's S21 at 1.5 GHz agrees with the transistors within 0.009 dB at every corner (`signoff sim signoff/ellna.toml model --corner CORNER` at each corner on commit 2358aea; Third-order intercept record). The tester's operating points are now solved from a started state at a tighter tolerance, which moves S21 readings by up to about 0.1 dB against the table above (Design failures, section Operating points held to the default tolerance); `make sim` gives the typical figures of today's tester.
 
