@@ -678,3 +678,17 @@ runs/crossings.toml:
 The aim of 4.3 dB at ss_1v62_85 is not reached. The next parts are the wiring at S2 (122 fF
 to VSS and 119 fF to the bleed source BS, where the met2 bands of the bleed pfet run side by
 side) and at D1 (86 fF to VSS, mostly Cf's met3 plate).
+
+Undamped section in the model fit
+---------------------------------
+
+Once Cin was stacked, the model bench at ss_1v62_85 (CI run of commit 3cc3bcd) stopped on
+the model's own two-tone: the fit left 5.0 times the smaller IM3 product in the record.
+The polish on S21 had taken the second biquad to poles near 9.7 GHz with a Q of 3300
+(db1 = 3.1e-5, db2 = 0.0107) under a zero pair beside them. The pair cancels in S21, but
+the tone's switch-on rings it for the whole record. The polish now pays for any biquad Q
+above 10 and the fit is refused if one ends above it; the good fits stay under 5. At
+ss_1v62_85 the second biquad then ends at a Q of 10.0 near 22 GHz, the model's S21 at
+1.5 GHz lies 0.027 dB from the transistors' and its IIP3 reads -12.31 dBm, and the fits at
+tt_1v80_27 and ff_1v98_m40 are as before (``signoff sim signoff/ellna.toml model`` at each
+of the three corners).

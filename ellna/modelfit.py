@@ -27,6 +27,10 @@ DENOMINATOR_ORDER = 5
 ITERATIONS = 30
 # Q of the third biquad's start at the output network's tank
 TANK_Q = 2.0
+# Largest Q that a biquad's poles may take. The fits that model the transistors well stay
+# under 5; at ss_1v62_85, with Cin stacked, the polish once left a pole pair near 9.7 GHz with
+# a Q of 3300 under a zero pair beside it, whose ringing filled the model's own two-tone record.
+SECTION_Q_MAX = 10.0
 
 # Worst misfits that a fit may leave, in the band unless said otherwise
 S11_MISFIT = 0.03
@@ -269,6 +273,24 @@ def quadratic(group):
     return -total / product, 1 / product
 
 
+def section_q(d1, d2):
+    """Q of the poles of 1 + d1 x + d2 x^2, infinite when undamped."""
+    return math.sqrt(d2) / d1 if d1 > 0 else math.inf
+
+
+def damping_excess(values, limit=SECTION_Q_MAX):
+    """How far each of the three denominators (d1, d2) in values lies over the Q limit, or 0."""
+    return np.array([max(0.0, min(section_q(d1, d2), 1e6) - limit) for d1, d2 in values])
+
+
+def check_damping(p, limit=SECTION_Q_MAX):
+    """Refuse a fit whose biquad poles ring with a Q over the limit."""
+    for section in ("a", "b", "c"):
+        q = section_q(p[f"d{section}1"], p[f"d{section}2"])
+        if q > limit * 1.01:
+            raise FitError(f"biquad {section} of the forward path has poles with a Q of {q:.3g}, over {limit:g}")
+
+
 def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
     """Forward path from S21, once the input and output networks are known."""
     s = 2j * np.pi * freq
@@ -313,13 +335,15 @@ def fit_forward(freq, s21, inp, out, pad=PAD_FARADS):
     def misfit(values):
         trial = dict(p, **dict(zip(names, values)))
         error = gates * forward(trial, s) / s21 - 1
-        return np.r_[error.real, error.imag]
+        sections = [(trial[f"d{section}1"], trial[f"d{section}2"]) for section in ("a", "b", "c")]
+        return np.r_[error.real, error.imag, damping_excess(sections)]
 
     start = np.array([p[name] for name in names])
     low = np.array([-np.inf, 1e3, -np.inf, -np.inf, 0, 1e-12, -np.inf, -np.inf, 0, 1e-12, -np.inf, -np.inf, 0, 1e-12])
     high = np.full(len(names), np.inf)
     result = least_squares(misfit, np.clip(start, low, high), bounds=(low, high), x_scale=np.maximum(np.abs(start), 1e-3))
     p.update(zip(names, map(float, result.x)))
+    check_damping(p)
 
     fitted = 2 * gate_transfer(p, s, pad) * forward(p, s) * output_transfer(p, s, pad)
     error = 20 * np.log10(np.abs(fitted) / np.abs(s21))

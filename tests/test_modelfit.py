@@ -247,3 +247,21 @@ def test_output_fit_refuses_a_notch():
     notched = tank_s22() * (1 - 0.3 * np.exp(-((TANK_FREQ - 2e9) / 50e6) ** 2))
     with pytest.raises(modelfit.FitError, match="misses S22"):
         modelfit.fit_output(TANK_FREQ, notched)
+
+
+def test_section_q():
+    # 1 + x + x^2 has Q 1, and 1 + 0.1 x + 0.25 x^2 has Q 0.5 / 0.1 = 5
+    assert modelfit.section_q(1.0, 1.0) == pytest.approx(1.0)
+    assert modelfit.section_q(0.1, 0.25) == pytest.approx(5.0)
+    assert modelfit.section_q(0.0, 0.25) == math.inf
+    excess = modelfit.damping_excess([(0.1, 0.25), (0.01, 0.25), (0.0, 0.25)])
+    assert excess[0] == 0 and excess[1] == pytest.approx(40.0) and excess[2] > 1e5
+
+
+@pytest.mark.parametrize("ringing", ["a", "c"])
+def test_undamped_section_is_refused(ringing):
+    p = {"da1": 0.5, "da2": 0.1, "db1": 0.05, "db2": 0.01, "dc1": 5.0, "dc2": 4.0}
+    modelfit.check_damping(p)
+    p[f"d{ringing}1"] = p[f"d{ringing}2"] ** 0.5 / 30
+    with pytest.raises(modelfit.FitError, match=f"biquad {ringing} .* Q of 30"):
+        modelfit.check_damping(p)

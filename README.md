@@ -96,7 +96,7 @@ make check
 
 Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
 
-Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py` and the drawing helpers in `layout/ellna_draw.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. The last clean CI run measured before the changes below, of commit fc682be on 8 cores of this machine, printed 27.4 minutes of wall time and 152.7 core-minutes; the same tester code had printed 220.4 on an earlier run, so the figure moves with the load on the machine. Summed from the file times of its run folders, the trim bench took 42 core-minutes over its 45 runs, the model bench 24 and its planted buffer fault 21, the stability bench 23, the startup bench 11, the headroom bench 8 and its planted fault 6, the function bench 7 and the current bench 4. Since then the stability bench starts the bias once a corner and steps the code from there, as the tester does, instead of a 20 us transient start for every code and kick (2.1 minutes at tt_1v80_27 alone, of which the nine kicks take 1.8); the headroom bench reads the started operating point instead of a 15 us transient a code (6 s for its two runs at tt_1v80_27 against about a minute a run); the trim bench reads no code twice at the same supply and temperature, so at tt_1v80_27 the tester's sweep, its band and its two moves come from the corner's own runs (28 s alone); and the two-tone runs 125 ns instead of 150 ns (Design failures, section Intercept read at the transient's tolerance). Every row, corner, sample, crossing and fault is still run; the CI run prints its own figure at its end.
+Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py` and the drawing helpers in `layout/ellna_draw.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. The last clean CI run measured before the changes below, of commit fc682be on 8 cores of this machine, printed 27.4 minutes of wall time and 152.7 core-minutes; the same tester code had printed 220.4 on an earlier run, so the figure moves with the load on the machine. Summed from the file times of its run folders, the trim bench took 42 core-minutes over its 45 runs, the model bench 24 and its planted buffer fault 21, the stability bench 23, the startup bench 11, the headroom bench 8 and its planted fault 6, the function bench 7 and the current bench 4. Since then the stability bench starts the bias once a corner and steps the code from there, as the tester does, instead of a 20 us transient start for every code and kick (2.1 minutes at tt_1v80_27 alone, of which the nine kicks take 1.8); the headroom bench reads the started operating point instead of a 15 us transient a code (6 s for its two runs at tt_1v80_27 against about a minute a run); the trim bench reads no code twice at the same supply and temperature, so at tt_1v80_27 the tester's sweep, its band and its two moves come from the corner's own runs (28 s alone); and the two-tone runs 125 ns instead of 150 ns (Design failures, section Intercept read at the transient's tolerance). Every row, corner, sample, crossing and fault is still run. A clean CI run of commit 3cc3bcd with these changes printed 18.9 minutes of wall time and 95.1 core-minutes on 8 cores; it failed on the model bench at ss_1v62_85, whose fit had left an undamped section (Design failures, section Undamped section in the model fit), which is mended since. The CI run prints its own figure at its end.
 
 | Target | What it does |
 |---|---|
