@@ -253,8 +253,9 @@ reasons:
 
 - S21 drift over 1.62 to 1.98 V at a fixed code, a project row of 0.4 dB, is met at
   typical only.
-- One mismatch sample at ss_1v62_m40 and ss_1v62_85 needs code 0, so the trim keeps no
-  code to spare at the bottom there; S21 after trim is still inside the window.
+- The trim keeps no code to spare at one end of its range: before Cin was stacked one
+  mismatch sample at ss_1v62_m40 and ss_1v62_85 needed code 0, and since then five of the
+  eight samples at ff_1v98_85 need code 15; S21 after trim is still inside the window.
 - Three of the nine crossings of the specification's ranges miss a row: slow and fast
   transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors
   with high resistors there read 4.58 dB of noise figure (4.49 dB on the trim bench
