@@ -1,5 +1,6 @@
 """Gain compression at 1.5 GHz"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -100,11 +101,9 @@ def run_compression(run):
 
 
 def main(argv=None):
-    if argv is None:
-        argv = sys.argv[1:]
-    if argv:
-        print("python -m ellna.compression takes no arguments; signoff runs it at one corner", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python -m ellna.compression",
+                                     description="Step a 1.5 GHz tone through compression at one corner under signoff.")
+    parser.parse_args(argv)
     return tester.run_procedure(run_compression, "compression")
 
 

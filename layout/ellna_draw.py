@@ -66,6 +66,32 @@ def resistor_height(size):
     return size["l"] + 4.16
 
 
+def tile_plate(origin_x, origin_y, slots, side, pad):
+    """One merged plate under MIM tiles at (column, row) slots, pad past each tile's edge."""
+    pitch = side + MIM_GAP
+    plate = db.Region()
+    for col, row in slots:
+        x = origin_x + col * pitch
+        y = origin_y + row * pitch
+        plate.insert(db.Box(nm(x - pad), nm(y - pad), nm(x + side + pad), nm(y + side + pad)))
+    return plate.merged()
+
+
+def tile_sheet(origin_x, origin_y, slots, side, inset_x, inset_y):
+    """One merged sheet over MIM tiles at (column, row) slots, inset from each tile's edges and
+    bridged across the gap to the tile on its right and the tile above."""
+    pitch = side + MIM_GAP
+    sheet = db.Region()
+    for col, row in slots:
+        x = origin_x + col * pitch
+        y = origin_y + row * pitch
+        right = pitch if (col + 1, row) in slots else 0
+        above = pitch if (col, row + 1) in slots else 0
+        sheet.insert(db.Box(nm(x + inset_x), nm(y + inset_y), nm(x + right + side - inset_x), nm(y + side - inset_y)))
+        sheet.insert(db.Box(nm(x + inset_x), nm(y + inset_y), nm(x + side - inset_x), nm(y + above + side - inset_y)))
+    return sheet.merged()
+
+
 class Cell:
     """One block's top cell, drawn in microns."""
 
@@ -224,22 +250,13 @@ class Cell:
     def mim_field(self, origin_x, origin_y, slots, side, plate_net_pad=1.0):
         """cap_mim_m3_1 units at (column, row) slots; one bottom plate on met3 and one top sheet on met4."""
         pitch = side + MIM_GAP
-        plate = db.Region()
-        sheet = db.Region()
         for col, row in slots:
             x = origin_x + col * pitch
             y = origin_y + row * pitch
             self.rect("capm", x, y, x + side, y + side)
             self.cuts("via3", x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2, 0.0)
-            plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad),
-                                nm(x + side + plate_net_pad), nm(y + side + plate_net_pad)))
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + side - 0.195)))
-            if (col + 1, row) in slots:
-                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + pitch + side - 0.195), nm(y + side - 0.195)))
-            if (col, row + 1) in slots:
-                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
-        self.region("met3", plate.merged())
-        self.region("met4", sheet.merged())
+        self.region("met3", tile_plate(origin_x, origin_y, slots, side, plate_net_pad))
+        self.region("met4", tile_sheet(origin_x, origin_y, slots, side, 0.195, 0.195))
 
     def mim_stack(self, origin_x, origin_y, slots, side, plate_net_pad=1.0):
         """Stacked cap_mim_m3_1 and cap_mim_m3_2 tiles at (column, row) slots.
@@ -253,9 +270,7 @@ class Cell:
         pitch = side + MIM_GAP
         strip = 2.0
         inset_x, inset_y = strip + 0.3, 0.4
-        plate = db.Region()
-        sheet = db.Region()
-        top = db.Region()
+        top = tile_sheet(origin_x, origin_y, slots, side, inset_x + 0.195, inset_y + 0.195)
         for col, row in slots:
             x = origin_x + col * pitch
             y = origin_y + row * pitch
@@ -265,19 +280,6 @@ class Cell:
             self.rect("cap2m", x + inset_x, y + inset_y, x + side - inset_x, y + side - inset_y)
             self.cuts("via4", x + inset_x + 0.6, y + inset_y + 0.6, x + side - inset_x - 0.6, y + side - inset_y - 0.6,
                       0.8, 0.8, 0.0)
-            plate.insert(db.Box(nm(x - plate_net_pad), nm(y - plate_net_pad),
-                                nm(x + side + plate_net_pad), nm(y + side + plate_net_pad)))
-            sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + side - 0.195)))
-            top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
-                              nm(x + side - inset_x - 0.195), nm(y + side - inset_y - 0.195)))
-            if (col + 1, row) in slots:
-                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + pitch + side - 0.195), nm(y + side - 0.195)))
-                top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
-                                  nm(x + pitch + side - inset_x - 0.195), nm(y + side - inset_y - 0.195)))
-            if (col, row + 1) in slots:
-                sheet.insert(db.Box(nm(x + 0.195), nm(y + 0.195), nm(x + side - 0.195), nm(y + pitch + side - 0.195)))
-                top.insert(db.Box(nm(x + inset_x + 0.195), nm(y + inset_y + 0.195),
-                                  nm(x + side - inset_x - 0.195), nm(y + pitch + side - inset_y - 0.195)))
 
             # join plate and top sheet in the hole between four tiles
             if {(col + 1, row), (col, row + 1), (col + 1, row + 1)} <= set(slots):
@@ -287,8 +289,8 @@ class Cell:
                 self.cuts("via3", cx - 0.75, cy - 0.75, cx + 0.75, cy + 0.75, 0.2, 0.2, 0.09)
                 self.rect("via4", cx - 0.4, cy - 0.4, cx + 0.4, cy + 0.4)
                 top.insert(db.Box(nm(cx - 0.8), nm(y + inset_y + 0.195), nm(cx + 0.8), nm(y + pitch + side - inset_y - 0.195)))
-        self.region("met3", plate.merged())
-        self.region("met4", sheet.merged())
+        self.region("met3", tile_plate(origin_x, origin_y, slots, side, plate_net_pad))
+        self.region("met4", tile_sheet(origin_x, origin_y, slots, side, 0.195, 0.195))
         self.region("met5", top.merged())
         return side - 2 * inset_x, side - 2 * inset_y
 
