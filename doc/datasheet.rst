@@ -120,12 +120,53 @@ the largest step between adjacent codes is given below that table. A part is tri
 once, at the tester's temperature and supply, and keeps its code over the whole range.
 The table Trimmed once, used over the range gives S21 at 1.5 GHz of such a part.
 
-Power-down
-----------
+Power-down and start-up
+-----------------------
 
 PD high turns the bias loop, every mirror and the cascode gate off. The supply current
-with PD high is given in the table Supply current. After PD falls, the bias settles
-within the time given in the table Settling and area.
+with PD high is given in the table Supply current.
+
+With PD low the bias starts by itself from any supply ramp. Its starter pulls the
+mirror gate down and the cascode gate up until the 1x branch of the core carries at
+least a third of what the pmos mirror predicts and the unit current is above about
+4.5 uA, so the bias cannot rest in a starved state. It settles within the times below
+after a 20 us supply ramp, after PD falls, and after VP, VNC or the bleed gate has been
+held at either rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias settling (us)
+     - Worst of 8 mismatch samples (us)
+   * - tt_1v80_27
+     - 6.11
+     - 6.26
+   * - ss_1v62_m40
+     - 8.93
+     - 9.70
+   * - ss_1v62_85
+     - 7.73
+     - 8.12
+   * - ff_1v98_m40
+     - 4.08
+     - 4.50
+   * - ff_1v98_85
+     - 2.87
+     - 3.59
+   * - ff, low R and C, 85 C, 1.62 V
+     - 4.03
+     - 4.27
+   * - ff, high R and C, 85 C, 1.62 V
+     - 6.36
+     - 7.05
+
+These come from ``signoff sim signoff/ellna.toml startup --corner CORNER`` on the commit
+that gave the starter its level sense, and at the two crossings from ``signoff sim
+runs/crossings.toml startup --corner CORNER``, on transistors with ellna_lna1 extracted
+and the other blocks from their schematics. The bias settling figures in the tables
+under Performance come from the earlier starter (``make datasheet`` on commit 3950972)
+and are replaced by these.
 
 Performance
 -----------

@@ -352,11 +352,10 @@ With an instance a finger they pick 7 to 12.
 Bias loop details
 -----------------
 
-The comments of the bias netlist record three failures met while the cascoded core
-was brought up: a resistor level shift with a sink on VN latched near 1.2 mA; the
+The comments of the bias netlist record two failures met while the cascoded core was
+brought up: a resistor level shift with a sink on VN latched near 1.2 mA, and the
 follower that drives VP oscillated at 67 MHz at ff_1v98_m40 until a 0.8 pF capacitor
-joined XB to VP; and a weaker starter pull-up let the core rest at 12 uA with VNC
-starved at ff_1v98_m40 while the sense was already satisfied.
+joined XB to VP. The starter's failures are in section Starved start with mismatch.
 
 Stage 2 wider for the trim slope
 --------------------------------
@@ -692,3 +691,41 @@ ss_1v62_85 the second biquad then ends at a Q of 10.0 near 22 GHz, the model's S
 1.5 GHz lies 0.027 dB from the transistors' and its IIP3 reads -12.31 dBm, and the fits at
 tt_1v80_27 and ff_1v98_m40 are as before (``signoff sim signoff/ellna.toml model`` at each
 of the three corners).
+
+Starved start with mismatch
+---------------------------
+
+With the startup bench run on the 8 mismatch samples (``signoff sim signoff/ellna.toml
+startup --corner ff_1v98_85`` on commit 4d0149e), sample 5 gave no figure: 20 us after
+the supply ramp the 1x branch carried 27.4 uA against 220.7 uA at its operating point, the
+supply drew 8.14 mA, and the state held until the PD pulse at 40 us. Transients of the same deck
+run by hand, the ramp alone, showed the cause. VNC sat at 0.640 V, so the cascodes held NA
+and NB at 8 and 17 mV and the core fingers worked in triode, where the 1x to 8x ratio no
+longer sets the current. VN rose to 0.945 V, the sense finger at VN sank 8.8 uA against
+4.5 uA from the two-unit copy and 4.3 uA from the pull-ups, and ST rested at 0.83 V, under
+the inverter's threshold. The starter had let go of a starved core. The same deck left
+samples 5, 6 and 8 starved at ff, low R and C, 85 C and 1.62 V, sample 5 stayed starved
+after a 50 us ramp at ff_1v98_85 and started after a 10 us one, and at ss_1v62_m40 the
+starter of samples 3, 5 and 8 never let go of a started core (ST at 1.4 V, which the
+bench's 3% state check passed in sample 8), nor at ss, high R and C, -40 C and 1.98 V
+without mismatch.
+
+Two earlier fixes of a starved core resized this starter: a stronger pull-up for a core
+at 12 uA at ff_1v98_m40, and a copy of two pmos units rather than one for a core at
+23 uA at ff, low R and C, 85 C and 1.62 V. Both kept a sense that compares the 1x branch
+with the mirror, and in any state of the loop the two carry the same current, so a third
+resize would only move the fault. The starter now has a second sense of its own kind: one
+pmos unit into 150 kohm drives XSA, in series with the ratio sense, which conducts only
+above a unit current of about 4.5 uA (8 to 20 uA started, about 2 uA in the starved
+state). The ratio sense finger is now the size of a core finger, since the half-width
+finger sank 22% less than its share at ss, high R and C, -40 C and 1.98 V (23.8 against
+30.4 uA), which left the starter on there and in three samples at ss_1v62_m40. The pull-ups went back to L=10, because the level sense, not their
+current, now sets the threshold.
+
+On the same hand-run transients the mended bias started, with its starter let go, at the
+five corners and at three crossings (ff with low and with high R and C at 85 C and 1.62 V,
+and ss with high R and C at -40 C and 1.98 V), nominal and in all 8 samples, from ramps of
+1 to 200 us at code 8, from 20 us ramps at codes 0 and 15, and with the trim pins rising
+with the supply. The startup bench now takes steps of up to 50 ns rather than 10 ns, which
+pays for its 40 sample runs; at 50 ns the unmended bias still rests starved in sample 5 at
+ff_1v98_85.

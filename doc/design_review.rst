@@ -7,7 +7,7 @@ that shows it. The second group came from a later reading of the plan and the
 specification. DR10 to DR16 came from a review of the first circuit, DR17 to DR21
 from a review of the plan as it was changed after them, and DR22 to DR26 from a review
 of the plan for the crossings and the drawn macro, with DR27 to DR29 from the reruns that
-went with it; their status below is from
+went with it and DR30 from the startup bench run with mismatch; their status below is from
 ``signoff sim`` runs of today's netlist, with ellna_lna1 simulated from its extraction
 unless the row says otherwise. Where a finding needs a part that is not built yet, or
 is still missed, it is listed in the pending list.
@@ -217,16 +217,18 @@ is still missed, it is listed in the pending list.
      - A cascoded core can rest in a wrong state above the 2 mA alive floor, and the
        startup bench would still print a settling time.
      - A start-up proof that passes on a dead core
-     - The starter compares the 1x branch with a copy of one pmos unit and keeps
-       pulling VP down and VNC up until the branch carries current; PD parks VP,
+     - The starter compares the 1x branch with a copy of two pmos units, gated by a
+       level sense (DR30), and keeps pulling VP down and VNC up until the branch
+       carries current; PD parks VP,
        VN, VNC and VCAS. The startup bench also starts with VP and VNC each held at
        either rail until 20 us, and prints nothing unless the 1x-branch current and
        VP and VNC end within 3% of the operating point.
-     - Startup bench in CI: 4.6 to 8.4 us at the five corners, and 4.5 us at ff,
-       -40 C and 1.62 V outside CI. Met. Newton's method from zero finds a second,
-       unstarted solution at ff, -40 C and 1.62 V (8 uA in the 1x branch), which no
-       transient start reached, so the tester and stability benches take their
-       operating point from a 20 us transient start (optran).
+     - Startup bench in CI: 2.9 to 8.9 us at the five corners (``signoff sim
+       signoff/ellna.toml startup`` at each corner on the commit of DR30). Met. With
+       the earlier starter, Newton's method from zero found a second, unstarted
+       solution at ff, -40 C and 1.62 V (8 uA in the 1x branch), so the tester and
+       stability benches take their operating point from a 20 us transient start
+       (optran).
    * - DR22 bleed loop inside the Cf pole-zero pair
      - From the bleed current to D1, Rg1 and Cf put a pole near 0.3 MHz and a zero
        near 4 MHz, so a loop aimed at 2 MHz keeps little phase, and the stability and
@@ -324,3 +326,8 @@ is still missed, it is listed in the pending list.
        notes were removed on commit 3f862f1. The input stage's planted fault is the
        shield well of DR25, aimed at ``stage_gain_2g5``; no planted fault of the project
        is a resistor drawn to a wrong size. Met.
+   * - DR30 starved start with mismatch
+     - Sample 5 at ff_1v98_85 rested at a 27 uA core after a 20 us ramp.
+     - Amplifier dead
+     - A level sense gates the starter's ratio sense.
+     - Row startup_mismatch, 8 samples at every corner, in CI. Met.

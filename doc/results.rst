@@ -384,6 +384,12 @@ degrees of phase margin or more, the bleed gate 0.32 V or more above VSS and the
 pfet 0.74 V or more over VDSAT. Over the crossings the untrimmed S21 at code 8 spans
 11.43 to 14.42 dB. The open rows are in the pending list.
 
+The bias settling row above is from the earlier starter. With the starter's level sense,
+the startup bench with its 8 mismatch samples reads 4.03 us nominal and 4.27 us at worst
+at ff, low R and C, 85 C and 1.62 V, and 6.36 us and 7.05 us at ff, high R and C, 85 C
+and 1.62 V, the row startup_mismatch_crossings (``signoff sim runs/crossings.toml startup
+--corner CORNER`` on the commit that gave the starter its level sense).
+
 Trial of the ringing checks
 ---------------------------
 

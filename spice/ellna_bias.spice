@@ -219,16 +219,22 @@ XCX VX VP A5 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8
 XNX VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 m=2
 
 * start-up
-* Two pull-ups in series, cut by PD, give ST a few uA on its own. A weaker pull-up let the core
-* rest at 12 uA with VNC starved at ff_1v98_m40, with the sense already satisfied.
-XSU1 SM PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
-XSU2 ST PD SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1 ps=1
-* Sense the 1x branch against a copy of two pmos units. ST falls only once the 1x branch carries at
-* least two thirds of what they predict, so a loop held up by the starter alone keeps it on. With one
-* unit the supply ramp at ff, low R, 85 C and 1.62 V left the core at 23 uA with VNC starved.
+* Two long pull-ups in series, cut by PD, lift ST while the core is off. They are kept weak
+* so that the two senses below, not the pull-ups, decide when the starter lets go.
+XSU1 SM PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
+XSU2 ST PD SM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1 ps=1
+* Ratio sense: a unit finger at VN under a cascode at VNC sinks against a copy of two pmos units,
+* so ST falls only once the 1x branch carries at least a third of what the pmos mirror predicts
+* and a loop held up by the starter alone keeps it on.
 XSR ST VP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=32.58 ps=32.58
-XSSC ST VNC SS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XSS SS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XSA ST SA SC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XSSC SC VNC SS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XSS SS VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* Level sense: one pmos unit into 150 kohm gates the ratio sense through XSA, which opens once
+* the unit current passes about 4.5 uA, against 8 to 20 uA started and about 2 uA in a core whose
+* cascodes starve its fingers. Such a core keeps the ratio but not the level, so the starter stays on.
+XSAP SA VP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+XRSA SA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
 XSI_P STB ST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XSI_N STB ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08
 * pull VP down and VNC up until the sense releases, the long channels limit the kick current
@@ -260,6 +266,7 @@ CWIBL IBL VSS 30f
 CWVL VL VSS 5f
 CWVX VX VSS 5f
 CWST ST VSS 2f
+CWSA SA VSS 5f
 CWVG0 VG0 VSS 5f
 CWVG1 VG1 VSS 5f
 CWVG2 VG2 VSS 10f

@@ -41,7 +41,7 @@ These figures come from `make datasheet` on commit 3950972, which runs every ben
 | S22 maximum (stretch) | -10 dB or less | -9.9 dB (missed) | -8.3 dB, ff_1v98_m40 (missed) |
 | Tone gain from power-up | 11 dB or more | 12.92 dB | 12.92 dB, tt_1v80_27 |
 | mu factor minimum | 1 or more | 1.018 | 1.012, ff_1v98_m40 |
-| Bias settling | 10 us or less | 5.8 us | 8.7 us, ss_1v62_m40 |
+| Bias settling, 8 samples | 10 us or less | 6.1 us (6.3 us, sample 8) | 9.7 us, ss_1v62_m40 sample 8 |
 | S21 drift over 1.62 to 1.98 V (project) | 0.4 dB or less | 0.34 dB | 0.75 dB, ff_1v98_85 (missed) |
 | S21 at 1.5 GHz after the test trim at 27 C and 1.8 V, 8 samples (project) | 12.25 to 13.75 dB | 12.98 dB | 13.61 dB, ff_1v98_m40 |
 | S21 minimum after the test trim, 8 samples (project) | 11 dB or more | 12.42 dB | 11.93 dB, ss_1v62_m40 |
@@ -57,6 +57,8 @@ The plot is made by `make plots` from the typical run of `make sim` on commit b0
 Since that run the intercept is read, and the model's cubic fitted, at -40 dBm a tone with the transient held to tighter tolerances (Design failures, section Intercept read at the transient's tolerance). The model's IIP3 is then -11.83 dBm at tt_1v80_27 and -12.30 dBm at ss_1v62_85, the worst corner, and the model's S21 at 1.5 GHz agrees with the transistors within 0.009 dB at every corner (`signoff sim signoff/ellna.toml model --corner CORNER` at each corner on commit 2358aea; Third-order intercept record). The tester's operating points are now solved from a started state at a tighter tolerance, which moves S21 readings by up to about 0.1 dB against the table above (Design failures, section Operating points held to the default tolerance); `make sim` gives the typical figures of today's tester.
 
 Cin is now drawn as nine stacked MIM tiles, which halves its met3 plate at G1 (Design failures, section Bottom plate of Cin at G1). On the extracted input stage the trim bench then reads a noise figure of 3.68 dB and S11 of -11.98 dB at tt_1v80_27, 4.34 dB and -11.32 dB at ss_1v62_85, and 4.49 dB and -9.48 dB at the crossing of fast transistors with high resistors and capacitors at 85 C and 1.62 V (`signoff sim ... trim --corner CORNER --samples 0` on the commit that stacked it), against 3.78, 4.45 and 4.58 dB before.
+
+The bias settling row comes from the startup bench at each corner with its 8 mismatch samples (`signoff sim signoff/ellna.toml startup --corner CORNER` on the commit that gave the starter a level sense), since the earlier starter let a supply ramp leave sample 5 at ff_1v98_85 with a starved core (Design failures, section Starved start with mismatch). The nominal figure is 8.9 us at ss_1v62_m40, the worst corner, and the datasheet gives every corner.
 
 The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needed code 0, and since Cin was stacked five of the eight samples at ff_1v98_85 need code 15, so the trim's code to spare is missed; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure, 4.49 dB on the trim bench since Cin was stacked, with the crossing not yet rerun in full). Every open item is listed, with its reason, in `signoff/pending`.
 
@@ -96,7 +98,7 @@ make check
 
 Both commands set up a Python environment from `requirements.txt` on first use. Every package that the project names is served, so none was replaced.
 
-Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py` and the drawing helpers in `layout/ellna_draw.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. The last clean CI run measured before the changes below, of commit fc682be on 8 cores of this machine, printed 27.4 minutes of wall time and 152.7 core-minutes; the same tester code had printed 220.4 on an earlier run, so the figure moves with the load on the machine. Summed from the file times of its run folders, the trim bench took 42 core-minutes over its 45 runs, the model bench 24 and its planted buffer fault 21, the stability bench 23, the startup bench 11, the headroom bench 8 and its planted fault 6, the function bench 7 and the current bench 4. Since then the stability bench starts the bias once a corner and steps the code from there, as the tester does, instead of a 20 us transient start for every code and kick (2.1 minutes at tt_1v80_27 alone, of which the nine kicks take 1.8); the headroom bench reads the started operating point instead of a 15 us transient a code (6 s for its two runs at tt_1v80_27 against about a minute a run); the trim bench reads no code twice at the same supply and temperature, so at tt_1v80_27 the tester's sweep, its band and its two moves come from the corner's own runs (28 s alone); and the two-tone runs 125 ns instead of 150 ns (Design failures, section Intercept read at the transient's tolerance). Every row, corner, sample, crossing and fault is still run. A clean CI run of commit 3cc3bcd with these changes printed 18.9 minutes of wall time and 95.1 core-minutes on 8 cores; it failed on the model bench at ss_1v62_85, whose fit had left an undamped section (Design failures, section Undamped section in the model fit), which is mended since. The CI run prints its own figure at its end.
+Every target that simulates the amplifier first draws the input stage into `build/gds/ellna_lna1.gds`, a file target that follows `layout/ellna_lna1.py` and the drawing helpers in `layout/ellna_draw.py`, so both commands work on a fresh clone. CI (`.ci/run`) installs what it uses, runs `make sim` on its clean checkout, then `make check`, and prints its wall time and its core-minutes (the user and system time of every process it waited for) at its end. The last clean CI run measured before the changes below, of commit fc682be on 8 cores of this machine, printed 27.4 minutes of wall time and 152.7 core-minutes; the same tester code had printed 220.4 on an earlier run, so the figure moves with the load on the machine. Summed from the file times of its run folders, the trim bench took 42 core-minutes over its 45 runs, the model bench 24 and its planted buffer fault 21, the stability bench 23, the startup bench 11, the headroom bench 8 and its planted fault 6, the function bench 7 and the current bench 4. Since then the stability bench starts the bias once a corner and steps the code from there, as the tester does, instead of a 20 us transient start for every code and kick (2.1 minutes at tt_1v80_27 alone, of which the nine kicks take 1.8); the headroom bench reads the started operating point instead of a 15 us transient a code (6 s for its two runs at tt_1v80_27 against about a minute a run); the trim bench reads no code twice at the same supply and temperature, so at tt_1v80_27 the tester's sweep, its band and its two moves come from the corner's own runs (28 s alone); and the two-tone runs 125 ns instead of 150 ns (Design failures, section Intercept read at the transient's tolerance). The startup bench now runs its 8 mismatch samples at every corner too, 45 runs in all, at steps of up to 50 ns rather than 10 ns, which takes about 35 s of one core a run against about 100 s. Every row, corner, sample, crossing and fault is still run. A clean CI run of commit 3cc3bcd with these changes printed 18.9 minutes of wall time and 95.1 core-minutes on 8 cores; it failed on the model bench at ss_1v62_85, whose fit had left an undamped section (Design failures, section Undamped section in the model fit), which is mended since. The CI run prints its own figure at its end.
 
 | Target | What it does |
 |---|---|
@@ -131,7 +133,7 @@ The log is plain ASCII, with LF or CRLF line ends. Its first line names the read
 
 The picked code is the one nearest 13 dB. A part is binned out when even that code reads outside the specification's window of 12.25 to 13.75 dB: `python -m ellna.trim LOG` then prints one line, for example `error: part binned out: no code reads 12.25 to 13.75 dB, the nearest is code 15 at 10.4900 dB`, and exits 1, as it does on every log that it refuses, and the trim bench gives no figure for that part. The full band and the noise figure are then measured at the picked code. At typical the picked code is 5 (`make sim`), and the 8 mismatch samples at the five corners picked codes 0 to 14 in `make datasheet` on commit 3950972.
 
-The bias loop has a second, unstarted DC solution that Newton's method can find from zero. The simulated tester therefore starts the bias once at each supply and temperature that a run needs, by a 20 us transient from power-up (ngspice's optran), and keeps the started node voltages as nodesets. Every code is then solved from them by Newton's method with reltol 1e-6, and a code sweep moves only the trim pins' sources from one code to the next. A solution whose VP or VNC lies more than 3% from the started one is refused, so no reading comes from the unstarted state. The trim bench takes about 55 s of one core at a corner this way, against about 190 s when each code had a transient start of its own (Design failures, section Operating points held to the default tolerance).
+A DC operating point of the self-biased loop is not trusted, because Newton's method from zero once found a second, unstarted solution (Design failures, section Second operating point of the bias loop). The simulated tester therefore starts the bias once at each supply and temperature that a run needs, by a 20 us transient from power-up (ngspice's optran), and keeps the started node voltages as nodesets. Every code is then solved from them by Newton's method with reltol 1e-6, and a code sweep moves only the trim pins' sources from one code to the next. A solution whose VP or VNC lies more than 3% from the started one is refused, so no reading comes from the unstarted state. The trim bench takes about 55 s of one core at a corner this way, against about 190 s when each code had a transient start of its own (Design failures, section Operating points held to the default tolerance).
 
 A part is trimmed once, on the tester at 27 C and 1.8 V, and then used over the whole range. The trim bench therefore repeats the code sweep on the same sample at 27 C and 1.8 V (`test_sweep.sp`, logged to `test_tester.log`), picks the test code with the same picker and reads the band at that code at the corner's own temperature and supply. The rows s21_1g5_test_trim and s21_min_test_trim judge that band. Three figures split the window at the test code:
 
