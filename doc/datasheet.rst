@@ -91,6 +91,11 @@ Operating conditions
      - 1 nH and 0.2 ohm of bond wire were assumed in every simulation
    * - PD and TRIM pins
      - static levels at VSS or VDD, driven through 1 kohm in the benches
+   * - Ground
+     - VSS ideal in every simulation, with the source, the load and the pads returned
+       to it. Return the load to the macro's VSS on chip, because inductance in a ground
+       shared by the input and an off-chip load spoils the input match and the stability
+       margin.
 
 Every figure below was simulated with that fixture. The signal pads, ESD and bond
 wires are not part of the macro.

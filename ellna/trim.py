@@ -22,8 +22,8 @@ DECIMALS = 4
 
 # No S21 of this amplifier lies outside this range, so a log that holds such a reading is garbled.
 PHYSICAL_DB = (-60.0, 40.0)
-# Codes 0 to 15 span 3.5 dB or more at every corner and crossing. A sweep that moves less
-# than 1 dB over all 16 codes comes from a trim that does not act, such as a stuck switch.
+# A sweep that moves less than 1 dB over all 16 codes comes from a trim that does not act,
+# such as a stuck switch.
 STUCK_SPAN_DB = 1.0
 
 CODE = re.compile(r"[0-9]+")

@@ -129,7 +129,7 @@ The tester reads S21 at 1.5 GHz at every code in one session, and `ellna.trim` p
 # end 16 readings
 ```
 
-The log is plain ASCII, with LF or CRLF line ends. Its first line names the reading, `s21_1g5_db` (quantity, frequency with `g` for the decimal point of GHz, unit), and a log of another quantity, frequency or unit, such as `s11_1g5_db`, `s21_2g5_db` or `s21_1g5_lin`, is refused. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits, between -60 and 40 dB. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code, a sweep that does not strictly rise or strictly fall with the code, and a sweep that moves less than 1 dB over all 16 codes, which is a trim that does not act (the codes span 3.5 dB or more at every corner and crossing).
+The log is plain ASCII, with LF or CRLF line ends. Its first line names the reading, `s21_1g5_db` (quantity, frequency with `g` for the decimal point of GHz, unit), and a log of another quantity, frequency or unit, such as `s11_1g5_db`, `s21_2g5_db` or `s21_1g5_lin`, is refused. A reading line holds a code from 0 to 15 in decimal digits, one space and a reading written as an optional minus sign, digits, a point and digits, between -60 and 40 dB. Lines that start with `#` are comments, and the log ends with its count of readings, so a log that was cut short is refused. The picker also refuses a missing or repeated code, a sweep that does not strictly rise or strictly fall with the code, and a sweep that moves less than 1 dB over all 16 codes, which is a trim that does not act.
 
 The picked code is the one nearest 13 dB. A part is binned out when even that code reads outside the specification's window of 12.25 to 13.75 dB: `python -m ellna.trim LOG` then prints one line, for example `error: part binned out: no code reads 12.25 to 13.75 dB, the nearest is code 15 at 10.4900 dB`, and exits 1, as it does on every log that it refuses, and the trim bench gives no figure for that part. The full band and the noise figure are then measured at the picked code. At typical the picked code is 5 (`make sim`), and the 8 mismatch samples at the five corners picked codes 0 to 14 in `make datasheet` on commit 3950972.
 
