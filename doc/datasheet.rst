@@ -131,10 +131,10 @@ Power-down and start-up
 PD high turns the bias loop, every mirror and the cascode gate off. The supply current
 with PD high is given in the table Supply current.
 
-With PD low the bias starts by itself from any supply ramp. Its starter pulls the
-mirror gate down and the cascode gate up until the 1x branch of the core carries at
-least a third of what the pmos mirror predicts and the unit current is above about
-4.5 uA, so the bias cannot rest in a starved state. It settles within the times below
+With PD low the bias starts by itself. Its starter pulls the mirror gate down and the
+cascode gate up until the 1x branch of the core carries at least a third of what the
+pmos mirror predicts and the unit current is above about 4.5 uA, so no supply ramp that
+was simulated, 1 to 200 us long, left the bias starved. It settles within the times below
 after a 20 us supply ramp, after PD falls, and after VP, VNC or the bleed gate has been
 held at either rail.
 
@@ -166,9 +166,9 @@ held at either rail.
      - 6.36
      - 7.05
 
-These come from ``signoff sim signoff/ellna.toml startup --corner CORNER`` on the commit
-that gave the starter its level sense, and at the two crossings from ``signoff sim
-runs/crossings.toml startup --corner CORNER``, on transistors with ellna_lna1 extracted
+These come from ``signoff sim signoff/ellna.toml startup --corner CORNER`` on commit
+fb8eab6, and at the two crossings from ``signoff sim runs/crossings.toml startup
+--corner CORNER``, on transistors with ellna_lna1 extracted
 and the other blocks from their schematics. The bias settling figures in the tables
 under Performance come from the earlier starter (``make datasheet`` on commit 3950972)
 and are replaced by these.

@@ -698,8 +698,8 @@ Starved start with mismatch
 With the startup bench run on the 8 mismatch samples (``signoff sim signoff/ellna.toml
 startup --corner ff_1v98_85`` on commit 4d0149e), sample 5 gave no figure: 20 us after
 the supply ramp the 1x branch carried 27.4 uA against 220.7 uA at its operating point, the
-supply drew 8.14 mA, and the state held until the PD pulse at 40 us. Transients of the same deck
-run by hand, the ramp alone, showed the cause. VNC sat at 0.640 V, so the cascodes held NA
+supply drew 8.14 mA, and the state held until the PD pulse at 40 us. Transients of the
+same deck run by hand, the ramp alone, showed the cause. VNC sat at 0.640 V, so the cascodes held NA
 and NB at 8 and 17 mV and the core fingers worked in triode, where the 1x to 8x ratio no
 longer sets the current. VN rose to 0.945 V, the sense finger at VN sank 8.8 uA against
 4.5 uA from the two-unit copy and 4.3 uA from the pull-ups, and ST rested at 0.83 V, under
@@ -719,13 +719,14 @@ pmos unit into 150 kohm drives XSA, in series with the ratio sense, which conduc
 above a unit current of about 4.5 uA (8 to 20 uA started, about 2 uA in the starved
 state). The ratio sense finger is now the size of a core finger, since the half-width
 finger sank 22% less than its share at ss, high R and C, -40 C and 1.98 V (23.8 against
-30.4 uA), which left the starter on there and in three samples at ss_1v62_m40. The pull-ups went back to L=10, because the level sense, not their
-current, now sets the threshold.
+30.4 uA), which left the starter on there, and with the level sense already added, in
+samples 1, 3, 4 and 8 at ss_1v62_m40. The pull-ups went back to L=10, because the level
+sense, not their current, now sets the threshold.
 
-On the same hand-run transients the mended bias started, with its starter let go, at the
-five corners and at three crossings (ff with low and with high R and C at 85 C and 1.62 V,
-and ss with high R and C at -40 C and 1.98 V), nominal and in all 8 samples, from ramps of
-1 to 200 us at code 8, from 20 us ramps at codes 0 and 15, and with the trim pins rising
-with the supply. The startup bench now takes steps of up to 50 ns rather than 10 ns, which
-pays for its 40 sample runs; at 50 ns the unmended bias still rests starved in sample 5 at
-ff_1v98_85.
+On the same hand-run transients the mended bias started, with its starter let go, after a
+20 us ramp at the five corners and at three crossings (ff with low and with high R and C
+at 85 C and 1.62 V, and ss with high R and C at -40 C and 1.98 V), nominal and in all 8
+samples. It also started from ramps of 1 to 200 us at code 8 in five of these cases, from
+20 us ramps at codes 0 and 15, and with the trim pins rising with the supply. The startup
+bench now takes steps of up to 50 ns rather than 10 ns, which pays for its 40 sample runs;
+at 50 ns the unmended bias still rests starved in sample 5 at ff_1v98_85.

@@ -224,7 +224,7 @@ is still missed, it is listed in the pending list.
        either rail until 20 us, and prints nothing unless the 1x-branch current and
        VP and VNC end within 3% of the operating point.
      - Startup bench in CI: 2.9 to 8.9 us at the five corners (``signoff sim
-       signoff/ellna.toml startup`` at each corner on the commit of DR30). Met. With
+       signoff/ellna.toml startup`` at each corner on commit fb8eab6). Met. With
        the earlier starter, Newton's method from zero found a second, unstarted
        solution at ff, -40 C and 1.62 V (8 uA in the 1x branch), so the tester and
        stability benches take their operating point from a 20 us transient start
@@ -330,4 +330,4 @@ is still missed, it is listed in the pending list.
      - Sample 5 at ff_1v98_85 rested at a 27 uA core after a 20 us ramp.
      - Amplifier dead
      - A level sense gates the starter's ratio sense.
-     - Row startup_mismatch, 8 samples at every corner, in CI. Met.
+     - Row startup_mismatch in CI: 9.70 us at worst (fb8eab6). Met.

@@ -388,7 +388,7 @@ The bias settling row above is from the earlier starter. With the starter's leve
 the startup bench with its 8 mismatch samples reads 4.03 us nominal and 4.27 us at worst
 at ff, low R and C, 85 C and 1.62 V, and 6.36 us and 7.05 us at ff, high R and C, 85 C
 and 1.62 V, the row startup_mismatch_crossings (``signoff sim runs/crossings.toml startup
---corner CORNER`` on the commit that gave the starter its level sense).
+--corner CORNER`` on commit fb8eab6).
 
 Trial of the ringing checks
 ---------------------------

@@ -58,7 +58,7 @@ Since that run the intercept is read, and the model's cubic fitted, at -40 dBm a
 
 Cin is now drawn as nine stacked MIM tiles, which halves its met3 plate at G1 (Design failures, section Bottom plate of Cin at G1). On the extracted input stage the trim bench then reads a noise figure of 3.68 dB and S11 of -11.98 dB at tt_1v80_27, 4.34 dB and -11.32 dB at ss_1v62_85, and 4.49 dB and -9.48 dB at the crossing of fast transistors with high resistors and capacitors at 85 C and 1.62 V (`signoff sim ... trim --corner CORNER --samples 0` on the commit that stacked it), against 3.78, 4.45 and 4.58 dB before.
 
-The bias settling row comes from the startup bench at each corner with its 8 mismatch samples (`signoff sim signoff/ellna.toml startup --corner CORNER` on the commit that gave the starter a level sense), since the earlier starter let a supply ramp leave sample 5 at ff_1v98_85 with a starved core (Design failures, section Starved start with mismatch). The nominal figure is 8.9 us at ss_1v62_m40, the worst corner, and the datasheet gives every corner.
+The bias settling row comes from the startup bench at each corner with its 8 mismatch samples (`signoff sim signoff/ellna.toml startup --corner CORNER` on commit fb8eab6, reproduced by the CI run of its tree), since the earlier starter let a supply ramp leave sample 5 at ff_1v98_85 with a starved core (Design failures, section Starved start with mismatch). The nominal figure is 8.9 us at ss_1v62_m40, the worst corner, and the datasheet gives every corner.
 
 The supply drift, a project row, is met only at typical; one mismatch sample at the slow corners needed code 0, and since Cin was stacked five of the eight samples at ff_1v98_85 need code 15, so the trim's code to spare is missed; and three crossings miss a row (slow or fast transistors with low resistors at 85 C and 1.62 V need code 15, and fast transistors with high resistors there read 4.58 dB of noise figure, 4.49 dB on the trim bench since Cin was stacked, with the crossing not yet rerun in full). Every open item is listed, with its reason, in `signoff/pending`.
 
